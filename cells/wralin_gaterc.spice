@@ -1,6 +1,6 @@
-* Gate networks of the MGTR stage: input load, DC blocks, switched bias resistors, cascode bypass
+* Gate networks of the MGTR stage: input load, DC blocks, bias resistors, cascode bypass
 
-.subckt wralin_gaterc rfin gm ga gc vbm vba vbc bias_en aux_en cas_en vdd vss
+.subckt wralin_gaterc rfin gm ga gc nbm nba nbc bypass vss
 
 * INPUT LOAD
 * four 400 ohm legs in parallel set the 100 ohm real part at RFIN
@@ -21,45 +21,19 @@ xcca2 rfin ga sky130_fd_pr__cap_mim_m3_1 w=36.93 l=36.93
 xcca3 rfin ga sky130_fd_pr__cap_mim_m3_1 w=36.93 l=36.93
 xcca4 rfin ga sky130_fd_pr__cap_mim_m3_1 w=36.93 l=36.93
 
-* ENABLE INVERTERS
-xbiasp bias_enb bias_en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xbiasn bias_enb bias_en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xauxp aux_enb aux_en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xauxn aux_enb aux_en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xcasp cas_enb cas_en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xcasn cas_enb cas_en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-
-* MAIN GATE BIAS
-* VBM sits near 1.0 V, so at 1.62 V and -40 C a standard-threshold gate has about 0.6 V of drive
-* on either side and hardly conducts. Low-threshold devices keep the switch under 10 kohm there.
-xsmn vbm bias_en nbm vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsmp vbm bias_enb nbm vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xpdm nbm bias_enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* 8 kohm against 8 pF of block and gate gives about 65 ns
+* GATE BIAS RESISTORS
+* far ends nbm, nba and nbc are switched in wralin_gatesw
+* 8 kohm against 9.7 pF of block and gate
 xrbm nbm gm vss sky130_fd_pr__res_high_po w=0.69 l=16
-
-* AUXILIARY GATE BIAS
-xsan vba aux_en nba vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsap vba aux_enb nba vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xpda nba aux_enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xrba nba ga vss sky130_fd_pr__res_high_po w=0.69 l=16
-
-* CASCODE GATE BIAS
-xscp vbc cas_enb nbc vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xpdc nbc cas_enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xrbc nbc gc vss sky130_fd_pr__res_high_po w=0.69 l=16
 
 * CASCODE BYPASS
-* four cells along the cascode gate bus, each strapped to the main source fingers
-xcb1 gc vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-xcb2 gc vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-xcb3 gc vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-xcb4 gc vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-
-* ESTIMATED WIRE LOADS
-cwrf rfin vss 80f
-cwbm nbm vss 10f
-cwba nba vss 10f
-cwbc nbc vss 10f
+* four cells along the cascode gate bus; bottom plates alone form the bypass port, which is
+* strapped to the main source fingers one level up
+xcb1 gc bypass sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+xcb2 gc bypass sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+xcb3 gc bypass sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+xcb4 gc bypass sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
 .ends wralin_gaterc

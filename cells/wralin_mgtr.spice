@@ -28,10 +28,4 @@ xrdamp3 d damp vss sky130_fd_pr__res_high_po w=5.73 l=0.5
 xrdamp4 d damp vss sky130_fd_pr__res_high_po w=5.73 l=0.5
 xcdamp damp vss sky130_fd_pr__cap_mim_m3_1 w=27.2 l=27.2
 
-* ESTIMATED WIRE LOADS
-cwx x vss 40f
-cwd d vss 60f
-cwgm gm vss 25f
-cwga ga vss 25f
-
 .ends wralin_mgtr

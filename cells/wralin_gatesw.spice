@@ -1,0 +1,35 @@
+* Gate bias switches: series switch from each bias node and a pull-down on the resistor's far end
+
+.subckt wralin_gatesw vbm vba vbc nbm nba nbc bias_en aux_en cas_en vdd vss
+
+* ENABLE INVERTERS
+xbiasp bias_enb bias_en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbiasn bias_enb bias_en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xauxp aux_enb aux_en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xauxn aux_enb aux_en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xcasp cas_enb cas_en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcasn cas_enb cas_en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* MAIN GATE BIAS
+* VBM sits near 1.0 V, so at 1.62 V and -40 C a standard-threshold gate has about 0.6 V of drive
+* on either side and hardly conducts. Low-threshold devices keep the switch under 10 kohm there.
+xsmn vbm bias_en nbm vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsmp vbm bias_enb nbm vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpdm nbm bias_enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* AUXILIARY GATE BIAS
+xsan vba aux_en nba vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsap vba aux_enb nba vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpda nba aux_enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* CASCODE GATE BIAS
+xscp vbc cas_enb nbc vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpdc nbc cas_enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* ESTIMATED WIRE LOADS
+* the switches sit beside the core, each on a short strap to its resistor
+cwbm nbm vss 10f
+cwba nba vss 10f
+cwbc nbc vss 10f
+
+.ends wralin_gatesw
