@@ -1,5 +1,6 @@
 import math
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -8,7 +9,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from wralin import nonlinear, settling, spectrum  # noqa: E402
+from wralin import figures, nonlinear, settling, spectrum  # noqa: E402
 from wralin.ngspice import NgspiceError, Session  # noqa: E402
 
 F1, F2 = 900e6, 910e6
@@ -18,7 +19,8 @@ IBIAS = 50e-6
 CODES = range(32)
 # Code that the tt search picks on the schematic; the stretch row holds it at every corner.
 FIXED_CODE = 19
-
+# Sweep-source gain for reading each gate resistor, 8 mV across 8 kohm at 10 mV of sweep
+PROBE_GAIN, PROBE_STEP = 1e-4, 0.01
 
 BENCH = f"""
 * SUPPLY AND BIAS CURRENT
@@ -34,13 +36,15 @@ rcas_en cas_en_s cas_en 1k
 raux_en aux_en_s aux_en 1k
 {chr(10).join(f"vt{bit} t{bit}_s 0 0{chr(10)}rt{bit} t{bit}_s t{bit} 1k" for bit in range(5))}
 
-* TOP, WITH THE GATE BIAS INPUTS OF THE CORE MOVED BY ONE SWEEP AT THEIR DIVISIONS OF RFIN
-xcore rfin rfout vbm_core vba_core vbc bias_en aux_en cas_en vdd 0 wralin_core
+* MACRO
+xdut rfin rfout ibias t0 t1 t2 t3 t4 bias_en cas_en aux_en vdd 0 wralin
+
+* GATE SWEEP FOR THE TRIM SEARCH
+* Each source drives current around its own gate resistor, so only that gate moves. With the
+* sweep at zero both carry no current and the transients see the macro as it is wired.
 vsweep sweep 0 0
-esweepm vbm_core vbm sweep 0 1
-esweepa vba_core vba sweep 0 1
-xbias ibias vbm vbc itrim bias_en vdd 0 wralin_bias
-xtrim vbm vba itrim t0 t1 t2 t3 t4 bias_en vdd 0 wralin_trim
+gsweepm xdut.nbm xdut.xcore.gm sweep 0 0
+gsweepa xdut.nba xdut.xcore.ga sweep 0 0
 
 * TWO TONES FROM 50 OHM THROUGH THE BOARD
 vtone1 tone1 0 dc 0 ac 1 sin(0 {SOURCE_AMPLITUDE} {F1})
@@ -56,13 +60,21 @@ def without_includes(path):
     return "\n".join(line for line in path.read_text().split("\n") if not line.lower().startswith(".include"))
 
 
+def defined(netlist, name):
+    return re.search(rf"^\s*\.subckt\s+{name}\s", netlist, re.I | re.M) is not None
+
+
 def write_deck(folder):
+    netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+    # The core comes from signoff once it is drawn; the levels above it always come from cells/.
+    parents = [without_includes(ROOT / "cells" / f"{name}.spice")
+               for name in ("wralin_core", "wralin") if not defined(netlist, name)]
     deck = folder / "twotone.sp"
     deck.write_text("\n".join([
         "Wralin two-tone bench",
         f'.include "{os.environ["SIGNOFF_HEADER"]}"',
         f'.include "{os.environ["SIGNOFF_NETLIST"]}"',
-        without_includes(ROOT / "cells" / "wralin_core.spice"),
+        *parents,
         without_includes(ROOT / "benches" / "board.spice"),
         BENCH,
         ".end",
@@ -70,10 +82,16 @@ def write_deck(folder):
     return deck
 
 
+def mismatch_sample():
+    header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
+    return re.search(r"MC_MM_SWITCH\s*=\s*1\b", header) is not None
+
+
 class Bench:
     def __init__(self, session, vdd):
         self.session = session
         self.vdd = vdd
+        self.resistance = None
 
     def pins(self, code, aux=True):
         for bit in range(5):
@@ -85,26 +103,44 @@ class Bench:
         self.session.command("save all")
         self.session.command(f"ac lin 1 {F1} {F1}")
         rfin = self.session.vector("rfin")[0]
-        main = self.session.vector("xcore.gm")[0]
-        aux = self.session.vector("xcore.ga")[0]
+        main = self.session.vector("xdut.xcore.gm")[0]
+        aux = self.session.vector("xdut.xcore.ga")[0]
         current = self.session.vector("v.xboard.vprobe#branch")[0]
         delivered = 0.5 * (rfin * np.conj(current)).real
         return {"rfin": abs(rfin), "main": abs(main / rfin), "aux": abs(aux / rfin), "delivered": delivered}
 
+    def gates(self, main_gain, aux_gain, start, stop, step):
+        self.session.command(f"alter gsweepm gain = {main_gain:.10g}")
+        self.session.command(f"alter gsweepa gain = {aux_gain:.10g}")
+        self.session.command("save all")
+        self.session.command(f"dc vsweep {start:.6g} {stop:.6g} {step:.6g}")
+        return (self.session.vector("v-sweep"), self.session.vector("xdut.xcore.gm"),
+                self.session.vector("xdut.xcore.ga"), -self.session.vector("vdd#branch"))
+
+    def gate_resistances(self):
+        """Each gate resistor, read from the gate step that a known sweep current gives."""
+        sweep, main, aux, _ = self.gates(PROBE_GAIN, PROBE_GAIN, 0, PROBE_STEP, PROBE_STEP)
+        current = PROBE_GAIN * (sweep[-1] - sweep[0])
+        return (main[-1] - main[0]) / current, (aux[-1] - aux[0]) / current
+
     def sweep(self, main, aux, span):
         """Both gates moved together, each by its own division of a DC step at RFIN."""
+        resistance_main, resistance_aux = self.resistance
         step = span / 10
-        self.session.command(f"alter @esweepm[gain] = {main:.8g}")
-        self.session.command(f"alter @esweepa[gain] = {aux:.8g}")
-        self.session.command("save all")
-        self.session.command(f"dc vsweep {-1.2 * span:.6g} {1.2 * span + step / 2:.6g} {step:.6g}")
-        voltage = self.session.vector("v-sweep")
-        current = -self.session.vector("vdd#branch")
-        return nonlinear.taylor_fit(voltage, current, span)
+        sweep, gate_main, gate_aux, current = self.gates(
+            main / resistance_main, aux / resistance_aux, -1.2 * span, 1.2 * span + step / 2, step)
+
+        # A gate off its line means a sweep current leaked elsewhere, which would bend the fit.
+        for gate, division in ((gate_main, main), (gate_aux, aux)):
+            moved = gate - np.interp(0, sweep, gate)
+            if np.max(np.abs(moved - division * sweep)) > 1e-4 * division * span:
+                raise ValueError("a gate did not follow its share of the sweep")
+        return nonlinear.taylor_fit(sweep, current, span)
 
     def search(self):
         # a3 is read from microamperes on 14 mA, so the sweeps solve far tighter than the transients.
         self.session.command("option reltol=1e-7 abstol=1e-13 vntol=1e-9")
+        self.resistance = self.gate_resistances()
         rows = {}
         for code in CODES:
             self.pins(code)
@@ -113,33 +149,35 @@ class Bench:
             total = self.sweep(division["main"], division["aux"], span)
             predicted = nonlinear.imd3_from_taylor(total[0], total[2], division["rfin"] * SOURCE_AMPLITUDE)
             rows[code] = {"division": division, "total": total, "predicted": predicted}
+        self.session.command("alter gsweepm gain = 0")
+        self.session.command("alter gsweepa gain = 0")
         self.session.command("option reltol=1e-4 abstol=1e-12 vntol=1e-6")
         return rows
 
     def two_tone(self, amplitude, name):
         self.session.command(f"alter vtone1 sin = [ 0 {amplitude:.8g} {F1:g} ]")
         self.session.command(f"alter vtone2 sin = [ 0 {amplitude:.8g} {F2:g} ]")
-        self.session.command("save load rfin rfout xcore.gm xcore.xstage.x v.xboard.vprobe#branch vdd#branch "
-                             "@m.xcore.xstage.xcas.msky130_fd_pr__nfet_01v8[vdsat]")
+        self.session.command("save load rfin rfout xdut.xcore.gm xdut.xcore.xstage.x v.xboard.vprobe#branch vdd#branch "
+                             "@m.xdut.xcore.xstage.xcas.msky130_fd_pr__nfet_01v8[vdsat]")
         self.session.command(f"tran {STEP:g} {SETTLE + RECORD:g} 0 {STEP:g}")
         time = self.session.vector("time")
         start, stop = SETTLE, SETTLE + RECORD
         load = self.session.vector("load")
         result = spectrum.two_tone(time, load, F1, F2, start, stop)
-        rfin = spectrum.tone_phasors(time, self.session.vector("rfin"), [F1, F2], start, stop)
-        current = spectrum.tone_phasors(time, self.session.vector("v.xboard.vprobe#branch"), [F1, F2], start, stop)
+        rfin = spectrum.tone_phasors(time, self.session.vector("rfin"), [F1], start, stop)[0]
+        current = spectrum.tone_phasors(time, self.session.vector("v.xboard.vprobe#branch"), [F1], start, stop)[0]
         inside = (time >= start) & (time <= stop)
-        drain = self.session.vector("rfout")[inside] - self.session.vector("xcore.xstage.x")[inside]
-        vdsat = self.session.vector("@m.xcore.xstage.xcas.msky130_fd_pr__nfet_01v8[vdsat]")[inside]
-        supply = -self.session.vector("vdd#branch")
+        drain = self.session.vector("rfout")[inside] - self.session.vector("xdut.xcore.xstage.x")[inside]
+        vdsat = self.session.vector("@m.xdut.xcore.xstage.xcas.msky130_fd_pr__nfet_01v8[vdsat]")[inside]
+        supply = settling.window_mean(time, -self.session.vector("vdd#branch"), start, stop)
         result |= {
             "name": name,
-            "gain_db": spectrum.power_dbm(result["f1"], 50) - spectrum.available_dbm(amplitude, 50),
-            "delivered_dbm": 10 * math.log10(0.5 * (rfin[0] * np.conj(current[0])).real / 1e-3),
-            "gate_dc": settling.window_mean(time, self.session.vector("xcore.gm"), start, stop),
-            "gate_mv": 1e3 * spectrum.tone_amplitudes(time, self.session.vector("xcore.gm"), [F1], start, stop)[0],
+            "gain_db": figures.gain_db(result["f1"], amplitude),
+            "delivered_dbm": figures.delivered_dbm(rfin, current),
+            "gate_dc": settling.window_mean(time, self.session.vector("xdut.xcore.gm"), start, stop),
+            "gate_mv": 1e3 * spectrum.tone_amplitudes(time, self.session.vector("xdut.xcore.gm"), [F1], start, stop)[0],
             # The bench's own reference diode draws IBIAS from vdd as well, and is not the macro's.
-            "power_mw": 1e3 * self.vdd * (settling.window_mean(time, supply, start, stop) - IBIAS),
+            "power_mw": figures.macro_power_mw(self.vdd, supply, IBIAS),
             "vds_margin": float(np.min(drain - vdsat)),
             "time": time, "load": load,
         }
@@ -161,7 +199,7 @@ def plot(result, path):
     axes.set_xlabel("Frequency (MHz)")
     axes.set_ylabel("Output power (dBm)")
     axes.set_ylim(-140, 5)
-    axes.set_title(f"{os.environ.get('SIGNOFF_CORNER', '')} schematic, code {result['code']}: "
+    axes.set_title(f"{os.environ.get('SIGNOFF_CORNER', '')}, code {result['code']}: "
                    f"IMD3 {result['imd3_dbc']:.1f} dBc, gain {result['gain_db']:.1f} dB", fontsize=9)
     axes.grid(alpha=0.3)
     figure.tight_layout()
@@ -178,8 +216,9 @@ def main():
 
     # TRIM SEARCH
     rows = bench.search()
-    best = nonlinear.best_code({code: row["total"][2] for code, row in rows.items()})
-    changes, where = nonlinear.sign_change({code: row["total"][2] for code, row in rows.items()})
+    a3 = {code: row["total"][2] for code, row in rows.items()}
+    best = nonlinear.best_code(a3)
+    nulls = nonlinear.null_codes(a3)
     with open(folder / "trim.csv", "w") as table:
         table.write("code,k_main,k_aux,a1,a2,a3,predicted_imd3_dbc\n")
         for code, row in rows.items():
@@ -190,6 +229,22 @@ def main():
     bench.pins(best)
     trimmed = bench.two_tone(SOURCE_AMPLITUDE, "best") | {"code": best}
     plot(trimmed, folder / "spectrum.png")
+
+    print(f"best_code = {best}")
+    for null in nulls:
+        print(f"null_code = {null:.3f}")
+    print(f"gate_mv = {trimmed['gate_mv']:.4g}")
+    print(f"vds_margin_v = {trimmed['vds_margin']:.4g}")
+    print(f"imd3_dbc = {trimmed['imd3_dbc']:.4g}")
+    print(f"gain_db = {trimmed['gain_db']:.4g}")
+    print(f"power_mw = {trimmed['power_mw']:.4g}")
+    print(f"predicted IMD3 at the best code {rows[best]['predicted']:.1f} dBc, a3 nulls at codes "
+          + (", ".join(f"{null:.2f}" for null in nulls) or "none"), file=sys.stderr)
+
+    # The fixed-code and bypass runs serve rows held at the corners alone.
+    if mismatch_sample():
+        print("mismatch sample: fixed-code and bypass runs left out", file=sys.stderr)
+        return
 
     # FIXED CODE
     if best == FIXED_CODE:
@@ -205,25 +260,13 @@ def main():
     scale = math.sqrt(wanted / bench.divisions()["delivered"])
     bypass = bench.two_tone(SOURCE_AMPLITUDE * scale, "bypass")
 
-    # FIGURES
-    print(f"best_code = {best}")
-    print(f"a3_sign_change = {int(changes)}")
-    print(f"gate_mv = {trimmed['gate_mv']:.4g}")
-    print(f"vds_margin_v = {min(trimmed['vds_margin'], bypass['vds_margin']):.4g}")
-    print(f"imd3_dbc = {trimmed['imd3_dbc']:.4g}")
-    print(f"gain_db = {trimmed['gain_db']:.4g}")
-    print(f"power_mw = {trimmed['power_mw']:.4g}")
     print(f"imd3_fixed_dbc = {fixed['imd3_dbc']:.4g}")
     print(f"imd3_bypass_dbc = {bypass['imd3_dbc']:.4g}")
-    power_step = abs(bypass["delivered_dbm"] - trimmed["delivered_dbm"])
-    gate_step = abs(bypass["gate_dc"] - trimmed["gate_dc"])
-    if power_step <= 0.1 and gate_step <= 1e-3:
-        print(f"imd3_improvement_db = {bypass['imd3_dbc'] - trimmed['imd3_dbc']:.4g}")
-    else:
-        print(f"bypass run not comparable: delivered power differs by {power_step:.3f} dB, "
-              f"main gate by {1e3 * gate_step:.2f} mV", file=sys.stderr)
-    print(f"sign change of a3 between codes {where}, predicted IMD3 at best code {rows[best]['predicted']:.1f} dBc",
-          file=sys.stderr)
+    print(f"vds_margin_bypass_v = {bypass['vds_margin']:.4g}")
+    try:
+        print(f"imd3_improvement_db = {figures.improvement_db(trimmed, bypass):.4g}")
+    except ValueError as error:
+        print(error, file=sys.stderr)
 
 
 if __name__ == "__main__":

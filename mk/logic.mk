@@ -19,5 +19,5 @@ $(SEQ_BUILD)/wralin_seq.vvp: $(SEQ_RTL) | $(SEQ_BUILD)
 $(SEQ_BUILD)/wralin_seq_hd.json: $(SEQ_RTL) scripts/seq_synth.tcl | $(SEQ_BUILD)
 	TMPDIR=/tmp TERM=xterm yosys -q -l $(SEQ_BUILD)/wralin_seq_hd.log -c scripts/seq_synth.tcl
 
-$(SEQ_BUILD)/wralin_seq_hd.spice: $(SEQ_BUILD)/wralin_seq_hd.json scripts/seq_spice.py
-	python3 scripts/seq_spice.py $< $(SEQ_HD_SPICE) $@
+$(SEQ_BUILD)/wralin_seq_hd.spice: $(SEQ_BUILD)/wralin_seq_hd.json scripts/seq_spice.py | $(VENV)/ready
+	$(PYTHON) scripts/seq_spice.py $< $(SEQ_HD_SPICE) $@

@@ -1,4 +1,7 @@
 import math
+import os
+import subprocess
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -46,3 +49,25 @@ def test_an_error_line_raises(session):
 def test_a_second_session_is_refused(session):
     with pytest.raises(NgspiceError):
         Session(Path("unused.log"))
+
+
+def test_a_transient_that_gives_up_raises(tmp_path):
+    # A separate process, since libngspice holds one session a process
+    script = (
+        "import os, sys\n"
+        "from wralin.ngspice import NgspiceError, Session\n"
+        "one = Session(sys.argv[1])\n"
+        "one.command('source ' + sys.argv[2])\n"
+        "try:\n"
+        "    one.command('tran 1p 5n')\n"
+        "except NgspiceError as error:\n"
+        "    print(error)\n"
+        "    sys.exit(3)\n"
+    )
+    (tmp_path / ".spiceinit").write_text("set num_threads=1\n")
+    environment = dict(os.environ, SPICE_USERINIT_DIR=str(tmp_path),
+                       PYTHONPATH=str(Path(__file__).resolve().parent.parent))
+    done = subprocess.run([sys.executable, "-c", script, str(tmp_path / "ngspice.log"), str(CASES / "stiff.sp")],
+                          env=environment, capture_output=True, text=True, timeout=120)
+    assert done.returncode == 3, done.stdout + done.stderr
+    assert "Timestep too small" in done.stdout

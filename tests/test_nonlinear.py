@@ -8,6 +8,7 @@ from wralin.nonlinear import (
     extrema,
     gm_derivatives,
     imd3_from_taylor,
+    null_codes,
     refer,
     sign_change,
     taylor_fit,
@@ -127,3 +128,49 @@ def test_extrema_refuses_a_peak_at_the_sweep_end():
     *_, gm2 = softplus_square(v)
     with pytest.raises(ValueError, match="sweep end"):
         extrema(v, gm2)
+
+
+@pytest.mark.parametrize(
+    "a3_by_code, code",
+    [
+        ([-0.3, 0.02, 0.05, -0.2], 1),
+        ([-0.3, 0.05, 0.02, -0.2], 2),
+        ({5: 0.04, 6: -0.07}, 5),
+        ({5: -0.07, 6: 0.04}, 6),
+    ],
+    ids=["positive-first", "positive-second", "positive-low", "positive-high"],
+)
+def test_best_code_with_a_positive_least_a3(a3_by_code, code):
+    # A least |a3| of either sign must win, so a signed minimum would pick another code
+    assert best_code(a3_by_code) == code
+
+
+def test_null_codes_interpolate_between_neighbours():
+    assert null_codes([0.3, 0.1, -0.3, -0.4]) == pytest.approx([1.25])
+    assert null_codes([-0.3, -0.1, 0.3, 0.4]) == pytest.approx([1.25])
+    assert null_codes({4: 0.2, 8: -0.6}) == pytest.approx([5.0])
+    assert null_codes([0.2, -0.2, 0.2]) == pytest.approx([0.5, 1.5])
+    assert null_codes([0.3, 0.2, 0.1]) == []
+
+
+def test_taylor_fit_refuses_data_short_of_the_upper_span():
+    i = 0.05 * V
+    with pytest.raises(ValueError, match="cover"):
+        taylor_fit(V[V <= 0.05], i[V <= 0.05], 0.1)
+
+
+def test_taylor_fit_reads_only_inside_its_span():
+    # Cubic inside +-0.1 V and wild beyond it, as a stage that leaves saturation
+    a1, a2, a3 = 0.05, 0.2, -0.8
+    i = a1 * V + a2 * V**2 + a3 * V**3
+    wild = np.abs(V) > 0.1 + 1e-12
+    i[wild] += 10 * (np.abs(V[wild]) - 0.1) ** 2
+    assert taylor_fit(V, i, 0.1) == pytest.approx((a1, a2, a3), rel=1e-9)
+
+
+def test_extrema_refuses_gm2_of_one_sign():
+    v = np.linspace(0.3, 1.2, 91)
+    with pytest.raises(ValueError, match="lacks"):
+        extrema(v, 1e-3 + 0 * v)
+    with pytest.raises(ValueError, match="lacks"):
+        extrema(v, -1e-3 - v)

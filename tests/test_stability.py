@@ -69,3 +69,11 @@ def test_k_min_refuses_bad_input():
         k_min([network], 1.0e9, 0.8e9)
     with pytest.raises(ValueError):
         rollett_k(pad(FREQUENCIES, np.zeros(11)))
+
+
+@pytest.mark.parametrize("bad", [np.nan, np.inf], ids=["nan", "inf"])
+def test_rollett_k_refuses_non_finite_s_parameters(bad):
+    transmission = np.full(11, 0.5, dtype=complex)
+    transmission[4] = bad
+    with pytest.raises(ValueError, match="non-finite"):
+        rollett_k(pad(FREQUENCIES, transmission))

@@ -91,6 +91,17 @@ def sign_change(a3_by_code):
     return bool(crossings), crossings
 
 
+def null_codes(a3_by_code):
+    """Fractional codes at which a3 crosses zero, by linear interpolation between neighbours."""
+    pairs = dict(_by_code(a3_by_code))
+    _, crossings = sign_change(pairs)
+    nulls = []
+    for low, high in crossings:
+        a3_low, a3_high = pairs[low], pairs[high]
+        nulls.append(low + (high - low) * a3_low / (a3_low - a3_high))
+    return nulls
+
+
 # GM DERIVATIVES
 
 def gm_derivatives(v, i, window=11, polyorder=5):

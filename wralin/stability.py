@@ -7,6 +7,8 @@ def rollett_k(network):
     if network.nports != 2:
         raise ValueError(f"{network.name}: {network.nports}-port, K needs a 2-port")
     s = network.s
+    if not np.all(np.isfinite(s)):
+        raise ValueError(f"{network.name}: non-finite S-parameters")
     s11, s12, s21, s22 = s[:, 0, 0], s[:, 0, 1], s[:, 1, 0], s[:, 1, 1]
     delta = s11 * s22 - s12 * s21
     loop = np.abs(s12 * s21)
