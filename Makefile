@@ -1,11 +1,12 @@
 CONFIG := signoff/wralin.toml
+CONFIGS := signoff/wralin_core.toml signoff/wralin.toml
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
 
 # The benches that signoff starts call python3, so the environment leads the PATH.
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all check test signoff twotone gm3 clean
+.PHONY: all check test signoff twotone gm3 crossings clean
 all: logic
 
 include mk/*.mk
@@ -21,14 +22,14 @@ $(VENV)/ready: requirements.txt
 test: $(VENV)/ready
 	$(PYTHON) -m pytest -q tests
 
-signoff: logic $(VENV)/ready
-	signoff run $(CONFIG)
+signoff: logic extracted $(VENV)/ready
+	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 check: test signoff
 
 # MAIN JOB
 # two-tone test at typical, with the spectrum left in build/twotone_tt.png
-twotone: logic $(VENV)/ready
+twotone: logic extracted $(VENV)/ready
 	signoff sim $(CONFIG) twotone --corner tt --samples 0
 	cp build/signoff/wralin.sim.twotone/spec/twotone/tt/spectrum.png build/twotone_tt.png
 	@echo "spectrum: build/twotone_tt.png"
@@ -36,6 +37,16 @@ twotone: logic $(VENV)/ready
 # GM'' ANALYSIS
 gm3: $(VENV)/ready
 	$(PYTHON) scripts/gm3.py benches/gm3.sp build/gm3
+
+# CROSSINGS OF THE RANGES
+# the shortest bench of each block, once at each crossing, outside CI
+CROSSINGS := ss_hot_low ff_hot_low ff_hot_passives_high ss_cold_passives_low
+crossings: logic extracted $(VENV)/ready
+	mkdir -p build/crossings
+	for corner in $(CROSSINGS); do for bench in sparam wake twotone; do echo $$bench $$corner; done; done | \
+	  xargs -P 4 -n 2 sh -c 'signoff sim benches/crossings.toml $$0 --corner $$1 --samples 0 \
+	    > build/crossings/$$0.$$1.log 2>&1; echo "$$0 $$1: exit $$?"'
+	grep -h "^row\|: " build/crossings/*.log
 
 clean:
 	rm -rf build

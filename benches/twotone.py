@@ -82,15 +82,28 @@ def write_deck(folder):
     return deck
 
 
+def probes(netlist):
+    """Names of the cascode node and the cascode device, in the schematic or in the flat extraction."""
+    if not defined(netlist, "wralin_core"):
+        return {"x": "xdut.xcore.xstage.x", "cascode": "xdut.xcore.xstage.xcas"}
+    body = re.search(r"^\s*\.subckt\s+wralin_core\s.*?^\s*\.ends", netlist, re.I | re.M | re.S).group(0)
+    # The cascode is the one nfet whose drain is the output.
+    cascodes = re.findall(r"^\s*(x\S+)\s+rfout\s+\S+\s+\S+\s+\S+\s+sky130_fd_pr__nfet_01v8\s", body, re.I | re.M)
+    if len(cascodes) != 1:
+        raise ValueError(f"{len(cascodes)} nfets drain into rfout in the extracted core, expected one")
+    return {"x": "xdut.xcore.xstage_x", "cascode": f"xdut.xcore.{cascodes[0].lower()}"}
+
+
 def mismatch_sample():
     header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
     return re.search(r"MC_MM_SWITCH\s*=\s*1\b", header) is not None
 
 
 class Bench:
-    def __init__(self, session, vdd):
+    def __init__(self, session, vdd, names):
         self.session = session
         self.vdd = vdd
+        self.names = names
         self.resistance = None
 
     def pins(self, code, aux=True):
@@ -157,8 +170,9 @@ class Bench:
     def two_tone(self, amplitude, name):
         self.session.command(f"alter vtone1 sin = [ 0 {amplitude:.8g} {F1:g} ]")
         self.session.command(f"alter vtone2 sin = [ 0 {amplitude:.8g} {F2:g} ]")
-        self.session.command("save load rfin rfout xdut.xcore.gm xdut.xcore.xstage.x v.xboard.vprobe#branch vdd#branch "
-                             "@m.xdut.xcore.xstage.xcas.msky130_fd_pr__nfet_01v8[vdsat]")
+        node_x = self.names["x"]
+        vdsat_name = f"@m.{self.names['cascode']}.msky130_fd_pr__nfet_01v8[vdsat]"
+        self.session.command(f"save load rfin rfout xdut.xcore.gm {node_x} v.xboard.vprobe#branch vdd#branch {vdsat_name}")
         self.session.command(f"tran {STEP:g} {SETTLE + RECORD:g} 0 {STEP:g}")
         time = self.session.vector("time")
         start, stop = SETTLE, SETTLE + RECORD
@@ -167,8 +181,8 @@ class Bench:
         rfin = spectrum.tone_phasors(time, self.session.vector("rfin"), [F1], start, stop)[0]
         current = spectrum.tone_phasors(time, self.session.vector("v.xboard.vprobe#branch"), [F1], start, stop)[0]
         inside = (time >= start) & (time <= stop)
-        drain = self.session.vector("rfout")[inside] - self.session.vector("xdut.xcore.xstage.x")[inside]
-        vdsat = self.session.vector("@m.xdut.xcore.xstage.xcas.msky130_fd_pr__nfet_01v8[vdsat]")[inside]
+        drain = self.session.vector("rfout")[inside] - self.session.vector(node_x)[inside]
+        vdsat = self.session.vector(vdsat_name)[inside]
         supply = settling.window_mean(time, -self.session.vector("vdd#branch"), start, stop)
         result |= {
             "name": name,
@@ -179,6 +193,7 @@ class Bench:
             # The bench's own reference diode draws IBIAS from vdd as well, and is not the macro's.
             "power_mw": figures.macro_power_mw(self.vdd, supply, IBIAS),
             "vds_margin": float(np.min(drain - vdsat)),
+            "x_v": settling.window_mean(time, self.session.vector(node_x), start, stop),
             "time": time, "load": load,
         }
         return result
@@ -212,7 +227,7 @@ def main():
     deck = write_deck(folder)
     session = Session(folder / "ngspice.log")
     session.command(f"source {deck}")
-    bench = Bench(session, vdd)
+    bench = Bench(session, vdd, probes(Path(os.environ["SIGNOFF_NETLIST"]).read_text()))
 
     # TRIM SEARCH
     rows = bench.search()
@@ -235,6 +250,7 @@ def main():
         print(f"null_code = {null:.3f}")
     print(f"gate_mv = {trimmed['gate_mv']:.4g}")
     print(f"vds_margin_v = {trimmed['vds_margin']:.4g}")
+    print(f"x_v = {trimmed['x_v']:.4g}")
     print(f"imd3_dbc = {trimmed['imd3_dbc']:.4g}")
     print(f"gain_db = {trimmed['gain_db']:.4g}")
     print(f"power_mw = {trimmed['power_mw']:.4g}")

@@ -10,16 +10,28 @@ xrin3 rfin vss vss sky130_fd_pr__res_high_po w=5.73 l=5.77
 xrin4 rfin vss vss sky130_fd_pr__res_high_po w=5.73 l=5.77
 
 * DC BLOCKS
-* 4 x 2.3 pF on the main gate and 4 x 2.75 pF on the auxiliary gate hold both gates at one
-* division of RFIN at 900 MHz, 20 times the 0.46 and 0.55 pF that the gates present there
-xccm1 rfin gm sky130_fd_pr__cap_mim_m3_1 w=33.8 l=33.8
-xccm2 rfin gm sky130_fd_pr__cap_mim_m3_1 w=33.8 l=33.8
-xccm3 rfin gm sky130_fd_pr__cap_mim_m3_1 w=33.8 l=33.8
-xccm4 rfin gm sky130_fd_pr__cap_mim_m3_1 w=33.8 l=33.8
-xcca1 rfin ga sky130_fd_pr__cap_mim_m3_1 w=36.93 l=36.93
-xcca2 rfin ga sky130_fd_pr__cap_mim_m3_1 w=36.93 l=36.93
-xcca3 rfin ga sky130_fd_pr__cap_mim_m3_1 w=36.93 l=36.93
-xcca4 rfin ga sky130_fd_pr__cap_mim_m3_1 w=36.93 l=36.93
+* 9.31 pF on the main gate and 10.9 pF on the auxiliary gate hold both gates at one division of
+* RFIN at 900 MHz, 20 times the 0.46 and 0.55 pF that the gates present there; each block is
+* eight units under the kit's 30 um MIM side, and the blocks are 0.95% above and below their
+* former values to pull the divisions together at ss_cold, where the auxiliary gate presents
+* the smaller load for its block; top plates on the gates, so that the bottom plates' substrate
+* capacitance loads RFIN instead
+xccm1 gm rfin sky130_fd_pr__cap_mim_m3_1 w=23.97 l=23.97
+xccm2 gm rfin sky130_fd_pr__cap_mim_m3_1 w=23.97 l=23.97
+xccm3 gm rfin sky130_fd_pr__cap_mim_m3_1 w=23.97 l=23.97
+xccm4 gm rfin sky130_fd_pr__cap_mim_m3_1 w=23.97 l=23.97
+xccm5 gm rfin sky130_fd_pr__cap_mim_m3_1 w=23.97 l=23.97
+xccm6 gm rfin sky130_fd_pr__cap_mim_m3_1 w=23.97 l=23.97
+xccm7 gm rfin sky130_fd_pr__cap_mim_m3_1 w=23.97 l=23.97
+xccm8 gm rfin sky130_fd_pr__cap_mim_m3_1 w=23.97 l=23.97
+xcca1 ga rfin sky130_fd_pr__cap_mim_m3_1 w=25.945 l=25.945
+xcca2 ga rfin sky130_fd_pr__cap_mim_m3_1 w=25.945 l=25.945
+xcca3 ga rfin sky130_fd_pr__cap_mim_m3_1 w=25.945 l=25.945
+xcca4 ga rfin sky130_fd_pr__cap_mim_m3_1 w=25.945 l=25.945
+xcca5 ga rfin sky130_fd_pr__cap_mim_m3_1 w=25.945 l=25.945
+xcca6 ga rfin sky130_fd_pr__cap_mim_m3_1 w=25.945 l=25.945
+xcca7 ga rfin sky130_fd_pr__cap_mim_m3_1 w=25.945 l=25.945
+xcca8 ga rfin sky130_fd_pr__cap_mim_m3_1 w=25.945 l=25.945
 
 * GATE BIAS RESISTORS
 * far ends nbm, nba and nbc are switched in wralin_gatesw

@@ -21,11 +21,12 @@ xcas d gc x vss sky130_fd_pr__nfet_01v8 w=864 l=0.15 nf=720
 
 * OUTPUT DAMPING
 * 25 ohm and 1.5 pF load the drain above 3 GHz, where the strap inductance in the cascode
-* gate and source return leaves Rollett K below 1, and cost 0.4 dB at 900 MHz
-xrdamp1 d damp vss sky130_fd_pr__res_high_po w=5.73 l=0.5
-xrdamp2 d damp vss sky130_fd_pr__res_high_po w=5.73 l=0.5
-xrdamp3 d damp vss sky130_fd_pr__res_high_po w=5.73 l=0.5
-xrdamp4 d damp vss sky130_fd_pr__res_high_po w=5.73 l=0.5
+* gate and source return leaves Rollett K below 1, and cost 0.4 dB at 900 MHz; legs of
+* 0.51 um, as drawn, because Magic rejects a 0.5 um body (25.4 ohm against 25.3)
+xrdamp1 d damp vss sky130_fd_pr__res_high_po w=5.73 l=0.51
+xrdamp2 d damp vss sky130_fd_pr__res_high_po w=5.73 l=0.51
+xrdamp3 d damp vss sky130_fd_pr__res_high_po w=5.73 l=0.51
+xrdamp4 d damp vss sky130_fd_pr__res_high_po w=5.73 l=0.51
 xcdamp damp vss sky130_fd_pr__cap_mim_m3_1 w=27.2 l=27.2
 
 .ends wralin_mgtr

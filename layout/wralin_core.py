@@ -1,0 +1,464 @@
+import sys
+
+import klayout.db as db
+
+# LAYERS
+DIFF, TAP, NSDM, PSDM = (65, 20), (65, 44), (93, 44), (94, 20)
+POLY, LICON, NPC, POLYRES, RPM = (66, 20), (66, 44), (95, 20), (66, 13), (86, 20)
+LI, MCON = (67, 20), (67, 44)
+MET1, VIA1, MET2, VIA2 = (68, 20), (68, 44), (69, 20), (69, 44)
+MET3, VIA3, MET4, VIA4, MET5 = (70, 20), (70, 44), (71, 20), (71, 44), (72, 20)
+CAPM = (89, 44)
+LABEL = {MET1: (68, 5), MET2: (69, 5), MET3: (70, 5), MET4: (71, 5), MET5: (72, 5)}
+PIN = {MET1: (68, 16), MET2: (69, 16), MET3: (70, 16), MET4: (71, 16), MET5: (72, 16)}
+
+# STAGE GEOMETRY
+PITCH = 0.48            # gate pitch of the kit's nfet generator
+GATE_L = 0.15
+FINGER_W = 1.2
+END_SD = 0.31           # outer source region
+ROW_PITCH = 3.36
+STRAP_PITCH = 2.4
+STRAP_W = 1.0
+MAIN_PAIRS, AUX_PAIRS = 20, 26   # per row, six rows: 240 and 312 fingers
+CAS_PAIRS = 45                   # per row, eight rows: 720 fingers
+MAIN_ROWS, CAS_ROWS = 6, 8
+
+# CAPACITOR UNITS
+# eight DC block units a gate, because the kit's MIM generator stops at 30 um a side
+MAIN_SIDE, AUX_SIDE = 23.97, 25.945
+BYPASS_SIDE, DAMP_SIDE = 22.0, 27.2
+CAP_GAP = 1.0
+
+layout = db.Layout()
+layout.dbu = 0.001
+top = layout.create_cell("wralin_core")
+layers = {}
+
+
+def layer(spec):
+    if spec not in layers:
+        layers[spec] = layout.layer(*spec)
+    return layers[spec]
+
+
+def box(spec, x0, y0, x1, y1):
+    top.shapes(layer(spec)).insert(db.DBox(min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1)))
+
+
+def cuts(spec, x0, y0, x1, y1, size, space, margin=0.0, margin_y=None):
+    """Fills a box with a centred array of square cuts."""
+    margin_y = margin if margin_y is None else margin_y
+    x0, y0, x1, y1 = x0 + margin, y0 + margin_y, x1 - margin, y1 - margin_y
+    nx = int((x1 - x0 + space) / (size + space) + 1e-9)
+    ny = int((y1 - y0 + space) / (size + space) + 1e-9)
+    if nx < 1 or ny < 1:
+        raise ValueError(f"no room for a cut of {spec} in {x0:.3f},{y0:.3f} {x1:.3f},{y1:.3f}")
+    step = size + space
+    sx = round((x0 + x1 - (nx * step - space)) / 2 / 0.005) * 0.005
+    sy = round((y0 + y1 - (ny * step - space)) / 2 / 0.005) * 0.005
+    for i in range(nx):
+        for j in range(ny):
+            box(spec, sx + i * step, sy + j * step, sx + i * step + size, sy + j * step + size)
+
+
+def via1(x0, y0, x1, y1):
+    box(MET1, x0, y0, x1, y1)
+    box(MET2, x0, y0, x1, y1)
+    cuts(VIA1, x0, y0, x1, y1, 0.15, 0.17, 0.085)
+
+
+def via2(x0, y0, x1, y1):
+    box(MET2, x0, y0, x1, y1)
+    box(MET3, x0, y0, x1, y1)
+    cuts(VIA2, x0, y0, x1, y1, 0.2, 0.2, 0.085)
+
+
+def via3(x0, y0, x1, y1):
+    box(MET3, x0, y0, x1, y1)
+    box(MET4, x0, y0, x1, y1)
+    cuts(VIA3, x0, y0, x1, y1, 0.2, 0.2, 0.09)
+
+
+def via4(x0, y0, x1, y1):
+    box(MET4, x0, y0, x1, y1)
+    box(MET5, x0, y0, x1, y1)
+    cuts(VIA4, x0, y0, x1, y1, 0.8, 0.8, 0.31)
+
+
+def port(spec, x0, y0, x1, y1, name):
+    box(PIN[spec], x0, y0, x1, y1)
+    top.shapes(layer(LABEL[spec])).insert(db.DText(name, db.DTrans((x0 + x1) / 2, (y0 + y1) / 2)))
+    return ((x0 + x1) / 2, (y0 + y1) / 2)
+
+
+# TRANSISTOR ROWS
+def row(x0, y0, gates, sd_nets, pads, dummies):
+    """Diffusion row; sd_nets picks the low or high bus of each source or drain region."""
+    n = len(gates)
+    x1 = x0 + 2 * END_SD + n * GATE_L + (n - 1) * (PITCH - GATE_L)
+    box(DIFF, x0, y0, x1, y0 + FINGER_W)
+    box(NSDM, x0 - 0.125, y0 - 0.125, x1 + 0.125, y0 + FINGER_W + 0.125)
+
+    # gates and pair bars
+    for i in range(n):
+        gx = x0 + END_SD + i * PITCH
+        box(POLY, gx, y0 - 0.13, gx + GATE_L, y0 + FINGER_W + 0.13)
+    for first, side in pads:
+        gx = x0 + END_SD + first * PITCH
+        bar = (y0 + 1.31, y0 + 1.64) if side == "top" else (y0 - 0.44, y0 - 0.11)
+        cut = (y0 + 1.39, y0 + 1.56) if side == "top" else (y0 - 0.36, y0 - 0.19)
+        cx = gx + (PITCH + GATE_L) / 2
+        box(POLY, gx, bar[0], gx + PITCH + GATE_L, bar[1])
+        box(POLY, gx, min(bar[0], y0), gx + GATE_L, max(bar[1], y0 + FINGER_W))
+        box(POLY, gx + PITCH, min(bar[0], y0), gx + PITCH + GATE_L, max(bar[1], y0 + FINGER_W))
+        box(LICON, cx - 0.085, cut[0], cx + 0.085, cut[1])
+        box(LI, cx - 0.165, cut[0] - 0.02, cx + 0.165, cut[1] + 0.02)
+        box(MCON, cx - 0.085, cut[0], cx + 0.085, cut[1])
+    box(NPC, x0, y0 + 1.29, x1, y0 + 1.66)
+    box(NPC, x0, y0 - 0.46, x1, y0 - 0.09)
+
+    # source and drain strips
+    for j, net in enumerate(sd_nets):
+        cx = x0 + END_SD - 0.165 + j * PITCH
+        for yy in (0.175, 0.515, 0.855):
+            box(LICON, cx - 0.085, y0 + yy, cx + 0.085, y0 + yy + 0.17)
+        box(LI, cx - 0.085, y0 + 0.095, cx + 0.085, y0 + 1.105)
+        for yy in (0.155, 0.515, 0.875):
+            box(MCON, cx - 0.085, y0 + yy, cx + 0.085, y0 + yy + 0.17)
+        box(MET1, cx - 0.13, y0 + 0.095, cx + 0.13, y0 + 1.105)
+        vy = 0.20 if net == "low" else 0.85
+        box(VIA1, cx - 0.075, y0 + vy, cx + 0.075, y0 + vy + 0.15)
+    box(MET2, x0, y0 + 0.05, x1, y0 + 0.50)
+    box(MET2, x0, y0 + 0.70, x1, y0 + 1.15)
+
+    # dummy gates tied to the outer source through li
+    for i in dummies:
+        gx = x0 + END_SD + i * PITCH
+        cx = gx + GATE_L / 2
+        box(POLY, cx - 0.165, y0 + 1.31, cx + 0.165, y0 + 1.64)
+        box(POLY, gx, y0 + FINGER_W, gx + GATE_L, y0 + 1.31)
+        box(LICON, cx - 0.085, y0 + 1.39, cx + 0.085, y0 + 1.56)
+        sx = x0 + END_SD - 0.165 + (0 if i == 0 else n) * PITCH
+        box(LI, min(sx, cx) - 0.165, y0 + 1.37, max(sx, cx) + 0.165, y0 + 1.58)
+        box(LI, sx - 0.085, y0 + 1.0, sx + 0.085, y0 + 1.58)
+    return x1
+
+
+def tap_strip(x0, x1, yc):
+    box(TAP, x0, yc - 0.145, x1, yc + 0.145)
+    box(PSDM, x0 - 0.125, yc - 0.27, x1 + 0.125, yc + 0.27)
+    cuts(LICON, x0 + 0.5, yc - 0.085, x1 - 0.5, yc + 0.085, 0.17, 0.17)
+    box(LI, x0, yc - 0.085, x1, yc + 0.085)
+    cuts(MCON, x0 + 0.5, yc - 0.085, x1 - 0.5, yc + 0.085, 0.17, 0.19)
+    box(MET1, x0, yc - 0.15, x1, yc + 0.15)
+
+
+def half_pattern(main, aux):
+    """Spreads main pairs evenly among aux pairs."""
+    total = main + aux
+    return ["main" if (i + 1) * main // total > i * main // total else "aux" for i in range(total)]
+
+
+ROW_LEN = 2 * END_SD + (2 * (MAIN_PAIRS + AUX_PAIRS) + 2) * GATE_L \
+    + (2 * (MAIN_PAIRS + AUX_PAIRS) + 1) * (PITCH - GATE_L)
+XC = ROW_LEN / 2
+CAS_X0 = round((ROW_LEN - (2 * END_SD + 2 * CAS_PAIRS * PITCH - (PITCH - GATE_L))) / 2, 3)
+
+half = half_pattern(MAIN_PAIRS // 2, AUX_PAIRS // 2)
+pattern = half + half[::-1]
+main_gates = 2 * len(pattern) + 2
+main_nets = ["low"] + ["low" if j % 2 else "high" for j in range(1, main_gates)] + ["low"]
+flipped_nets = ["high" if net == "low" else "low" for net in main_nets]
+main_pads = [(1 + 2 * p, "top" if kind == "main" else "bottom") for p, kind in enumerate(pattern)]
+cas_gates = 2 * CAS_PAIRS
+cas_nets = ["high" if j % 2 else "low" for j in range(cas_gates + 1)]
+cas_pads = [(2 * p, "top" if p % 2 == 0 else "bottom") for p in range(CAS_PAIRS)]
+
+cas_rows = [ROW_PITCH * k for k in range(CAS_ROWS)]
+main_rows = [ROW_PITCH * (CAS_ROWS + k) for k in range(MAIN_ROWS)]
+for y0 in cas_rows:
+    row(CAS_X0, y0, range(cas_gates), cas_nets, cas_pads, [])
+# odd main rows swap the vss and x buses, so that each gate bus runs beside both nets alike
+for k, y0 in enumerate(main_rows):
+    row(0.0, y0, range(main_gates), flipped_nets if k % 2 else main_nets, main_pads, [0, main_gates - 1])
+
+# TAPS
+RAIL_L, RAIL_R = -4.0, ROW_LEN + 4.0
+tap_rows = [y0 - 1.05 for y0 in cas_rows + main_rows] + [ROW_PITCH * (CAS_ROWS + MAIN_ROWS) - 1.05]
+for yc in tap_rows:
+    tap_strip(RAIL_L, RAIL_R, yc)
+for rx in (RAIL_L, RAIL_R - 0.41):
+    box(TAP, rx, tap_rows[0] - 0.145, rx + 0.41, tap_rows[-1] + 0.145)
+    box(PSDM, rx - 0.125, tap_rows[0] - 0.27, rx + 0.535, tap_rows[-1] + 0.27)
+    box(LI, rx + 0.12, tap_rows[0], rx + 0.29, tap_rows[-1])
+    box(MET1, rx, tap_rows[0], rx + 0.41, tap_rows[-1])
+    for a, b in zip(tap_rows, tap_rows[1:]):
+        cuts(LICON, rx + 0.12, a + 0.5, rx + 0.29, b - 0.5, 0.17, 0.17)
+        cuts(MCON, rx + 0.12, a + 0.5, rx + 0.29, b - 0.5, 0.17, 0.19)
+
+# GATE BUSES AND TIES
+TIE_MAIN = (-1.6, -0.9)
+TIE_CAS = (-2.8, -2.1)
+
+
+def mirror(span):
+    return (ROW_LEN - span[1], ROW_LEN - span[0])
+
+
+for y0 in main_rows:
+    box(MET1, TIE_MAIN[0] - 0.05, y0 + 1.33, ROW_LEN + 0.3, y0 + 1.93)
+    via1(TIE_MAIN[0], y0 + 1.33, TIE_MAIN[1], y0 + 1.93)
+    aux_tie = mirror(TIE_MAIN)
+    box(MET1, -0.3, y0 - 0.73, aux_tie[1] + 0.05, y0 - 0.13)
+    via1(aux_tie[0], y0 - 0.73, aux_tie[1], y0 - 0.13)
+for y0 in cas_rows:
+    for bus in ((y0 + 1.33, y0 + 1.93), (y0 - 0.73, y0 - 0.13)):
+        box(MET1, TIE_CAS[0] - 0.05, bus[0], mirror(TIE_CAS)[1] + 0.05, bus[1])
+        for tie in (TIE_CAS, mirror(TIE_CAS)):
+            via1(tie[0], bus[0], tie[1], bus[1])
+box(MET2, TIE_MAIN[0], main_rows[0] + 1.33, TIE_MAIN[1], main_rows[-1] + 1.93)
+box(MET2, *mirror(TIE_MAIN)[:1], main_rows[0] - 0.73, mirror(TIE_MAIN)[1], main_rows[-1] - 0.13)
+GC_TOP = 63.0
+box(MET2, TIE_CAS[0], -2.0, TIE_CAS[1], GC_TOP)
+box(MET2, mirror(TIE_CAS)[0], cas_rows[0] - 0.73, mirror(TIE_CAS)[1], GC_TOP)
+
+# SOURCE AND DRAIN STRAPS
+# even straps carry vss over the main rows and rfout over the cascode rows, odd straps node x
+VSS_BAR = (45.6, 51.5)
+RFOUT_BAR = (-5.0, -1.6)
+straps = [XC + STRAP_PITCH * (k - 9) for k in range(19)]
+for k, sx in enumerate(straps):
+    x0, x1 = sx - STRAP_W / 2, sx + STRAP_W / 2
+    if k % 2:
+        box(MET3, x0, cas_rows[0] - 0.05, x1, main_rows[-1] + 1.2)
+        for y0 in cas_rows:
+            via2(x0, y0 + 0.05, x1, y0 + 0.50)
+        for r, y0 in enumerate(main_rows):
+            low = r % 2 == 1
+            via2(x0, y0 + (0.05 if low else 0.70), x1, y0 + (0.50 if low else 1.15))
+    else:
+        box(MET3, x0, RFOUT_BAR[1], x1, cas_rows[-1] + 1.2)
+        box(MET3, x0, main_rows[0], x1, VSS_BAR[0])
+        for y0 in cas_rows:
+            via2(x0, y0 + 0.70, x1, y0 + 1.15)
+        for r, y0 in enumerate(main_rows):
+            low = r % 2 == 0
+            via2(x0, y0 + (0.05 if low else 0.70), x1, y0 + (0.50 if low else 1.15))
+
+# vss bar over the top tap strip
+box(MET3, RAIL_L, VSS_BAR[0], RAIL_R, VSS_BAR[1])
+yc = tap_rows[-1]
+box(MET2, 0.5, yc - 0.15, ROW_LEN - 0.5, yc + 0.15)
+for sx in straps:
+    cuts(VIA2, sx - 0.5, yc - 0.1, sx + 0.5, yc + 0.1, 0.2, 0.2)
+for sx in straps[:-1]:
+    cuts(VIA1, sx + 0.7, yc - 0.075, sx + 1.7, yc + 0.075, 0.15, 0.17)
+box(MET3, 0.0, RFOUT_BAR[0], ROW_LEN, RFOUT_BAR[1])
+
+
+# PRECISION RESISTORS
+def res_high_po(cx, y0, w, length):
+    """Vertical res_high_po leg; returns the met1 boxes of its bottom and top heads."""
+    head = 2.08
+    y1 = y0 + 2 * head + length
+    box(POLY, cx - w / 2, y0, cx + w / 2, y1)
+    box(POLYRES, cx - w / 2, y0 + head, cx + w / 2, y1 - head)
+    box(NPC, cx - w / 2 - 0.095, y0 - 0.095, cx + w / 2 + 0.095, y1 + 0.095)
+    box(PSDM, cx - w / 2 - 0.11, y0 - 0.11, cx + w / 2 + 0.11, y1 + 0.11)
+    rpm = 0.29 if w < 1 else 0.2
+    box(RPM, cx - w / 2 - rpm, y0 - 0.2, cx + w / 2 + rpm, y1 + 0.2)
+    slots = 1 if w < 1 else 8
+    heads = []
+    for ya, yb in ((y0, y0 + head), (y1 - head, y1)):
+        for s in range(slots):
+            sx = cx + (s - (slots - 1) / 2) * 0.71
+            box(LICON, sx - 0.095, max(ya, y0 + 0.08), sx + 0.095, min(yb, y1 - 0.08))
+        box(LI, cx - w / 2, ya - (0 if ya == y0 else 0.08), cx + w / 2, yb + (0.08 if ya == y0 else 0))
+        m1 = (cx - w / 2 + 0.05, ya + (0.06 if ya == y0 else -0.025),
+              cx + w / 2 - 0.05, yb + (0.025 if ya == y0 else -0.06))
+        box(MET1, *m1)
+        cuts(MCON, m1[0], m1[1], m1[2], m1[3], 0.17, 0.19, 0.03 if w < 1 else 0.06, 0.06)
+        heads.append(m1)
+    return heads
+
+
+# Magic reads the body of a res_high_po as 0.16 um shorter than its marker, so a 0.5 um leg
+# fails the 0.35 um minimum; the damping legs are drawn 0.51 um long, which adds 0.6% to 25 ohm
+LEG_PITCH = 7.0
+DAMP_L = 0.51
+
+# input load: four legs from rfin down to the vss bar
+RIN_Y0 = 49.0
+RFIN_STACK = (57.0, 58.8)
+rin_heads = [res_high_po(XC + (k - 1.5) * LEG_PITCH, RIN_Y0, 5.73, 5.77) for k in range(4)]
+for bottom, top_head in rin_heads:
+    via1(bottom[0], bottom[1], bottom[2], bottom[3])
+    via2(bottom[0], bottom[1], bottom[2], bottom[3])
+    via1(top_head[0], top_head[1], top_head[2], top_head[3])
+left, right = rin_heads[0][1][0], rin_heads[-1][1][2]
+via2(left, RFIN_STACK[0], right, RFIN_STACK[1])
+via3(left, RFIN_STACK[0], right, RFIN_STACK[1])
+for bottom, top_head in rin_heads:
+    via4(top_head[0] + 0.5, RFIN_STACK[0], top_head[2] - 0.5, RFIN_STACK[1])
+
+# output damping: four short legs from the rfout bar down to the damping capacitor
+DAMP_Y0 = -12.2
+damp_heads = [res_high_po(XC + (k - 1.5) * LEG_PITCH, DAMP_Y0, 5.73, DAMP_L) for k in range(4)]
+left, right = damp_heads[0][0][0], damp_heads[-1][0][2]
+for bottom, top_head in damp_heads:
+    via1(*top_head)
+    via2(*top_head)
+    via1(*bottom)
+    via2(*bottom)
+box(MET3, left, damp_heads[0][1][1], right, RFOUT_BAR[1])
+box(MET3, left, damp_heads[0][0][1], right, damp_heads[0][0][3])
+via3(left, damp_heads[0][0][1], right, damp_heads[0][0][3])
+
+# gate bias resistors beside the ties
+RB_L, RB_W = 16.0, 0.69
+rbm = res_high_po(-6.0, 16.0, RB_W, RB_L)
+rbc = res_high_po(-8.3, -2.0, RB_W, RB_L)
+rba = res_high_po(ROW_LEN + 6.0, 16.0, RB_W, RB_L)
+
+
+# MIM CAPACITORS
+def mim(x0, y0, side):
+    """One MIM unit: capm with its top contact array; plates are drawn by the caller."""
+    box(CAPM, x0, y0, x0 + side, y0 + side)
+    cuts(VIA3, x0, y0, x0 + side, y0 + side, 0.2, 0.8, 0.5)
+    return (x0, y0, x0 + side, y0 + side)
+
+
+def mim_bank(x0, y0, side, columns, rows):
+    units = [mim(x0 + c * (side + CAP_GAP), y0 + r * (side + CAP_GAP), side)
+             for c in range(columns) for r in range(rows)]
+    x1 = x0 + columns * side + (columns - 1) * CAP_GAP
+    y1 = y0 + rows * side + (rows - 1) * CAP_GAP
+    box(MET3, x0 - 0.14, y0 - 0.14, x1 + 0.14, y1 + 0.14)
+    box(MET4, x0, y0, x1, y1)
+    return units, (x0, y0, x1, y1)
+
+
+# DC blocks: top plates on the gates and bottom plates on rfin, so that the bottom plate's
+# substrate capacitance loads the input rather than the gate divisions; mirrored about the stage
+DC_Y0 = -12.0
+DC_EDGE = 10.14
+main_units, main_box = mim_bank(-DC_EDGE - 2 * MAIN_SIDE - CAP_GAP, DC_Y0, MAIN_SIDE, 2, 4)
+aux_units, aux_box = mim_bank(ROW_LEN + DC_EDGE, DC_Y0, AUX_SIDE, 2, 4)
+GATE_TONGUE = (34.0, 38.0)
+RFIN_TONGUE = (56.7, 59.3)
+GATE_DROP = 6.4
+box(MET4, main_box[2], GATE_TONGUE[0], -GATE_DROP + 2.0, GATE_TONGUE[1])
+via3(-GATE_DROP, GATE_TONGUE[0], -GATE_DROP + 2.0, GATE_TONGUE[1])
+box(MET3, -GATE_DROP, GATE_TONGUE[0], TIE_MAIN[1], GATE_TONGUE[1])
+via2(TIE_MAIN[0], GATE_TONGUE[0], TIE_MAIN[1], GATE_TONGUE[1])
+via2(rbm[1][0], rbm[1][1], rbm[1][2], rbm[1][3])
+via1(rbm[1][0], rbm[1][1], rbm[1][2], rbm[1][3])
+box(MET4, ROW_LEN + GATE_DROP - 2.0, GATE_TONGUE[0], aux_box[0], GATE_TONGUE[1])
+via3(ROW_LEN + GATE_DROP - 2.0, GATE_TONGUE[0], ROW_LEN + GATE_DROP, GATE_TONGUE[1])
+box(MET3, mirror(TIE_MAIN)[0], GATE_TONGUE[0], ROW_LEN + GATE_DROP, GATE_TONGUE[1])
+via2(mirror(TIE_MAIN)[0], GATE_TONGUE[0], mirror(TIE_MAIN)[1], GATE_TONGUE[1])
+via2(rba[1][0], rba[1][1], rba[1][2], rba[1][3])
+via1(rba[1][0], rba[1][1], rba[1][2], rba[1][3])
+box(MET3, main_box[2], RFIN_TONGUE[0], -7.0, RFIN_TONGUE[1])
+via3(-8.8, RFIN_TONGUE[0], -7.0, RFIN_TONGUE[1])
+via4(-8.8, RFIN_TONGUE[0], -7.0, RFIN_TONGUE[1])
+box(MET3, ROW_LEN + 7.0, RFIN_TONGUE[0], aux_box[0], RFIN_TONGUE[1])
+via3(ROW_LEN + 7.0, RFIN_TONGUE[0], ROW_LEN + 8.8, RFIN_TONGUE[1])
+via4(ROW_LEN + 7.0, RFIN_TONGUE[0], ROW_LEN + 8.8, RFIN_TONGUE[1])
+box(MET5, -8.8, RFIN_TONGUE[0], ROW_LEN + 8.8, RFIN_TONGUE[1])
+
+# auxiliary gate trim: the gate wiring is drawn alike for both gates, so it loads the smaller
+# main block the more; a poly plate on the auxiliary gate (about 11 fF to substrate) restores
+# the ratio of the two blocks and keeps the extracted divisions as close as the schematic's
+TRIM = (ROW_LEN + 7.2, ROW_LEN + 9.0)
+box(POLY, TRIM[0], 0.0, TRIM[1], 37.6)
+cuts(LICON, TRIM[0], 36.9, TRIM[1], 37.5, 0.17, 0.17, 0.08)
+box(NPC, TRIM[0] - 0.1, 36.7, TRIM[1] + 0.1, 37.7)
+box(LI, TRIM[0], 36.8, TRIM[1], 37.6)
+box(MET1, TRIM[0], 36.8, TRIM[1], 37.6)
+cuts(MCON, TRIM[0], 36.8, TRIM[1], 37.6, 0.17, 0.19, 0.06)
+via1(TRIM[0], 36.8, TRIM[1] - 0.3, 37.6)
+via2(TRIM[0], 36.8, TRIM[1] - 0.3, 37.6)
+via3(TRIM[0], 36.8, TRIM[1] - 0.3, 37.6)
+
+# cascode gate resistor head onto the cascode tie
+via1(rbc[0][0], rbc[0][1], rbc[0][2], rbc[0][3])
+box(MET2, rbc[0][0], -1.4, TIE_CAS[1], -0.9)
+
+# cascode bypass: 2 x 2 above the stage, top plate reached from both cascode ties
+BYP_Y0 = 60.5
+bypass_units, bypass_box = mim_bank(XC - BYPASS_SIDE - CAP_GAP / 2, BYP_Y0, BYPASS_SIDE, 2, 2)
+for tie in (TIE_CAS, mirror(TIE_CAS)):
+    via2(tie[0] - 0.2, GC_TOP - 2.0, tie[1] + 0.2, GC_TOP)
+    via3(tie[0] - 0.2, GC_TOP - 2.0, tie[1] + 0.2, GC_TOP)
+box(MET4, TIE_CAS[0] - 0.2, GC_TOP - 2.0, mirror(TIE_CAS)[1] + 0.2, GC_TOP)
+
+# damping capacitor: top plate on damp, bottom plate on vss, fed by side straps from the vss bar
+damp_units, damp_box = mim_bank(XC - DAMP_SIDE / 2, -41.0, DAMP_SIDE, 1, 1)
+box(MET4, XC - 2.5, damp_box[3], XC + 2.5, damp_heads[0][0][3])
+box(MET3, RAIL_L + 0.2, damp_box[3] - 2.0, RAIL_R - 0.2, damp_box[3] + 0.14)
+SIDE = (RAIL_L + 0.2, -1.0)
+for span in (SIDE, mirror(SIDE)):
+    box(MET4, span[0], damp_box[3] - 2.0, span[1], VSS_BAR[1] - 0.2)
+    via3(span[0], damp_box[3] - 2.0, span[1], damp_box[3])
+    via3(span[0], VSS_BAR[0], span[1], VSS_BAR[1] - 0.2)
+
+# PORTS
+pins = {
+    "rfin": port(MET5, XC - 1.0, RFIN_TONGUE[0], XC + 1.0, RFIN_TONGUE[1], "rfin"),
+    "rfout": port(MET3, XC - 1.0, RFOUT_BAR[0], XC + 1.0, RFOUT_BAR[1], "rfout"),
+    "nbm": port(MET1, *rbm[0], "nbm"),
+    "nba": port(MET1, *rba[0], "nba"),
+    "nbc": port(MET1, *rbc[1], "nbc"),
+    "bypass": port(MET3, XC - 1.0, bypass_box[1] - 0.14, XC + 1.0, bypass_box[1] + 0.5, "bypass"),
+    "vss": port(MET3, XC - 1.0, VSS_BAR[1] - 1.0, XC + 1.0, VSS_BAR[1], "vss"),
+}
+
+# STRAP LENGTHS
+# drawn Manhattan lengths that the level above turns into inductance at 1 nH/mm
+sources = [(XC, y0 + (0.275 if r % 2 == 0 else 0.925)) for r, y0 in enumerate(main_rows)]
+source_centre = (XC, sum(y for _, y in sources) / len(sources))
+plates = [((u[0] + u[2]) / 2, (u[1] + u[3]) / 2) for u in bypass_units]
+plate_centre = (sum(x for x, _ in plates) / 4, sum(y for _, y in plates) / 4)
+
+
+def manhattan(a, b):
+    return abs(a[0] - b[0]) + abs(a[1] - b[1])
+
+
+bypass_loop = manhattan(plate_centre, pins["bypass"]) + manhattan(pins["bypass"], pins["vss"]) \
+    + manhattan(pins["vss"], source_centre)
+source_return = manhattan(source_centre, pins["vss"])
+bbox = top.dbbox()
+print(f"bypass_loop_um = {bypass_loop:.1f}")
+print(f"source_return_um = {source_return:.1f}")
+print(f"core_area_um2 = {bbox.width() * bbox.height():.0f}  ({bbox.width():.2f} x {bbox.height():.2f} um)")
+
+gds = sys.argv[1] if len(sys.argv) > 1 else "build/gds/wralin_core.gds"
+layout.write(gds)
+
+# PICTURE
+# cut layers are left out: their dense arrays turn the picture grey and bloat the file
+if len(sys.argv) > 2:
+    import os
+
+    import klayout.lay as lay
+
+    view = lay.LayoutView()
+    view.load_layout(gds, True)
+    view.load_layer_props(os.path.join(os.environ["PDK_ROOT"], "sky130A/libs.tech/klayout/tech/sky130A.lyp"))
+    cut_layers = {LICON, MCON, VIA1, VIA2, VIA3, VIA4, NPC, NSDM, PSDM}
+    shown = {DIFF, TAP, POLY, LI, MET1, MET2, MET3, MET4, MET5, CAPM, RPM}
+    node = view.begin_layers()
+    while not node.at_end():
+        props = node.current()
+        spec = (props.source_layer, props.source_datatype)
+        props.visible = spec in shown and spec not in cut_layers
+        view.set_layer_properties(node, props)
+        node.next()
+    view.set_config("background-color", "#ffffff")
+    view.max_hier()
+    view.zoom_fit()
+    view.save_image(sys.argv[2], 1000, 880)
