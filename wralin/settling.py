@@ -48,6 +48,32 @@ def window_mean(t, x, start, stop):
     return float(np.trapezoid(values, times) / (stop - start))
 
 
+def drift(t, x, start, stop):
+    """Peak-to-peak excursion of x over [start, stop], ends interpolated."""
+    t, x = trace(t, x)
+    if not stop > start:
+        raise ValueError(f"empty window [{start}, {stop}]")
+    if start < t[0] or stop > t[-1]:
+        raise ValueError(f"window [{start}, {stop}] outside data [{t[0]}, {t[-1]}]")
+    inside = (t > start) & (t < stop)
+    values = np.concatenate(([np.interp(start, t, x)], x[inside], [np.interp(stop, t, x)]))
+    return float(values.max() - values.min())
+
+
+def final_level(t, x, start, stop, fraction):
+    """Mean of x over [start, stop], refused when x moves there by more than fraction of it."""
+    if not fraction > 0:
+        raise ValueError(f"fraction {fraction} is not positive")
+    level = window_mean(t, x, start, stop)
+    moved = drift(t, x, start, stop)
+    if moved > fraction * abs(level):
+        raise ValueError(
+            f"moves by {moved:g} ({100 * moved / abs(level):.3g}% of {level:g}) in [{start:g}, {stop:g}], "
+            f"over the {100 * fraction:g}% limit: not final"
+        )
+    return level
+
+
 def running_mean(t, x, period):
     """Mean of x over the period that ends at each sample, from the first full period on."""
     t, x = trace(t, x)
