@@ -44,8 +44,8 @@ CROSSINGS := ss_hot_low ff_hot_low ff_hot_passives_high ss_cold_passives_low
 crossings: logic extracted $(VENV)/ready
 	mkdir -p build/crossings
 	for corner in $(CROSSINGS); do for bench in sparam wake twotone; do echo $$bench $$corner; done; done | \
-	  xargs -P 4 -n 2 sh -c 'signoff sim benches/crossings.toml $$0 --corner $$1 --samples 0 \
-	    > build/crossings/$$0.$$1.log 2>&1; echo "$$0 $$1: exit $$?"'
+	  xargs -P 4 -n 2 sh -c 'signoff sim benches/crossings.toml $$0 -j 1 --corner $$1 --samples 0 \
+	    --out build/crossings/$$0.$$1 > build/crossings/$$0.$$1.log 2>&1; echo "$$0 $$1: exit $$?"'
 	grep -h "^row\|: " build/crossings/*.log
 
 clean:

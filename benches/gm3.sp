@@ -2,7 +2,6 @@ Wralin gm3: unit finger of nfet_01v8 swept at the stage's drain voltage
 
 .include corner.spice
 
-.param vds=0.75
 .param wunit=1.2
 
 vg g 0 0

@@ -17,8 +17,8 @@ SOURCE_AMPLITUDE = math.sqrt(8 * 50 * 10e-6)   # -20 dBm available a tone from 5
 SETTLE, RECORD, STEP = 60e-9, 100e-9, 4e-12
 IBIAS = 50e-6
 CODES = range(32)
-# Code that the tt search picks on the schematic; the stretch row holds it at every corner.
-FIXED_CODE = 19
+# code with the best worst-corner IMD3 in the extracted searches, held by the stretch row
+FIXED_CODE = 12
 # Sweep-source gain for reading each gate resistor, 8 mV across 8 kohm at 10 mV of sweep
 PROBE_GAIN, PROBE_STEP = 1e-4, 0.01
 
@@ -84,9 +84,13 @@ def write_deck(folder):
 
 def probes(netlist):
     """Names of the cascode node and the cascode device, in the schematic or in the flat extraction."""
-    if not defined(netlist, "wralin_core"):
+    body = re.search(r"^\s*\.subckt\s+wralin_core\s.*?^\s*\.ends", netlist, re.I | re.M | re.S)
+    if body is None:
+        raise ValueError("the netlist defines no wralin_core")
+    body = body.group(0)
+    # The schematic core holds the stage as an instance of wralin_mgtr; the extraction is flat.
+    if re.search(r"^\s*xstage\s.*\swralin_mgtr\s*$", body, re.I | re.M):
         return {"x": "xdut.xcore.xstage.x", "cascode": "xdut.xcore.xstage.xcas"}
-    body = re.search(r"^\s*\.subckt\s+wralin_core\s.*?^\s*\.ends", netlist, re.I | re.M | re.S).group(0)
     # The cascode is the one nfet whose drain is the output.
     cascodes = re.findall(r"^\s*(x\S+)\s+rfout\s+\S+\s+\S+\s+\S+\s+sky130_fd_pr__nfet_01v8\s", body, re.I | re.M)
     if len(cascodes) != 1:

@@ -59,18 +59,20 @@ xvbmpd vbm bias_enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 p
 
 * CASCODE GATES
 * Each stack is a diode at the cascode's density over a resistor, so a cascode gate sits at VGS3
-* plus 0.4 V and the main drain x stays near 0.44 V whatever VDD is. The replica's own stack keeps
-* VBM still while the main stack charges the cascode's bypass when CAS_EN rises.
+* plus the resistor's drop and the main drain x is that drop, 0.64 V at tt. The feed pfets leave
+* saturation at 1.62 V, so x then follows VDD down (0.54 V at ss_cold); the replica's drain follows
+* alike. With x at 0.44 V the stage lost 4.9 dB of IMD3 at tt. The replica's own stack keeps VBM
+* still while the main stack charges the cascode's bypass when CAS_EN rises.
 xpvbcr vbcr vbpc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xcasdr vbcr vbcr vbcrs vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 nf=1 ad=0.348 as=0.348 pd=2.98 ps=2.98
-xrvbcr1 vbcrs vbcr2 vss sky130_fd_pr__res_high_po w=0.69 l=21.3
-xrvbcr2 vbcr2 vbcr3 vss sky130_fd_pr__res_high_po w=0.69 l=21.3
-xrvbcr3 vbcr3 vss vss sky130_fd_pr__res_high_po w=0.69 l=21.3
+xrvbcr1 vbcrs vbcr2 vss sky130_fd_pr__res_high_po w=0.69 l=35
+xrvbcr2 vbcr2 vbcr3 vss sky130_fd_pr__res_high_po w=0.69 l=35
+xrvbcr3 vbcr3 vss vss sky130_fd_pr__res_high_po w=0.69 l=35
 xvbcrpd vbcr bias_enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * 37.5 uA delivers the bypass's 7 pC in 0.2 us
 xpvbc vbc vbpc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=1 nf=2 ad=3.48 as=6.96 pd=25.58 ps=51.16
 xcasd vbc vbc vbcs vss sky130_fd_pr__nfet_01v8 w=3.6 l=0.15 nf=3 ad=0.522 as=0.696 pd=5.38 ps=7.16
-xrvbc vbcs vss vss sky130_fd_pr__res_high_po w=0.69 l=21.3
+xrvbc vbcs vss vss sky130_fd_pr__res_high_po w=0.69 l=35
 xvbcpd vbc bias_enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * CHARGE PATH

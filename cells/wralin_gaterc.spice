@@ -11,11 +11,9 @@ xrin4 rfin vss vss sky130_fd_pr__res_high_po w=5.73 l=5.77
 
 * DC BLOCKS
 * 9.31 pF on the main gate and 10.9 pF on the auxiliary gate hold both gates at one division of
-* RFIN at 900 MHz, 20 times the 0.46 and 0.55 pF that the gates present there; each block is
-* eight units under the kit's 30 um MIM side, and the blocks are 0.95% above and below their
-* former values to pull the divisions together at ss_cold, where the auxiliary gate presents
-* the smaller load for its block; top plates on the gates, so that the bottom plates' substrate
-* capacitance loads RFIN instead
+* RFIN at 900 MHz, at about 17 times the gate's own load once drawn. Top plates go on the gates, so
+* the bottom plates' substrate capacitance loads RFIN instead. Eight units keep each under the
+* kit's 30 um MIM side.
 xccm1 gm rfin sky130_fd_pr__cap_mim_m3_1 w=23.97 l=23.97
 xccm2 gm rfin sky130_fd_pr__cap_mim_m3_1 w=23.97 l=23.97
 xccm3 gm rfin sky130_fd_pr__cap_mim_m3_1 w=23.97 l=23.97

@@ -3,41 +3,43 @@
 .subckt wralin_trim vbm vba itrim t0 t1 t2 t3 t4 bias_en vdd vss
 
 * LADDER
-* 4.2 kohm sets the least dVGS to 0.21 V at 50 uA, so the trim works the gentle side of the
-* auxiliary device's gm'' peak. Only at ff_hot does the steep null below the peak reach code 1.
-xroffset vbm tap0 vss sky130_fd_pr__res_high_po w=1.41 l=16.93
-* 120 ohm steps give 6 mV at 50 uA, 0.40 V at code 31
-xrstep0 tap0 tap1 vss sky130_fd_pr__res_high_po w=5.73 l=0.84
-xrstep1 tap1 tap2 vss sky130_fd_pr__res_high_po w=5.73 l=0.84
-xrstep2 tap2 tap3 vss sky130_fd_pr__res_high_po w=5.73 l=0.84
-xrstep3 tap3 tap4 vss sky130_fd_pr__res_high_po w=5.73 l=0.84
-xrstep4 tap4 tap5 vss sky130_fd_pr__res_high_po w=5.73 l=0.84
-xrstep5 tap5 tap6 vss sky130_fd_pr__res_high_po w=5.73 l=0.84
-xrstep6 tap6 tap7 vss sky130_fd_pr__res_high_po w=5.73 l=0.84
-xrstep7 tap7 tap8 vss sky130_fd_pr__res_high_po w=5.73 l=0.84
-xrstep8 tap8 tap9 vss sky130_fd_pr__res_high_po w=5.73 l=0.84
-xrstep9 tap9 tap10 vss sky130_fd_pr__res_high_po w=5.73 l=0.84
-xrstep10 tap10 tap11 vss sky130_fd_pr__res_high_po w=5.73 l=0.84
-xrstep11 tap11 tap12 vss sky130_fd_pr__res_high_po w=5.73 l=0.84
-xrstep12 tap12 tap13 vss sky130_fd_pr__res_high_po w=5.73 l=0.84
-xrstep13 tap13 tap14 vss sky130_fd_pr__res_high_po w=5.73 l=0.84
-xrstep14 tap14 tap15 vss sky130_fd_pr__res_high_po w=5.73 l=0.84
-xrstep15 tap15 tap16 vss sky130_fd_pr__res_high_po w=5.73 l=0.84
-xrstep16 tap16 tap17 vss sky130_fd_pr__res_high_po w=5.73 l=0.84
-xrstep17 tap17 tap18 vss sky130_fd_pr__res_high_po w=5.73 l=0.84
-xrstep18 tap18 tap19 vss sky130_fd_pr__res_high_po w=5.73 l=0.84
-xrstep19 tap19 tap20 vss sky130_fd_pr__res_high_po w=5.73 l=0.84
-xrstep20 tap20 tap21 vss sky130_fd_pr__res_high_po w=5.73 l=0.84
-xrstep21 tap21 tap22 vss sky130_fd_pr__res_high_po w=5.73 l=0.84
-xrstep22 tap22 tap23 vss sky130_fd_pr__res_high_po w=5.73 l=0.84
-xrstep23 tap23 tap24 vss sky130_fd_pr__res_high_po w=5.73 l=0.84
-xrstep24 tap24 tap25 vss sky130_fd_pr__res_high_po w=5.73 l=0.84
-xrstep25 tap25 tap26 vss sky130_fd_pr__res_high_po w=5.73 l=0.84
-xrstep26 tap26 tap27 vss sky130_fd_pr__res_high_po w=5.73 l=0.84
-xrstep27 tap27 tap28 vss sky130_fd_pr__res_high_po w=5.73 l=0.84
-xrstep28 tap28 tap29 vss sky130_fd_pr__res_high_po w=5.73 l=0.84
-xrstep29 tap29 tap30 vss sky130_fd_pr__res_high_po w=5.73 l=0.84
-xrstep30 tap30 itrim vss sky130_fd_pr__res_high_po w=5.73 l=0.84
+* The a3 null moves up the codes with temperature and down with the resistor corner, from near
+* code 7 (ff, 85 C, high resistors) to near code 24 (ss, 85 C, 1.62 V), and mismatch adds about
+* 3.5 codes either way. 3.4 kohm and 143 ohm steps keep all of it inside codes 4 to 27. At ff_hot
+* a second, steep null below the auxiliary device's gm'' peak lies near code 3.
+xroffset vbm tap0 vss sky130_fd_pr__res_high_po w=1.41 l=13.85
+* 143 ohm steps give 7.1 mV at 50 uA, 0.39 V at code 31
+xrstep0 tap0 tap1 vss sky130_fd_pr__res_high_po w=5.73 l=1.27
+xrstep1 tap1 tap2 vss sky130_fd_pr__res_high_po w=5.73 l=1.27
+xrstep2 tap2 tap3 vss sky130_fd_pr__res_high_po w=5.73 l=1.27
+xrstep3 tap3 tap4 vss sky130_fd_pr__res_high_po w=5.73 l=1.27
+xrstep4 tap4 tap5 vss sky130_fd_pr__res_high_po w=5.73 l=1.27
+xrstep5 tap5 tap6 vss sky130_fd_pr__res_high_po w=5.73 l=1.27
+xrstep6 tap6 tap7 vss sky130_fd_pr__res_high_po w=5.73 l=1.27
+xrstep7 tap7 tap8 vss sky130_fd_pr__res_high_po w=5.73 l=1.27
+xrstep8 tap8 tap9 vss sky130_fd_pr__res_high_po w=5.73 l=1.27
+xrstep9 tap9 tap10 vss sky130_fd_pr__res_high_po w=5.73 l=1.27
+xrstep10 tap10 tap11 vss sky130_fd_pr__res_high_po w=5.73 l=1.27
+xrstep11 tap11 tap12 vss sky130_fd_pr__res_high_po w=5.73 l=1.27
+xrstep12 tap12 tap13 vss sky130_fd_pr__res_high_po w=5.73 l=1.27
+xrstep13 tap13 tap14 vss sky130_fd_pr__res_high_po w=5.73 l=1.27
+xrstep14 tap14 tap15 vss sky130_fd_pr__res_high_po w=5.73 l=1.27
+xrstep15 tap15 tap16 vss sky130_fd_pr__res_high_po w=5.73 l=1.27
+xrstep16 tap16 tap17 vss sky130_fd_pr__res_high_po w=5.73 l=1.27
+xrstep17 tap17 tap18 vss sky130_fd_pr__res_high_po w=5.73 l=1.27
+xrstep18 tap18 tap19 vss sky130_fd_pr__res_high_po w=5.73 l=1.27
+xrstep19 tap19 tap20 vss sky130_fd_pr__res_high_po w=5.73 l=1.27
+xrstep20 tap20 tap21 vss sky130_fd_pr__res_high_po w=5.73 l=1.27
+xrstep21 tap21 tap22 vss sky130_fd_pr__res_high_po w=5.73 l=1.27
+xrstep22 tap22 tap23 vss sky130_fd_pr__res_high_po w=5.73 l=1.27
+xrstep23 tap23 tap24 vss sky130_fd_pr__res_high_po w=5.73 l=1.27
+xrstep24 tap24 tap25 vss sky130_fd_pr__res_high_po w=5.73 l=1.27
+xrstep25 tap25 tap26 vss sky130_fd_pr__res_high_po w=5.73 l=1.27
+xrstep26 tap26 tap27 vss sky130_fd_pr__res_high_po w=5.73 l=1.27
+xrstep27 tap27 tap28 vss sky130_fd_pr__res_high_po w=5.73 l=1.27
+xrstep28 tap28 tap29 vss sky130_fd_pr__res_high_po w=5.73 l=1.27
+xrstep29 tap29 tap30 vss sky130_fd_pr__res_high_po w=5.73 l=1.27
+xrstep30 tap30 itrim vss sky130_fd_pr__res_high_po w=5.73 l=1.27
 
 * SELECT DECODE
 * Both selects of every bit stay low while bias_en is low. Every nfet of the tree is then open,

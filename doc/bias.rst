@@ -4,7 +4,8 @@ Bias side of the macro
 The stage's three gates take their DC bias from a replica of the main device, a trim ladder below
 it and a set of enable switches. IBIAS (50 uA from the board) is copied by long-channel mirrors
 into the replica, into the ladder and into the two cascode-gate stacks, so Iq follows IBIAS and
-not the supply. All figures in this note come from the schematic.
+not the supply. The bias blocks are simulated from their schematics and the core from its merged extraction.
+Each figure below names its run.
 
 Bias scheme
 -----------
@@ -17,16 +18,18 @@ leaves the board's pfet source in saturation down to 1.62 V. Copies of that diod
   of the mirror sees VDD.
 - six pfet units (150 uA) into VBM. The ladder hangs from VBM and an nfet copy of IBIAS sinks
   ITRIM (50 uA) at its foot, so the replica carries exactly 2 x IBIAS and the ladder drop is
-  ITRIM x R(code) as before. The ladder's resistors are unchanged.
+  ITRIM x R(code).
 - a replica of two unit fingers of M1 under six fingers of the cascode, diode-connected at VBM.
   M1 has 240 fingers, so it carries 120 times the replica current, 12 mA at 50 uA a finger.
-- two cascode-gate stacks, each a diode at the cascode's density over a resistor carrying 0.4 V.
-  The cascode gates then sit at VGS3 + 0.4 V and node x near 0.43 V at every supply. One stack
+- two cascode-gate stacks, each a diode at the cascode's density over a resistor. The cascode
+  gates then sit at VGS3 plus the resistor's drop, and node x at about that drop, 0.64 V at tt.
+  At 1.62 V the stacks' pfet feeds leave saturation and x follows VDD down (0.54 V at ss_cold).
+  One stack
   (12.5 uA) serves the replica's cascode alone, the other (37.5 uA) drives VBC for M3. Keeping
   them apart leaves VBM untouched when M3's gate bypass draws its charge at CAS_EN.
 
 Two replica fingers cut the replica's share of the Iq spread under mismatch by about a factor of
-1.4 against one finger, for 50 uA more. The bias and ladder current is 0.291 mA at tt (IBIAS included), under
+1.4 against one finger, for 50 uA more. The bias and ladder current is 0.285 mA at tt (IBIAS included), under
 the 0.3 mA budget.
 
 .. list-table:: Blocks and ports
@@ -40,7 +43,7 @@ the 0.3 mA budget.
      - IBIAS mirrors, replica, ladder sink, cascode-gate stacks, charge path
    * - wralin_trim
      - vbm vba itrim t0 t1 t2 t3 t4 bias_en vdd vss
-     - ladder (4.2 kohm and 31 x 120 ohm), five-level tap tree of transmission gates
+     - ladder (3.6 kohm and 31 x 120 ohm at tt), five-level tap tree of transmission gates
    * - wralin_gatesw
      - vbm vba vbc nbm nba nbc bias_en aux_en cas_en vdd vss
      - series switches to the gate resistors and their pull-downs
@@ -69,7 +72,7 @@ off when CAS_EN rises.
 The auxiliary gate path is the slowest. At ss_cold and code 0 it is the ladder above the tap
 with the tap tree (6.0 kohm), the series switch (0.5 kohm), the 8 kohm gate resistor and VBM's
 own impedance, against about 12.7 pF. Its time constant reads about 0.2 us from the waveform,
-above the 150 ns target, and most of it is the ladder's 4.2 kohm offset and the gate resistor,
+above the 150 ns target, and most of it is the ladder's offset and the gate resistor,
 which this block does not set. The main gate settles with about 0.12 us and the cascode gate
 with about 0.11 us after the 0.2 us that the VBC stack needs to deliver the bypass's charge.
 Iq still enters its 2% band well inside 1.5 us at ss_cold and code 0 (table below).
@@ -86,6 +89,10 @@ than 0.5% of Iq in the last microsecond before EN falls.
 Figures
 -------
 
+The wake figures come from the final bias with the extracted core. The operating points come from
+the tt, ss_cold and ff_hot two-tone decks of the same runs, read with ``op`` at code 0 under
+``ngspice -b`` with the kit's ``ngbehavior=hsa``.
+
 .. list-table::
    :header-rows: 1
 
@@ -95,44 +102,52 @@ Figures
      - Run
    * - iq_ma at 1.62, 1.80, 1.98 V, code 0
      - tt
-     - 13.46, 13.78, 14.05 mA (-2.3%, +2.0%)
+     - 14.02, 14.36, 14.64 mA (-2.4%, +1.9%)
      - ``signoff sim signoff/wralin.toml wake --corner tt --at vdd=1.62,1.8,1.98``
    * - iq_ma at 1.62, 1.80, 1.98 V, code 31
      - tt
-     - 12.10, 12.38, 12.62 mA (-2.3%, +1.9%)
+     - 12.10, 12.40, 12.65 mA (-2.4%, +2.0%)
      - same run
    * - settle_us, code 0 and code 31
      - tt
-     - 1.038 us, 1.021 us
+     - 1.051 us, 1.042 us
      - same run, 1.8 V
    * - settle_us, code 0 and code 31
      - ss_cold
-     - 1.098 us, 1.063 us
-     - ``signoff sim signoff/wralin.toml wake --corner ss_cold``
+     - 1.107 us, 1.049 us
+     - ``signoff sim signoff/wralin.toml wake --corner ss_cold,ff_hot``
    * - settle_us, code 0 and code 31
      - ff_hot
-     - 0.909 us, 0.907 us
-     - ``signoff sim signoff/wralin.toml wake --corner ff_hot``
+     - 0.987 us, 0.993 us
+     - same run
    * - ipd_ua, code 0 and code 31
      - ff_hot
      - 2.42 uA, 2.68 uA
      - same run
    * - ipd_ua, code 0 and code 31
      - ss_cold
-     - 1.23 uA, 1.22 uA
-     - ``signoff sim signoff/wralin.toml wake --corner ss_cold``
+     - 1.23 uA, 1.23 uA
+     - same run
    * - M1 current, per finger, code 0
      - tt
-     - 11.95 mA, 49.8 uA
-     - operating point, build/bias_run/op_tt_0.sp (``ngspice -b``)
+     - 11.93 mA, 49.7 uA
+     - operating point of the tt two-tone deck
+   * - M1 current, per finger, code 0
+     - ss_cold, ff_hot
+     - 11.68 mA (48.6 uA), 12.18 mA (50.8 uA)
+     - operating points of those corners' decks
    * - node x (M1's drain-source voltage), code 0
-     - tt
-     - 0.432 V (0.406 V at 1.62 V, 0.451 V at 1.98 V, from op_tt_0_1v62.sp and op_tt_0_1v98.sp)
-     - same deck
+     - tt, ss_cold, ff_hot
+     - 0.629 V, 0.536 V, 0.623 V
+     - same decks
    * - bias and ladder current with IBIAS
      - tt
-     - 0.291 mA
-     - same deck, I(VDD) + IBIAS - I(M3)
+     - 0.285 mA
+     - tt deck, I(VDD) less I(M3) and the board reference's 50 uA
+
+The tap path figures below were taken with the ladder offset that the trim first had (4.1 kohm
+at tt). The tap tree is unchanged, and today's offset, 0.48 kohm shorter, moves VBA up by 24 mV
+at each code at tt.
 
 The tap path's resistance is the AC resistance at 1 Hz between the selected tap and VBA, with VBM
 held at its corner value and ITRIM sunk at the foot (build/bias_run/tap_CORNER_CODE.sp, run with
@@ -182,7 +197,5 @@ flows through the stacked M1 and M3, the logic and the switches only.
 Open points
 -----------
 
-- Node x is now 0.43 V, not the 0.75 V at which the gm'' record sweeps the unit finger, so the
-  gm'' points and the best code move. The trim search should be rerun on this bias.
 - The auxiliary gate path's time constant is about 0.2 us at ss_cold, over the 150 ns target.
-  A smaller gate resistor or a shorter ladder offset would bring it down.
+  Iq still settles 1.107 us after EN there at code 0, so we have not shortened it.

@@ -1,9 +1,11 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reviewers who had no part in it. The table keeps
-each finding with its fix and the bench or test that covers it. Figures quoted here are schematic
-figures at tt from ``signoff sim signoff/wralin.toml BENCH --corner tt``.
+The plan was reviewed before any design work by reviewers who had no part in it, and the first
+cut was reviewed again once every row was met on the schematic. The table keeps each finding
+(DR for the plan, RV for the first cut) with its fix and the bench or test that covers it. Unless a
+row says otherwise, its figures come from ``signoff sim signoff/wralin.toml BENCH --corner CORNER``,
+on the schematic for DR rows and on the extracted core for RV rows.
 
 .. list-table::
    :header-rows: 1
@@ -64,3 +66,63 @@ figures at tt from ``signoff sim signoff/wralin.toml BENCH --corner tt``.
      - Verification credibility
      - wake prints ``iq_ma`` and withholds ``settle_us`` unless READY rose and Iq is within 30 % of 14 mA. The settling measure refuses a flat trace.
      - wake and ``tests/test_settling.py``
+   * - RV-1
+     - At ss_cold the nfet-only tap tree measured 1.07 Mohm at VBA at code 0 and 228 kohm at code 10, and Iq took 2.53 us after EN to settle at code 10.
+     - Blocks iq_settling
+     - Tap tree of low-threshold transmission gates (20 um nfet, 60 um pfet). At ss_cold the tap path is 1.44 kohm at code 0 and 0.39 kohm at code 31 (schematic, AC at 1 Hz).
+     - wake at codes 0 and 31 at every corner, settle_us from 0.987 to 1.107 us (extracted core)
+   * - RV-2
+     - wake ran at code 19 only and took the final Iq from a trace that was still moving, so it read 1.56 us against a true 2.53 us.
+     - Hides a row failure
+     - wake runs codes 0 and 31 and prints settle_us for each. EN stays high for 4 us and a run is refused when its last microsecond drifts by more than 0.5 % of Iq.
+     - wake; ``tests/test_settling.py`` (drift, final level, spike, backward time, unequal lengths, edge outside the data)
+   * - RV-3
+     - The replica's cascode sat in triode at the ladder foot, so Iq rose from 13.0 to 14.7 mA over the supply range at tt and the best code moved by three codes.
+     - Loses margin
+     - Replica and M1 drains both held by cascode-gate stacks referred to VSS. At tt, code 0, Iq is 14.02, 14.36 and 14.64 mA at 1.62, 1.80 and 1.98 V (-2.4 % and +1.9 %), and 12.10, 12.40 and 12.65 mA at code 31.
+     - ``signoff sim signoff/wralin.toml wake --corner tt --at vdd=1.62,1.8,1.98``
+   * - RV-4
+     - The README and notes gave READY, the finger current, the stage drain, the gate load and the null voltages from older circuits.
+     - Cosmetic
+     - Every figure in the README and doc/ names its run and its source. The gm'' record now sweeps the unit finger at the main drain voltage that twotone prints at each corner.
+     - ``make gm3``; the README's results table
+   * - RV-5
+     - 13 of 49 single-line changes to the measurement code survived the tests, among them best_code without abs().
+     - Verification credibility
+     - Tests with a positive least abs(a3) in both orders, the fit's upper coverage and window, gm'' of one sign, the no-wake guard, backward time, unequal lengths, edges outside the data, non-finite S-parameters, "Timestep too small", and the benches' arithmetic (gain, power less IBIAS, the improvement's limits, READY). best_code without abs() now fails four tests.
+     - pytest (105 tests)
+   * - RV-6
+     - The transients ran through the DC search's sweep sources on a top rebuilt by the bench, so an edit of the analog top never reached twotone.
+     - Compliance and upkeep
+     - twotone instantiates the macro as ``cells/wralin.spice`` wires it. The DC search drives current around each gate resistor from two controlled sources held at 0 A in the transients, and mismatch samples skip the fixed-code and bypass transients.
+     - twotone
+   * - RV-7
+     - Ideal strap L and R in the core would fail LVS, and two substrate-tapping grounds would be shorted by Magic.
+     - Blocks LVS
+     - Straps end on the core's bypass and vss ports, with their estimates in the analog top from the drawn lengths (bypass loop 47.1 um, source return 15.1 um, printed by ``make layout``). Every body and tap returns to vss, and the bypass port carries MIM bottom plates only. sparam keeps the straps at twice the estimate (K at least 1.284, ff_hot).
+     - ``signoff run signoff/wralin_core.toml`` (LVS); sparam
+   * - RV-8
+     - Mismatch and ff_hot put the a3 sign change at codes 0 to 1, 1 to 2 and 27 to 28, outside codes 4 to 27.
+     - Loses IMD3 margin
+     - Ladder offset cut from 4.1 to 3.6 kohm (tt), which moves every null up four codes. Extracted, the null is at code 18.8 at tt, 10.0 at ss_cold and 18.8 at ff_hot, and from 15.7 to 22.6 over eight samples at tt, 6.6 to 13.7 at ss_cold and 16.0 to 22.1 at ff_hot. At ff_hot a second, steep null below the auxiliary device's gm'' peak lies at codes 1.6 to 4.5 (nominal and five of eight samples). It stays: moving it below code 0 would take the offset up by five codes and ss_cold's lowest null down to code 1.6. The search picks the least abs(a3) and chose the upper null in every ff_hot run.
+     - twotone prints null_code at every corner and sample; crossings (doc/crossings.rst)
+   * - RV-9
+     - Magic's 1,272 single fingers made the trim search about 80 times slower, so twotone on the extraction could not finish in CI.
+     - CI time beyond reach
+     - ``scripts/merge_fingers.py`` merges the parallel fingers into nf devices and keeps every capacitor. signoff takes the merged netlist as the core's extraction. An extracted twotone run at tt took 4 min 3 s on one thread.
+     - ``tests/test_merge_fingers.py``; CI wall time in the README
+   * - RV-11
+     - ITRIM cannot come out of VBM once the replica is fed by IBIAS alone.
+     - Blocks the Iq target
+     - ITRIM is its own copy of IBIAS, sourced into VBM by pfet units and sunk at the ladder foot by an nfet copy, so the replica carries exactly 2 x IBIAS.
+     - Supply sweep of Iq under RV-3; wake prints iq_ma
+   * - RV-12
+     - The whole auxiliary gate path had no budget. A 20 kohm tap budget gave a 0.46 us time constant and 1.85 to 2.2 us to settle at ss_cold, code 0.
+     - Blocks iq_settling at ss_cold
+     - Tap path under 3 kohm, and a charge path in the bias step that adds four pfet units and a second replica, so the DC blocks' charge comes at 250 uA. At ss_cold, code 0, Iq settles 1.107 us after EN (extracted core).
+     - wake at ss_cold
+   * - RV-14
+     - ``make twotone`` stopped with "No module named 'scipy'" on a machine without the packages.
+     - Blocks a new user
+     - The Makefile builds build/venv from requirements.txt for every target that runs Python and puts it first on the PATH. .ci/run calls ``make twotone`` and ``make check``.
+     - .ci/run on a clean clone with an empty HOME

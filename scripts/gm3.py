@@ -13,6 +13,8 @@ from wralin import nonlinear, spicedata  # noqa: E402
 
 FINGER_CURRENT = 50e-6     # IBIAS in the one-finger replica
 TONE_AMPLITUDE = 45e-3     # gate amplitude a tone at -20 dBm into 100 ohm
+# main drain x as the extracted twotone runs print it (x_v)
+STAGE_DRAIN = {"tt": 0.639, "ss_cold": 0.541, "ff_hot": 0.636}
 SPINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
 
 
@@ -24,7 +26,8 @@ def corners():
 def run(deck, corner, folder):
     folder.mkdir(parents=True, exist_ok=True)
     library = Path(os.environ["PDK_ROOT"]) / "sky130A/libs.tech/combined/sky130.lib.spice"
-    (folder / "corner.spice").write_text(f".lib {library} {corner['process']}\n.temp {corner['temp']}\n")
+    (folder / "corner.spice").write_text(f".lib {library} {corner['process']}\n.temp {corner['temp']}\n"
+                                         f".param vds={STAGE_DRAIN[corner['name']]}\n")
     (folder / ".spiceinit").write_text(SPINIT)
     environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder))
     done = subprocess.run(["ngspice", "-b", str(deck.resolve())], cwd=folder, env=environment,
@@ -59,7 +62,7 @@ def plot(results, path):
     axes.set_xlim(0.4, 1.3)
     axes.set_xlabel("VGS (V)")
     axes.set_ylabel("gm'' (mA/V$^3$)")
-    axes.set_title("nfet_01v8 1.2/0.15 finger at VDS 0.75 V (schematic, make gm3)", fontsize=9)
+    axes.set_title("nfet_01v8 1.2/0.15 finger at the stage's drain (schematic, make gm3)", fontsize=9)
     axes.legend(fontsize=7)
     axes.grid(alpha=0.3)
     figure.tight_layout()

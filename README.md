@@ -14,15 +14,17 @@ power-down, and a SystemVerilog sequencer wakes the stage in order.
           board                          wralin                                  board
                                                                           VDD
                                                                            |
- 50 ohm --Lin 8 nH--+-- RFIN ---+-- wralin_core ---------------------+    Lout 12 nH
-                                |  wralin_gaterc: 100 ohm, DC blocks,|     |
-                                |    switched bias R, cascode bypass |-- RFOUT --12 pF-- 50 ohm
-                                |  wralin_mgtr: M1 main || M2 aux,   |
-                                |    M3 cascode, output damping      |
+ 50 ohm --Lin 8 nH--+-- RFIN ---+-- wralin_core (drawn) -------------+    Lout 12 nH
+                                |  100 ohm input load, DC blocks,    |     |
+                                |  8 kohm gate resistors, bypass,    |-- RFOUT --12 pF-- 50 ohm
+                                |  M1 main || M2 aux, M3 cascode,    |
+                                |  output damping                    |
                                 +----^--------^--------^-------------+
+                                    NBM      NBA      NBC
+                  wralin_gatesw: series switches and pull-downs
                                     VBM      VBA      VBC
  IBIAS 50 uA --> wralin_bias -------+        |        |
-                 1-finger replica --ITRIM--> wralin_trim (res_high_po, TRIM[4:0])
+                 2-finger replica --ITRIM--> wralin_trim (res_high_po, TRIM[4:0])
 
  EN, CLK, RST_N, LIN_EN --> wralin_seq (SystemVerilog) --> BIAS_EN, CAS_EN, AUX_EN, READY
 ```
@@ -30,56 +32,73 @@ power-down, and a SystemVerilog sequencer wakes the stage in order.
 | Block | File | Contents |
 |---|---|---|
 | wralin_mgtr | cells/wralin_mgtr.spice | M1 240 fingers, M2 312 fingers, M3 720 fingers, all 1.2/0.15 nfet_01v8, and a drain damping network |
-| wralin_gaterc | cells/wralin_gaterc.spice | 100 ohm input load, 9.2 and 11 pF DC blocks, switched 8 kohm gate resistors, 3.9 pF cascode bypass |
-| wralin_core | cells/wralin_core.spice | the two blocks above, with strap inductance estimates |
-| wralin_bias | cells/wralin_bias.spice | one-finger replica of M1 under a replica of M3, cascode gate bias |
-| wralin_trim | cells/wralin_trim.spice | 4.2 kohm offset and 31 steps of 120 ohm, 32-way tap tree |
-| wralin | cells/wralin.spice | analog top |
+| wralin_gaterc | cells/wralin_gaterc.spice | 100 ohm input load, 9.31 and 10.9 pF DC blocks, 8 kohm gate resistors, 3.9 pF cascode bypass |
+| wralin_core | cells/wralin_core.spice, layout/wralin_core.py | the two blocks above, drawn; ports rfin, rfout, nbm, nba, nbc, bypass, vss |
+| wralin_gatesw | cells/wralin_gatesw.spice | transmission-gate series switches to the gate resistors, their pull-downs and enable inverters |
+| wralin_bias | cells/wralin_bias.spice | IBIAS mirrors (pin near 1.05 V), two-finger replica of M1 under six cascode fingers, ITRIM copy, cascode-gate stacks, charge path for the bias step |
+| wralin_trim | cells/wralin_trim.spice | 3.6 kohm offset and 31 steps of 120 ohm (tt), 32-way transmission-gate tap tree |
+| wralin | cells/wralin.spice | analog top, with the strap estimates from the drawn lengths |
 | wralin_seq | rtl/wralin_seq.sv | wake-up sequencer |
+
+## Layout
+
+![wralin_core](doc/layout.png)
+
+The core is 167.80 by 146.78 um (24,630 um2), drawn by `layout/wralin_core.py` with klayout.db.
+Main and auxiliary fingers share six rows in a common-centroid order with dummies at the row
+ends, and the two DC blocks are mirrored about the stage. `signoff run signoff/wralin_core.toml`
+passes KLayout and Magic DRC, LVS, and the core's own row (main and auxiliary gate divisions within
+0.5 % at 900 MHz, extracted: 0.159 % at tt, 0.393 % at ss_cold, 0.0003 % at ff_hot). The notes are
+in doc/layout.rst.
 
 ## Results
 
-All figures below are from the schematics with estimated wire loads, at the commit that holds
-this README, each from `signoff sim signoff/wralin.toml BENCH --corner CORNER` (twotone with
-`--samples 0`, and once with `--samples 8` for mismatch). Nothing is drawn or extracted yet, so
-no figure here is from a layout. Rows marked at tt are held at tt only. The other corners'
-figures are printed by the same runs and given for reference.
+Every figure below comes from `signoff sim signoff/wralin.toml BENCH --corner tt,ss_cold,ff_hot`
+at the commit that holds this README. "Extracted" runs use the merged extraction of the drawn
+core, as signoff does by default; "schematic" runs add `--schematic`. The gate switches, bias,
+trim and sequencer are schematics in both. twotone runs with `--samples 0`, and once with
+`--samples 8` at each corner for the mismatch row. Rows marked at tt are held at tt only; the
+other corners' figures come from the same runs.
 
-| Row | Limit | tt | ss_cold | ff_hot | Bench |
-|---|---|---|---|---|---|
-| Power gain at 900 MHz (dB) | at least 10 | 13.86 | 14.56 | 14.33 | twotone |
-| IMD3 at the best code (dBc) | -40 or better | -67.1 (code 19) | -65.5 (code 10) | -64.8 (code 18) | twotone |
-| IMD3 improvement over bypass (dB) | at least 10, at tt | 15.9 | 16.6 | 13.8 | twotone |
-| Least Rollett K, 0.1 to 5 GHz | above 1 | 1.41 | 1.46 | 1.31 | sparam |
-| Iq within 2 % after the later enable edge (us) | at most 2 | 1.07 | 1.47 | 0.78 | wake |
-| Power-down current (uA) | at most 5, at ff_hot | 1.42 | 1.19 | 3.53 | wake |
-| Active power with two tones (mW) | at most 45, at tt | 25.9 | 23.0 | 30.4 | twotone |
-| IMD3 over 8 mismatch samples (dBc) | -40 or better, every sample | -65.6 worst | | | twotone |
-| Whole circuit, gain after READY (dB) | at least 10 | 13.85 | 14.05 | 14.27 | whole |
-| Model against transistors (dB) | at most 3, at tt | not built | | | model |
-| Sequencer bench, reset test, routing, slack | zero failures, no negative slack | not built | | | logic_sim, logic_flow |
-| Stretch: IMD3 at tt (dBc) | -50 or better | -67.1 | | | twotone |
-| Stretch: IMD3 at fixed code 19 (dBc) | -40 or better | -67.1 | -53.8 | -64.1 | twotone |
+| Row | Limit | tt extracted | tt schematic | ss_cold extracted | ss_cold schematic | ff_hot extracted | ff_hot schematic | Bench |
+|---|---|---|---|---|---|---|---|---|
+| Power gain at 900 MHz (dB) | at least 10 | 13.13 | 13.23 | 13.93 | 14.02 | 13.31 | 13.41 | twotone |
+| IMD3 at the best code (dBc) | -40 or better | -64.5 (code 19) | -65.4 (code 19) | -62.7 (code 10) | -63.8 (code 10) | -63.4 (code 19) | -64.0 (code 19) | twotone |
+| IMD3 improvement over bypass (dB) | at least 10, at tt | 14.3 | 15.1 | 15.1 | 16.1 | 12.9 | 13.5 | twotone |
+| Least Rollett K, 0.1 to 5 GHz | above 1 | 1.362 | 1.656 | 1.401 | 1.694 | 1.284 | 1.571 | sparam |
+| Iq within 2 % after EN, codes 0 and 31 (us) | at most 2 | 1.051, 1.042 | @@WS_TT@@ | 1.107, 1.049 | @@WS_SS@@ | 0.987, 0.993 | @@WS_FF@@ | wake |
+| Power-down current, codes 0 and 31 (uA) | at most 5, at ff_hot | 1.45, 1.45 | @@WI_TT@@ | 1.23, 1.23 | @@WI_SS@@ | 2.42, 2.68 | @@WI_FF@@ | wake |
+| Active power with two tones (mW) | at most 45, at tt | 23.1 | 23.1 | 20.4 | 20.4 | 26.9 | 26.9 | twotone |
+| IMD3 over 8 mismatch samples, worst (dBc) | -40 or better | -64.3 | not run | -61.9 | not run | -63.5 | not run | twotone |
+| Whole circuit, gain after READY (dB) | at least 10 | 13.13 | @@WH_TT@@ | 13.50 | @@WH_SS@@ | 13.31 | @@WH_FF@@ | whole |
+| Model against transistors (dB) | at most 3, at tt | not built | | | | | | model |
+| Sequencer bench, reset test, routing, slack | zero failures, no negative slack | not built | | | | | | logic_sim, logic_flow |
+| Stretch: IMD3 at tt (dBc) | -50 or better | -64.5 | -65.4 | | | | | twotone |
+| Stretch: IMD3 at fixed code 13 (dBc) | -40 or better | -70.7 | -68.9 | -57.1 | -57.8 | -66.9 | -67.7 | twotone |
 
-Other figures from the same runs:
+The extraction costs 0.6 to 1.1 dB of IMD3, 0.1 dB of gain and 0.29 of K at every corner. The
+IBIAS mirror holds Iq within -2.4 % and +2.0 % of its 1.8 V value from 1.62 to 1.98 V at tt
+(`wake --corner tt --at vdd=1.62,1.8,1.98`, extracted). READY rises 1.561 us after EN at every
+corner (whole).
+
+Other figures from the extracted runs:
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| Gate amplitude a tone (mV) | 40.3 | 42.5 | 37.8 |
-| Least Vds - Vdsat of the cascode with two tones (V) | 0.45 | 0.47 | 0.38 |
-| IMD3 with the auxiliary gates pulled down (dBc) | -51.2 | -49.0 | -51.0 |
-| Active Iq, no RF (mA) | 14.2 | 13.7 | 15.1 |
-| Trim codes where the swept a3 changes sign | 19 to 20 | 10 to 11 | 1 to 2 and 18 to 19 |
-| READY after EN (us), whole bench | 1.76 | 1.76 | 1.76 |
+| Gate amplitude a tone (mV) | 40.1 | 42.3 | 37.5 |
+| Main drain x (V) | 0.640 | 0.541 | 0.636 |
+| Least Vds - Vdsat of the cascode with two tones (V) | 0.72 | 0.62 | 0.89 |
+| IMD3 with the auxiliary gates pulled down (dBc) | -50.2 | -47.6 | -50.5 |
+| Trim codes where the swept a3 changes sign | 18.8 | 10.0 | 1.6 and 18.8 |
+| Null code over 8 mismatch samples | 15.7 to 22.6 | 6.6 to 13.7 | 16.0 to 22.1 (steep null 1.6 to 4.5) |
 
-Over the 8 mismatch samples at tt the best code spreads from 17 to 27, gain from 13.6 to
-14.3 dB and active power from 24.1 to 31.8 mW. In one sample a3 changes sign between codes 27
-and 28, outside the codes 4 to 27 that the trim range is meant to keep. The one-finger replica
-sets most of the Iq spread, and both are left for the corner and mismatch work.
+At ff_hot a second, steep a3 null lies below the auxiliary device's gm'' peak. The trim search
+picks the code of least abs(a3) and chose the upper null at ff_hot and in all eight of its
+mismatch samples. The crossings of the specification's ranges are recorded in doc/crossings.rst.
 
 ![Two-tone spectrum at tt](doc/twotone_tt.png)
 
-The spectrum is written by `benches/twotone.py` in `make twotone` (tt, schematic, best code).
+The spectrum is written by `benches/twotone.py` in `make twotone` (tt, extracted, best code).
 
 ## Tools
 
@@ -87,36 +106,48 @@ The project needs these on the machine:
 
 - `signoff`, the project's sign-off command. Its last line is the verdict, and only SIGNOFF PASS
   is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
-- ngspice 45 with libngspice, Icarus Verilog 13 and Yosys, on the PATH.
+- ngspice 45 with libngspice, Icarus Verilog 13, Yosys, Magic, netgen and KLayout, on the PATH.
+- A Python in `$PYTHON_EXE` with the klayout module, for the layout script (`.ci/run` takes
+  /opt/eda/bin/python3 when it is unset).
 - The sky130A PDK under `$PDK_ROOT`.
 - Python 3.11 with the packages in `requirements.txt` (numpy, scipy, scikit-rf, matplotlib,
-  pytest). `.ci/run` installs them in `build/venv`.
+  pytest). The Makefile installs them in `build/venv` before any target that runs Python.
 
 ## Use
 
 ```
-make twotone    # two-tone test at tt: prints the figures, writes build/twotone_tt.png
-make check      # unit tests, then signoff run on signoff/wralin.toml
+make twotone    # two-tone test at tt on the extracted core: prints the figures, writes build/twotone_tt.png
+make check      # unit tests, then signoff run on both configurations
 ```
 
-`make` alone builds the sequencer for d_cosim and as kit cells. `make gm3` repeats the gm''
-analysis of the unit finger at the three corners.
+`make` alone builds the sequencer for d_cosim and as kit cells. `make layout` draws the core and
+`make extracted` extracts it and merges its fingers. `make gm3` repeats the gm'' analysis of the
+unit finger, and `make crossings` runs sparam, wake and twotone at the four crossings of the
+specification's ranges (outside CI).
 
 ## Verification
 
 Every figure is printed by a bench under `benches/` and held to the specification's limits by
-`signoff run signoff/wralin.toml`, at tt, ss_cold and ff_hot and over eight mismatch samples for
-the trimmed IMD3. The configuration is of kind models: the blocks are simulated from their
-schematics, with estimated wire loads, until the core is drawn.
+signoff, in two configurations:
+
+- `signoff/wralin_core.toml` (kind analog) holds the drawn core's DRC, LVS and its division row.
+- `signoff/wralin.toml` (kind models) holds every row of the specification at tt, ss_cold and
+  ff_hot, and over eight mismatch samples at each corner for the trimmed IMD3. The core is
+  simulated from its extraction, with its fingers merged back into nf devices, and the other
+  blocks from their schematics with estimated wire loads.
 
 | Bench | What it runs |
 |---|---|
-| twotone | trim search by DC sweeps of the whole stage, then 900 and 910 MHz at -20 dBm a tone at the best code, at the fixed code and with the auxiliary gates pulled down |
+| twotone | trim search by DC sweeps of the whole stage, then 900 and 910 MHz at -20 dBm a tone on the macro as `cells/wralin.spice` wires it, at the best code, at the fixed code and with the auxiliary gates pulled down |
 | sparam | S-parameters from 0.1 to 5 GHz at codes 0, 16 and 31 and in bypass, straps at twice their estimate |
-| wake | enable toggled with CLK running, the sequencer as sky130_fd_sc_hd cells at transistor level |
+| wake | enable toggled with CLK running at codes 0 and 31, the sequencer as sky130_fd_sc_hd cells at transistor level |
 | whole | the macro with its sequencer RTL in d_cosim, 900 MHz gain after READY |
+| division | the core alone, main and auxiliary gate divisions at 900 MHz |
 
-The measurements are in the `wralin` package and have their own tests under `tests/`. One
-circuit fault, `tests/faults/no_output_damping.patch`, must make sparam fail.
+The measurements are in the `wralin` package and have their own tests under `tests/`. Two
+planted faults must be caught: `tests/faults/no_output_damping.patch` (sparam) and
+`tests/faults/main_block_row_missing.patch` (LVS of the core).
+
+@@CITIME@@
 
 What is not built yet is listed in `signoff/pending`, which CI prints. Design notes are in `doc/`.
