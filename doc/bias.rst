@@ -29,7 +29,7 @@ leaves the board's pfet source in saturation down to 1.62 V. Copies of that diod
   them apart leaves VBM untouched when M3's gate bypass draws its charge at CAS_EN.
 
 Two replica fingers cut the replica's share of the Iq spread under mismatch by about a factor of
-1.4 against one finger, for 50 uA more. The bias and ladder current is 0.285 mA at tt (IBIAS included), under
+1.4 against one finger, for 50 uA more. The bias and ladder current is 0.287 mA at tt (IBIAS included), under
 the 0.3 mA budget.
 
 .. list-table:: Blocks and ports
@@ -43,7 +43,7 @@ the 0.3 mA budget.
      - IBIAS mirrors, replica, ladder sink, cascode-gate stacks, charge path
    * - wralin_trim
      - vbm vba itrim t0 t1 t2 t3 t4 bias_en vdd vss
-     - ladder (3.6 kohm and 31 x 120 ohm at tt), five-level tap tree of transmission gates
+     - ladder (3.4 kohm and 31 x 143 ohm at tt), five-level tap tree of transmission gates
    * - wralin_gatesw
      - vbm vba vbc nbm nba nbc bias_en aux_en cas_en vdd vss
      - series switches to the gate resistors and their pull-downs
@@ -102,23 +102,23 @@ the tt, ss_cold and ff_hot two-tone decks of the same runs, read with ``op`` at 
      - Run
    * - iq_ma at 1.62, 1.80, 1.98 V, code 0
      - tt
-     - 14.02, 14.36, 14.64 mA (-2.4%, +1.9%)
+     - 14.38, 14.73, 15.02 mA (-2.4%, +2.0%)
      - ``signoff sim signoff/wralin.toml wake --corner tt --at vdd=1.62,1.8,1.98``
    * - iq_ma at 1.62, 1.80, 1.98 V, code 31
      - tt
-     - 12.10, 12.40, 12.65 mA (-2.4%, +2.0%)
+     - 12.09, 12.38, 12.63 mA (-2.3%, +2.0%)
      - same run
    * - settle_us, code 0 and code 31
      - tt
-     - 1.051 us, 1.042 us
+     - 1.048 us, 1.041 us
      - same run, 1.8 V
    * - settle_us, code 0 and code 31
      - ss_cold
-     - 1.107 us, 1.049 us
-     - ``signoff sim signoff/wralin.toml wake --corner ss_cold,ff_hot``
+     - 1.117 us, 1.048 us
+     - ``signoff sim signoff/wralin.toml wake --corner tt,ss_cold,ff_hot``
    * - settle_us, code 0 and code 31
      - ff_hot
-     - 0.987 us, 0.993 us
+     - 0.985 us, 0.992 us
      - same run
    * - ipd_ua, code 0 and code 31
      - ff_hot
@@ -126,28 +126,28 @@ the tt, ss_cold and ff_hot two-tone decks of the same runs, read with ``op`` at 
      - same run
    * - ipd_ua, code 0 and code 31
      - ss_cold
-     - 1.23 uA, 1.23 uA
+     - 1.23 uA, 1.22 uA
      - same run
    * - M1 current, per finger, code 0
      - tt
-     - 11.93 mA, 49.7 uA
+     - 11.91 mA, 49.6 uA
      - operating point of the tt two-tone deck
    * - M1 current, per finger, code 0
      - ss_cold, ff_hot
-     - 11.68 mA (48.6 uA), 12.18 mA (50.8 uA)
+     - 11.67 mA (48.6 uA), 12.17 mA (50.7 uA)
      - operating points of those corners' decks
    * - node x (M1's drain-source voltage), code 0
      - tt, ss_cold, ff_hot
-     - 0.629 V, 0.536 V, 0.623 V
+     - 0.627 V, 0.535 V, 0.621 V
      - same decks
    * - bias and ladder current with IBIAS
      - tt
-     - 0.285 mA
+     - 0.287 mA
      - tt deck, I(VDD) less I(M3) and the board reference's 50 uA
 
-The tap path figures below were taken with the ladder offset that the trim first had (4.1 kohm
-at tt). The tap tree is unchanged, and today's offset, 0.48 kohm shorter, moves VBA up by 24 mV
-at each code at tt.
+The tap path figures below were taken with the ladder that the trim first had (4.1 kohm and
+120 ohm steps at tt). The tap tree is unchanged. Today's ladder (3.39 kohm and 143 ohm steps)
+puts VBA 35 mV higher at code 0 and within 2 mV of it at code 31.
 
 The tap path's resistance is the AC resistance at 1 Hz between the selected tap and VBA, with VBM
 held at its corner value and ITRIM sunk at the foot (build/bias_run/tap_CORNER_CODE.sp, run with
@@ -198,4 +198,4 @@ Open points
 -----------
 
 - The auxiliary gate path's time constant is about 0.2 us at ss_cold, over the 150 ns target.
-  Iq still settles 1.107 us after EN there at code 0, so we have not shortened it.
+  Iq still settles 1.117 us after EN there at code 0, so we have not shortened it.

@@ -34,12 +34,12 @@ on the schematic for DR rows and on the extracted core for RV rows.
    * - DR-4
      - With the plain stage near -50 dBc, no three codes are worse than -45 dBc and the model row cannot be measured.
      - Blocks model_agreement
-     - The ladder starts on the over-cancelled side (a3 positive from code 0 to 19 at tt).
+     - The ladder starts on the over-cancelled side (a3 positive from code 0 to 17 at tt on the extracted core).
      - model bench, not yet built (pending)
    * - DR-5
      - A range centred on the gm'' peak spacing need not hold the a3 null, and res_high_po moves the step by +8 % and -10 % at the corners.
      - IMD3 margin
-     - Span and step set from the gm3 sweep and the trim search. The sign change is at codes 19 to 20 at tt, 10 to 11 at ss_cold and 18 to 19 at ff_hot, but one mismatch sample puts it at 27 to 28 (pending).
+     - Span and step set from the gm3 sweep and the trim search. On the first cut the sign change was at codes 19 to 20 at tt, 10 to 11 at ss_cold and 18 to 19 at ff_hot. RV-8 re-centred the ladder on the extraction.
      - twotone prints ``best_code`` and ``a3_sign_change``
    * - DR-6
      - With LIN_EN low the auxiliary pull-down fights its bias and main Iq falls by 16 to 33 %.
@@ -70,7 +70,7 @@ on the schematic for DR rows and on the extracted core for RV rows.
      - At ss_cold the nfet-only tap tree measured 1.07 Mohm at VBA at code 0 and 228 kohm at code 10, and Iq took 2.53 us after EN to settle at code 10.
      - Blocks iq_settling
      - Tap tree of low-threshold transmission gates (20 um nfet, 60 um pfet). At ss_cold the tap path is 1.44 kohm at code 0 and 0.39 kohm at code 31 (schematic, AC at 1 Hz).
-     - wake at codes 0 and 31 at every corner, settle_us from 0.987 to 1.107 us (extracted core)
+     - wake at codes 0 and 31 at every corner, settle_us from 0.985 to 1.117 us (extracted core)
    * - RV-2
      - wake ran at code 19 only and took the final Iq from a trace that was still moving, so it read 1.56 us against a true 2.53 us.
      - Hides a row failure
@@ -79,7 +79,7 @@ on the schematic for DR rows and on the extracted core for RV rows.
    * - RV-3
      - The replica's cascode sat in triode at the ladder foot, so Iq rose from 13.0 to 14.7 mA over the supply range at tt and the best code moved by three codes.
      - Loses margin
-     - Replica and M1 drains both held by cascode-gate stacks referred to VSS. At tt, code 0, Iq is 14.02, 14.36 and 14.64 mA at 1.62, 1.80 and 1.98 V (-2.4 % and +1.9 %), and 12.10, 12.40 and 12.65 mA at code 31.
+     - Replica and M1 drains both held by cascode-gate stacks referred to VSS. At tt, code 0, Iq is 14.38, 14.73 and 15.02 mA at 1.62, 1.80 and 1.98 V (-2.4 % and +2.0 %), and 12.09, 12.38 and 12.63 mA at code 31 (extracted core).
      - ``signoff sim signoff/wralin.toml wake --corner tt --at vdd=1.62,1.8,1.98``
    * - RV-4
      - The README and notes gave READY, the finger current, the stage drain, the gate load and the null voltages from older circuits.
@@ -99,17 +99,17 @@ on the schematic for DR rows and on the extracted core for RV rows.
    * - RV-7
      - Ideal strap L and R in the core would fail LVS, and two substrate-tapping grounds would be shorted by Magic.
      - Blocks LVS
-     - Straps end on the core's bypass and vss ports, with their estimates in the analog top from the drawn lengths (bypass loop 47.1 um, source return 15.1 um, printed by ``make layout``). Every body and tap returns to vss, and the bypass port carries MIM bottom plates only. sparam keeps the straps at twice the estimate (K at least 1.284, ff_hot).
+     - Straps end on the core's bypass and vss ports, with their estimates in the analog top from the drawn lengths (bypass loop 47.1 um, source return 15.1 um, printed by ``make layout``). Every body and tap returns to vss, and the bypass port carries MIM bottom plates only. sparam keeps the straps at twice the estimate (least K 1.266, ff_hot).
      - ``signoff run signoff/wralin_core.toml`` (LVS); sparam
    * - RV-8
      - Mismatch and ff_hot put the a3 sign change at codes 0 to 1, 1 to 2 and 27 to 28, outside codes 4 to 27.
      - Loses IMD3 margin
-     - Ladder offset cut from 4.1 to 3.6 kohm (tt), which moves every null up four codes. Extracted, the null is at code 18.8 at tt, 10.0 at ss_cold and 18.8 at ff_hot, and from 15.7 to 22.6 over eight samples at tt, 6.6 to 13.7 at ss_cold and 16.0 to 22.1 at ff_hot. At ff_hot a second, steep null below the auxiliary device's gm'' peak lies at codes 1.6 to 4.5 (nominal and five of eight samples). It stays: moving it below code 0 would take the offset up by five codes and ss_cold's lowest null down to code 1.6. The search picks the least abs(a3) and chose the upper null in every ff_hot run.
+     - Ladder offset from 4.1 to 3.39 kohm and steps from 120 to 143 ohm (tt), because the null also moves with temperature. Extracted, the upper null is at code 17.3 at tt, 9.7 at ss_cold and 17.1 at ff_hot, from 14.6 to 20.4 over eight samples at tt, 7.1 to 13.1 at ss_cold and 15.1 to 20.0 at ff_hot, and from 7.5 to 24.1 over the four crossings. Not met for the second, steep null below the auxiliary device's gm'' peak, which changes sign below code 4, at codes 0.02 to 3.9 (ff_hot and seven of its samples, two tt samples, two crossings). Read in ladder resistance, the steep nulls reach within 0.24 kohm of the lowest upper null, so no offset and step of a linear ladder hold both inside codes 4 to 27. The search picked the steep null in five of the 24 samples, at -60.6 to -61.1 dBc. Listed in signoff/pending.
      - twotone prints null_code at every corner and sample; crossings (doc/crossings.rst)
    * - RV-9
      - Magic's 1,272 single fingers made the trim search about 80 times slower, so twotone on the extraction could not finish in CI.
      - CI time beyond reach
-     - ``scripts/merge_fingers.py`` merges the parallel fingers into nf devices and keeps every capacitor. signoff takes the merged netlist as the core's extraction. An extracted twotone run at tt took 4 min 3 s on one thread.
+     - ``scripts/merge_fingers.py`` merges the parallel fingers into nf devices and keeps every capacitor. signoff takes the merged netlist as the core's extraction. An extracted twotone run at tt took 4 min 6 s on one thread.
      - ``tests/test_merge_fingers.py``; CI wall time in the README
    * - RV-11
      - ITRIM cannot come out of VBM once the replica is fed by IBIAS alone.
@@ -119,7 +119,7 @@ on the schematic for DR rows and on the extracted core for RV rows.
    * - RV-12
      - The whole auxiliary gate path had no budget. A 20 kohm tap budget gave a 0.46 us time constant and 1.85 to 2.2 us to settle at ss_cold, code 0.
      - Blocks iq_settling at ss_cold
-     - Tap path under 3 kohm, and a charge path in the bias step that adds four pfet units and a second replica, so the DC blocks' charge comes at 250 uA. At ss_cold, code 0, Iq settles 1.107 us after EN (extracted core).
+     - Tap path under 3 kohm, and a charge path in the bias step that adds four pfet units and a second replica, so the DC blocks' charge comes at 250 uA. At ss_cold, code 0, Iq settles 1.117 us after EN (extracted core).
      - wake at ss_cold
    * - RV-14
      - ``make twotone`` stopped with "No module named 'scipy'" on a machine without the packages.

@@ -59,8 +59,8 @@ What we take from it:
   auxiliary fingers as main fingers the whole stage never reached the a3 null at ff_hot. The
   auxiliary device has 312 fingers, 1.3 times the main count.
 - We trim on the side above the peak spacing, where a3 moves slowly with dVGS. The ladder spans
-  0.18 to 0.37 V at tt in 6 mV steps. The trim search of the two-tone bench, which sweeps the
-  whole stage rather than one finger, puts the a3 null near code 19 at tt and ff_hot and near
+  0.17 to 0.39 V at tt in 7.1 mV steps. The trim search of the two-tone bench, which sweeps the
+  whole stage rather than one finger, puts the a3 null near code 17 at tt and ff_hot and near
   code 10 at ss_cold, where the high resistors give more dVGS a code.
 
 ``doc/gm3.png`` is written by ``scripts/gm3.py`` (``make gm3``) and shows gm'' at the three

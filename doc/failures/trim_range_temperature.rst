@@ -15,3 +15,8 @@ inside each end.
 
 The wider step costs little. The least abs(a3) lies at most half a step from the null, and the
 predicted IMD3 at the best code stays below -60 dBc at every corner.
+
+The shorter offset also brought the steep null below the auxiliary device's gm'' peak into the
+low codes. It changes sign below code 4 at ff_hot, in seven of its eight samples, in two tt
+samples and at two crossings, and the search picked it in five of the 24 samples, where IMD3 is
+-60.6 to -61.1 dBc against -63 to -66 dBc at the upper null. This stays open in signoff/pending.

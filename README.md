@@ -36,7 +36,7 @@ power-down, and a SystemVerilog sequencer wakes the stage in order.
 | wralin_core | cells/wralin_core.spice, layout/wralin_core.py | the two blocks above, drawn; ports rfin, rfout, nbm, nba, nbc, bypass, vss |
 | wralin_gatesw | cells/wralin_gatesw.spice | transmission-gate series switches to the gate resistors, their pull-downs and enable inverters |
 | wralin_bias | cells/wralin_bias.spice | IBIAS mirrors (pin near 1.05 V), two-finger replica of M1 under six cascode fingers, ITRIM copy, cascode-gate stacks, charge path for the bias step |
-| wralin_trim | cells/wralin_trim.spice | 3.6 kohm offset and 31 steps of 120 ohm (tt), 32-way transmission-gate tap tree |
+| wralin_trim | cells/wralin_trim.spice | 3.4 kohm offset and 31 steps of 143 ohm (tt), 32-way transmission-gate tap tree |
 | wralin | cells/wralin.spice | analog top, with the strap estimates from the drawn lengths |
 | wralin_seq | rtl/wralin_seq.sv | wake-up sequencer |
 
@@ -62,22 +62,22 @@ other corners' figures come from the same runs.
 
 | Row | Limit | tt extracted | tt schematic | ss_cold extracted | ss_cold schematic | ff_hot extracted | ff_hot schematic | Bench |
 |---|---|---|---|---|---|---|---|---|
-| Power gain at 900 MHz (dB) | at least 10 | 13.13 | 13.23 | 13.93 | 14.02 | 13.31 | 13.41 | twotone |
-| IMD3 at the best code (dBc) | -40 or better | -64.5 (code 19) | -65.4 (code 19) | -62.7 (code 10) | -63.8 (code 10) | -63.4 (code 19) | -64.0 (code 19) | twotone |
-| IMD3 improvement over bypass (dB) | at least 10, at tt | 14.3 | 15.1 | 15.1 | 16.1 | 12.9 | 13.5 | twotone |
-| Least Rollett K, 0.1 to 5 GHz | above 1 | 1.362 | 1.656 | 1.401 | 1.694 | 1.284 | 1.571 | sparam |
-| Iq within 2 % after EN, codes 0 and 31 (us) | at most 2 | 1.051, 1.042 | @@WS_TT@@ | 1.107, 1.049 | @@WS_SS@@ | 0.987, 0.993 | @@WS_FF@@ | wake |
-| Power-down current, codes 0 and 31 (uA) | at most 5, at ff_hot | 1.45, 1.45 | @@WI_TT@@ | 1.23, 1.23 | @@WI_SS@@ | 2.42, 2.68 | @@WI_FF@@ | wake |
-| Active power with two tones (mW) | at most 45, at tt | 23.1 | 23.1 | 20.4 | 20.4 | 26.9 | 26.9 | twotone |
-| IMD3 over 8 mismatch samples, worst (dBc) | -40 or better | -64.3 | not run | -61.9 | not run | -63.5 | not run | twotone |
-| Whole circuit, gain after READY (dB) | at least 10 | 13.13 | @@WH_TT@@ | 13.50 | @@WH_SS@@ | 13.31 | @@WH_FF@@ | whole |
+| Power gain at 900 MHz (dB) | at least 10 | 13.16 | 13.26 | 13.92 | 14.02 | 13.35 | 13.45 | twotone |
+| IMD3 at the best code (dBc) | -40 or better | -65.4 (code 17) | -66.3 (code 17) | -62.5 (code 10) | -63.5 (code 10) | -63.7 (code 17) | -64.4 (code 17) | twotone |
+| IMD3 improvement over bypass (dB) | at least 10, at tt | 15.2 | 16.0 | 14.9 | 15.8 | 13.2 | 13.9 | twotone |
+| Least Rollett K, 0.1 to 5 GHz | above 1 | 1.338 | 1.625 | 1.374 | 1.658 | 1.266 | 1.547 | sparam |
+| Iq within 2 % after EN, codes 0 and 31 (us) | at most 2 | 1.048, 1.041 | 1.010, 1.003 | 1.117, 1.048 | 1.076, 1.015 | 0.985, 0.992 | 0.947, 0.953 | wake |
+| Power-down current, codes 0 and 31 (uA) | at most 5, at ff_hot | 1.45, 1.45 | 1.45, 1.45 | 1.23, 1.22 | 1.23, 1.22 | 2.42, 2.68 | 2.42, 2.68 | wake |
+| Active power with two tones (mW) | at most 45, at tt | 23.2 | 23.2 | 20.4 | 20.4 | 27.0 | 27.0 | twotone |
+| IMD3 over 8 mismatch samples, worst (dBc) | -40 or better | -60.6 | not run | -62.0 | not run | -60.7 | not run | twotone |
+| Whole circuit, gain after READY at code 19 (dB) | at least 10 | 13.03 | 13.13 | 13.45 | 13.54 | 13.19 | 13.29 | whole |
 | Model against transistors (dB) | at most 3, at tt | not built | | | | | | model |
 | Sequencer bench, reset test, routing, slack | zero failures, no negative slack | not built | | | | | | logic_sim, logic_flow |
-| Stretch: IMD3 at tt (dBc) | -50 or better | -64.5 | -65.4 | | | | | twotone |
-| Stretch: IMD3 at fixed code 13 (dBc) | -40 or better | -70.7 | -68.9 | -57.1 | -57.8 | -66.9 | -67.7 | twotone |
+| Stretch: IMD3 at tt (dBc) | -50 or better | -65.4 | -66.3 | | | | | twotone |
+| Stretch: IMD3 at fixed code 12 (dBc) | -40 or better | -70.3 | -68.4 | -57.8 | -58.5 | -67.0 | -67.8 | twotone |
 
-The extraction costs 0.6 to 1.1 dB of IMD3, 0.1 dB of gain and 0.29 of K at every corner. The
-IBIAS mirror holds Iq within -2.4 % and +2.0 % of its 1.8 V value from 1.62 to 1.98 V at tt
+The extraction costs 0.7 to 1.0 dB of IMD3, 0.1 dB of gain and about 0.28 of K at every corner.
+The IBIAS mirror holds Iq within -2.4 % and +2.0 % of its 1.8 V value from 1.62 to 1.98 V at tt
 (`wake --corner tt --at vdd=1.62,1.8,1.98`, extracted). READY rises 1.561 us after EN at every
 corner (whole).
 
@@ -86,15 +86,18 @@ Other figures from the extracted runs:
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | Gate amplitude a tone (mV) | 40.1 | 42.3 | 37.5 |
-| Main drain x (V) | 0.640 | 0.541 | 0.636 |
+| Main drain x with two tones (V) | 0.639 | 0.541 | 0.636 |
 | Least Vds - Vdsat of the cascode with two tones (V) | 0.72 | 0.62 | 0.89 |
 | IMD3 with the auxiliary gates pulled down (dBc) | -50.2 | -47.6 | -50.5 |
-| Trim codes where the swept a3 changes sign | 18.8 | 10.0 | 1.6 and 18.8 |
-| Null code over 8 mismatch samples | 15.7 to 22.6 | 6.6 to 13.7 | 16.0 to 22.1 (steep null 1.6 to 4.5) |
+| Trim codes where the swept a3 changes sign | 17.3 | 9.7 | 2.9 and 17.1 |
+| Upper a3 null over 8 mismatch samples (code) | 14.6 to 20.4 | 7.1 to 13.1 | 15.1 to 20.0 |
+| Best code over 8 mismatch samples | 0 to 20 | 7 to 13 | 1 to 20 |
 
-At ff_hot a second, steep a3 null lies below the auxiliary device's gm'' peak. The trim search
-picks the code of least abs(a3) and chose the upper null at ff_hot and in all eight of its
-mismatch samples. The crossings of the specification's ranges are recorded in doc/crossings.rst.
+A second, steep a3 null lies below the auxiliary device's gm'' peak. It changes sign below code 4
+at ff_hot, in seven ff_hot samples and two tt samples, and the search picked it in five of the 24
+samples, where IMD3 is -60.6 to -61.1 dBc. No offset and step of the linear ladder keep both
+nulls inside codes 4 to 27, so this stays in signoff/pending (doc/design_review.rst, RV-8). The
+crossings of the specification's ranges are recorded in doc/crossings.rst.
 
 ![Two-tone spectrum at tt](doc/twotone_tt.png)
 
