@@ -35,8 +35,8 @@ def settle_time(t, i, edge, final, band, until=None):
     return float(entry - edge)
 
 
-def window_mean(t, x, start, stop):
-    """Time average of x over [start, stop], valid for a non-uniform time step."""
+def window(t, x, start, stop):
+    """Samples of x inside [start, stop], with both ends interpolated."""
     t, x = trace(t, x)
     if not stop > start:
         raise ValueError(f"empty window [{start}, {stop}]")
@@ -45,18 +45,18 @@ def window_mean(t, x, start, stop):
     inside = (t > start) & (t < stop)
     times = np.concatenate(([start], t[inside], [stop]))
     values = np.concatenate(([np.interp(start, t, x)], x[inside], [np.interp(stop, t, x)]))
+    return times, values
+
+
+def window_mean(t, x, start, stop):
+    """Time average of x over [start, stop], valid for a non-uniform time step."""
+    times, values = window(t, x, start, stop)
     return float(np.trapezoid(values, times) / (stop - start))
 
 
 def drift(t, x, start, stop):
     """Peak-to-peak excursion of x over [start, stop], ends interpolated."""
-    t, x = trace(t, x)
-    if not stop > start:
-        raise ValueError(f"empty window [{start}, {stop}]")
-    if start < t[0] or stop > t[-1]:
-        raise ValueError(f"window [{start}, {stop}] outside data [{t[0]}, {t[-1]}]")
-    inside = (t > start) & (t < stop)
-    values = np.concatenate(([np.interp(start, t, x)], x[inside], [np.interp(stop, t, x)]))
+    _, values = window(t, x, start, stop)
     return float(values.max() - values.min())
 
 
