@@ -62,28 +62,17 @@ def cuts(spec, x0, y0, x1, y1, size, space, margin=0.0, margin_y=None):
             box(spec, sx + i * step, sy + j * step, sx + i * step + size, sy + j * step + size)
 
 
-def via1(x0, y0, x1, y1):
-    box(MET1, x0, y0, x1, y1)
-    box(MET2, x0, y0, x1, y1)
-    cuts(VIA1, x0, y0, x1, y1, 0.15, 0.17, 0.085)
+# metal below, cut, metal above, cut size, cut space, enclosure
+VIA_STACK = [(MET1, VIA1, MET2, 0.15, 0.17, 0.085), (MET2, VIA2, MET3, 0.2, 0.2, 0.085),
+             (MET3, VIA3, MET4, 0.2, 0.2, 0.09), (MET4, VIA4, MET5, 0.8, 0.8, 0.31)]
 
 
-def via2(x0, y0, x1, y1):
-    box(MET2, x0, y0, x1, y1)
-    box(MET3, x0, y0, x1, y1)
-    cuts(VIA2, x0, y0, x1, y1, 0.2, 0.2, 0.085)
-
-
-def via3(x0, y0, x1, y1):
-    box(MET3, x0, y0, x1, y1)
-    box(MET4, x0, y0, x1, y1)
-    cuts(VIA3, x0, y0, x1, y1, 0.2, 0.2, 0.09)
-
-
-def via4(x0, y0, x1, y1):
-    box(MET4, x0, y0, x1, y1)
-    box(MET5, x0, y0, x1, y1)
-    cuts(VIA4, x0, y0, x1, y1, 0.8, 0.8, 0.31)
+def vias(lower, upper, x0, y0, x1, y1):
+    """Stacked vias over one box, from metal `lower` up to metal `upper`."""
+    for below, cut, above, size, space, margin in VIA_STACK[lower - 1:upper - 1]:
+        box(below, x0, y0, x1, y1)
+        box(above, x0, y0, x1, y1)
+        cuts(cut, x0, y0, x1, y1, size, space, margin)
 
 
 def port(spec, x0, y0, x1, y1, name):
@@ -208,15 +197,15 @@ def mirror(span):
 
 for y0 in main_rows:
     box(MET1, TIE_MAIN[0] - 0.05, y0 + 1.33, ROW_LEN + 0.3, y0 + 1.93)
-    via1(TIE_MAIN[0], y0 + 1.33, TIE_MAIN[1], y0 + 1.93)
+    vias(1, 2, TIE_MAIN[0], y0 + 1.33, TIE_MAIN[1], y0 + 1.93)
     aux_tie = mirror(TIE_MAIN)
     box(MET1, -0.3, y0 - 0.73, aux_tie[1] + 0.05, y0 - 0.13)
-    via1(aux_tie[0], y0 - 0.73, aux_tie[1], y0 - 0.13)
+    vias(1, 2, aux_tie[0], y0 - 0.73, aux_tie[1], y0 - 0.13)
 for y0 in cas_rows:
     for bus in ((y0 + 1.33, y0 + 1.93), (y0 - 0.73, y0 - 0.13)):
         box(MET1, TIE_CAS[0] - 0.05, bus[0], mirror(TIE_CAS)[1] + 0.05, bus[1])
         for tie in (TIE_CAS, mirror(TIE_CAS)):
-            via1(tie[0], bus[0], tie[1], bus[1])
+            vias(1, 2, tie[0], bus[0], tie[1], bus[1])
 box(MET2, TIE_MAIN[0], main_rows[0] + 1.33, TIE_MAIN[1], main_rows[-1] + 1.93)
 box(MET2, *mirror(TIE_MAIN)[:1], main_rows[0] - 0.73, mirror(TIE_MAIN)[1], main_rows[-1] - 0.13)
 GC_TOP = 63.0
@@ -233,18 +222,18 @@ for k, sx in enumerate(straps):
     if k % 2:
         box(MET3, x0, cas_rows[0] - 0.05, x1, main_rows[-1] + 1.2)
         for y0 in cas_rows:
-            via2(x0, y0 + 0.05, x1, y0 + 0.50)
+            vias(2, 3, x0, y0 + 0.05, x1, y0 + 0.50)
         for r, y0 in enumerate(main_rows):
             low = r % 2 == 1
-            via2(x0, y0 + (0.05 if low else 0.70), x1, y0 + (0.50 if low else 1.15))
+            vias(2, 3, x0, y0 + (0.05 if low else 0.70), x1, y0 + (0.50 if low else 1.15))
     else:
         box(MET3, x0, RFOUT_BAR[1], x1, cas_rows[-1] + 1.2)
         box(MET3, x0, main_rows[0], x1, VSS_BAR[0])
         for y0 in cas_rows:
-            via2(x0, y0 + 0.70, x1, y0 + 1.15)
+            vias(2, 3, x0, y0 + 0.70, x1, y0 + 1.15)
         for r, y0 in enumerate(main_rows):
             low = r % 2 == 0
-            via2(x0, y0 + (0.05 if low else 0.70), x1, y0 + (0.50 if low else 1.15))
+            vias(2, 3, x0, y0 + (0.05 if low else 0.70), x1, y0 + (0.50 if low else 1.15))
 
 # vss bar over the top tap strip
 box(MET3, RAIL_L, VSS_BAR[0], RAIL_R, VSS_BAR[1])
@@ -293,27 +282,23 @@ RIN_Y0 = 49.0
 RFIN_STACK = (57.0, 58.8)
 rin_heads = [res_high_po(XC + (k - 1.5) * LEG_PITCH, RIN_Y0, 5.73, 5.77) for k in range(4)]
 for bottom, top_head in rin_heads:
-    via1(bottom[0], bottom[1], bottom[2], bottom[3])
-    via2(bottom[0], bottom[1], bottom[2], bottom[3])
-    via1(top_head[0], top_head[1], top_head[2], top_head[3])
+    vias(1, 3, bottom[0], bottom[1], bottom[2], bottom[3])
+    vias(1, 2, top_head[0], top_head[1], top_head[2], top_head[3])
 left, right = rin_heads[0][1][0], rin_heads[-1][1][2]
-via2(left, RFIN_STACK[0], right, RFIN_STACK[1])
-via3(left, RFIN_STACK[0], right, RFIN_STACK[1])
+vias(2, 4, left, RFIN_STACK[0], right, RFIN_STACK[1])
 for bottom, top_head in rin_heads:
-    via4(top_head[0] + 0.5, RFIN_STACK[0], top_head[2] - 0.5, RFIN_STACK[1])
+    vias(4, 5, top_head[0] + 0.5, RFIN_STACK[0], top_head[2] - 0.5, RFIN_STACK[1])
 
 # output damping: four short legs from the rfout bar down to the damping capacitor
 DAMP_Y0 = -12.2
 damp_heads = [res_high_po(XC + (k - 1.5) * LEG_PITCH, DAMP_Y0, 5.73, DAMP_L) for k in range(4)]
 left, right = damp_heads[0][0][0], damp_heads[-1][0][2]
 for bottom, top_head in damp_heads:
-    via1(*top_head)
-    via2(*top_head)
-    via1(*bottom)
-    via2(*bottom)
+    vias(1, 3, *top_head)
+    vias(1, 3, *bottom)
 box(MET3, left, damp_heads[0][1][1], right, RFOUT_BAR[1])
 box(MET3, left, damp_heads[0][0][1], right, damp_heads[0][0][3])
-via3(left, damp_heads[0][0][1], right, damp_heads[0][0][3])
+vias(3, 4, left, damp_heads[0][0][1], right, damp_heads[0][0][3])
 
 # gate bias resistors beside the ties
 RB_L, RB_W = 16.0, 0.69
@@ -350,23 +335,19 @@ GATE_TONGUE = (34.0, 38.0)
 RFIN_TONGUE = (56.7, 59.3)
 GATE_DROP = 6.4
 box(MET4, main_box[2], GATE_TONGUE[0], -GATE_DROP + 2.0, GATE_TONGUE[1])
-via3(-GATE_DROP, GATE_TONGUE[0], -GATE_DROP + 2.0, GATE_TONGUE[1])
+vias(3, 4, -GATE_DROP, GATE_TONGUE[0], -GATE_DROP + 2.0, GATE_TONGUE[1])
 box(MET3, -GATE_DROP, GATE_TONGUE[0], TIE_MAIN[1], GATE_TONGUE[1])
-via2(TIE_MAIN[0], GATE_TONGUE[0], TIE_MAIN[1], GATE_TONGUE[1])
-via2(rbm[1][0], rbm[1][1], rbm[1][2], rbm[1][3])
-via1(rbm[1][0], rbm[1][1], rbm[1][2], rbm[1][3])
+vias(2, 3, TIE_MAIN[0], GATE_TONGUE[0], TIE_MAIN[1], GATE_TONGUE[1])
+vias(1, 3, *rbm[1])
 box(MET4, ROW_LEN + GATE_DROP - 2.0, GATE_TONGUE[0], aux_box[0], GATE_TONGUE[1])
-via3(ROW_LEN + GATE_DROP - 2.0, GATE_TONGUE[0], ROW_LEN + GATE_DROP, GATE_TONGUE[1])
+vias(3, 4, ROW_LEN + GATE_DROP - 2.0, GATE_TONGUE[0], ROW_LEN + GATE_DROP, GATE_TONGUE[1])
 box(MET3, mirror(TIE_MAIN)[0], GATE_TONGUE[0], ROW_LEN + GATE_DROP, GATE_TONGUE[1])
-via2(mirror(TIE_MAIN)[0], GATE_TONGUE[0], mirror(TIE_MAIN)[1], GATE_TONGUE[1])
-via2(rba[1][0], rba[1][1], rba[1][2], rba[1][3])
-via1(rba[1][0], rba[1][1], rba[1][2], rba[1][3])
+vias(2, 3, mirror(TIE_MAIN)[0], GATE_TONGUE[0], mirror(TIE_MAIN)[1], GATE_TONGUE[1])
+vias(1, 3, *rba[1])
 box(MET3, main_box[2], RFIN_TONGUE[0], -7.0, RFIN_TONGUE[1])
-via3(-8.8, RFIN_TONGUE[0], -7.0, RFIN_TONGUE[1])
-via4(-8.8, RFIN_TONGUE[0], -7.0, RFIN_TONGUE[1])
+vias(3, 5, -8.8, RFIN_TONGUE[0], -7.0, RFIN_TONGUE[1])
 box(MET3, ROW_LEN + 7.0, RFIN_TONGUE[0], aux_box[0], RFIN_TONGUE[1])
-via3(ROW_LEN + 7.0, RFIN_TONGUE[0], ROW_LEN + 8.8, RFIN_TONGUE[1])
-via4(ROW_LEN + 7.0, RFIN_TONGUE[0], ROW_LEN + 8.8, RFIN_TONGUE[1])
+vias(3, 5, ROW_LEN + 7.0, RFIN_TONGUE[0], ROW_LEN + 8.8, RFIN_TONGUE[1])
 box(MET5, -8.8, RFIN_TONGUE[0], ROW_LEN + 8.8, RFIN_TONGUE[1])
 
 # auxiliary gate trim: the gate wiring is drawn alike for both gates, so it loads the smaller
@@ -379,20 +360,17 @@ box(NPC, TRIM[0] - 0.1, 36.7, TRIM[1] + 0.1, 37.7)
 box(LI, TRIM[0], 36.8, TRIM[1], 37.6)
 box(MET1, TRIM[0], 36.8, TRIM[1], 37.6)
 cuts(MCON, TRIM[0], 36.8, TRIM[1], 37.6, 0.17, 0.19, 0.06)
-via1(TRIM[0], 36.8, TRIM[1] - 0.3, 37.6)
-via2(TRIM[0], 36.8, TRIM[1] - 0.3, 37.6)
-via3(TRIM[0], 36.8, TRIM[1] - 0.3, 37.6)
+vias(1, 4, TRIM[0], 36.8, TRIM[1] - 0.3, 37.6)
 
 # cascode gate resistor head onto the cascode tie
-via1(rbc[0][0], rbc[0][1], rbc[0][2], rbc[0][3])
+vias(1, 2, rbc[0][0], rbc[0][1], rbc[0][2], rbc[0][3])
 box(MET2, rbc[0][0], -1.4, TIE_CAS[1], -0.9)
 
 # cascode bypass: 2 x 2 above the stage, top plate reached from both cascode ties
 BYP_Y0 = 60.5
 bypass_units, bypass_box = mim_bank(XC - BYPASS_SIDE - CAP_GAP / 2, BYP_Y0, BYPASS_SIDE, 2, 2)
 for tie in (TIE_CAS, mirror(TIE_CAS)):
-    via2(tie[0] - 0.2, GC_TOP - 2.0, tie[1] + 0.2, GC_TOP)
-    via3(tie[0] - 0.2, GC_TOP - 2.0, tie[1] + 0.2, GC_TOP)
+    vias(2, 4, tie[0] - 0.2, GC_TOP - 2.0, tie[1] + 0.2, GC_TOP)
 box(MET4, TIE_CAS[0] - 0.2, GC_TOP - 2.0, mirror(TIE_CAS)[1] + 0.2, GC_TOP)
 
 # damping capacitor: top plate on damp, bottom plate on vss, fed by side straps from the vss bar
@@ -402,8 +380,8 @@ box(MET3, RAIL_L + 0.2, damp_box[3] - 2.0, RAIL_R - 0.2, damp_box[3] + 0.14)
 SIDE = (RAIL_L + 0.2, -1.0)
 for span in (SIDE, mirror(SIDE)):
     box(MET4, span[0], damp_box[3] - 2.0, span[1], VSS_BAR[1] - 0.2)
-    via3(span[0], damp_box[3] - 2.0, span[1], damp_box[3])
-    via3(span[0], VSS_BAR[0], span[1], VSS_BAR[1] - 0.2)
+    vias(3, 4, span[0], damp_box[3] - 2.0, span[1], damp_box[3])
+    vias(3, 4, span[0], VSS_BAR[0], span[1], VSS_BAR[1] - 0.2)
 
 # PORTS
 pins = {
