@@ -111,6 +111,11 @@ on the schematic for DR rows and on the extracted core for RV rows.
      - CI time beyond reach
      - ``scripts/merge_fingers.py`` merges the parallel fingers into nf devices and keeps every capacitor. signoff takes the merged netlist as the core's extraction. An extracted twotone run at tt took 4 min 6 s on one thread.
      - ``tests/test_merge_fingers.py``; CI wall time in the README
+   * - RV-10
+     - The least K in 0.1 to 5 GHz sat at 5.000 GHz in code 0 at every corner, so K was still falling at the band's end.
+     - Margin unknown above the row's band
+     - Open. The datasheet is to plot K and mu to 10 GHz while the row stays 0.1 to 5 GHz. The datasheet is not built yet and is listed in signoff/pending. On the extracted core the least K in the band is 1.338, 1.374 and 1.266 at tt, ss_cold and ff_hot (sparam); nothing above 5 GHz was run.
+     - Datasheet curve, not built yet (pending)
    * - RV-11
      - ITRIM cannot come out of VBM once the replica is fed by IBIAS alone.
      - Blocks the Iq target
@@ -121,6 +126,11 @@ on the schematic for DR rows and on the extracted core for RV rows.
      - Blocks iq_settling at ss_cold
      - Tap path under 3 kohm, and a charge path in the bias step that adds four pfet units and a second replica, so the DC blocks' charge comes at 250 uA. At ss_cold, code 0, Iq settles 1.117 us after EN (extracted core).
      - wake at ss_cold
+   * - RV-13
+     - At the -14 to -12 dBm a tone that the model bench needs, the first cut's cascode margin fell below zero and the cubic fitted at -20 dBm was used at twice its swing.
+     - Blocks model_agreement
+     - Partly done. The mended bias keeps the cascode's least Vds - Vdsat at 0.264 V at tt (code 17) and 0.110 V at ss_cold (code 10) with -12 dBm a tone, against 0.72 and 0.62 V at -20 dBm. These come from the twotone decks of the extracted runs with both tones raised by 8 dB, run once with ``ngspice -b`` outside CI. Fitting over the swing used and printing the margin belong to the model bench, which is not built yet (pending).
+     - Model bench, not built yet (pending)
    * - RV-14
      - ``make twotone`` stopped with "No module named 'scipy'" on a machine without the packages.
      - Blocks a new user
