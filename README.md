@@ -151,8 +151,8 @@ The measurements are in the `wralin` package and have their own tests under `tes
 planted faults must be caught: `tests/faults/no_output_damping.patch` (sparam) and
 `tests/faults/main_block_row_missing.patch` (LVS of the core).
 
-`.ci/run` (build, `make twotone`, `make check`) took 13 min 54 s of wall time on a clean clone
+`.ci/run` (build, `make twotone`, `make check`) took 12 min 2 s of wall time on a clean clone
 with an empty HOME on an 8-core machine, of which signoff's rows of `signoff/wralin.toml` took
-8 min 12 s.
+6 min 58 s.
 
 What is not built yet is listed in `signoff/pending`, which CI prints. Design notes are in `doc/`.
