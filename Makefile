@@ -22,7 +22,7 @@ $(VENV)/ready: requirements.txt
 test: $(VENV)/ready
 	$(PYTHON) -m pytest -q tests
 
-signoff: logic extracted $(VENV)/ready
+signoff: logic extracted model $(VENV)/ready
 	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 check: test signoff

@@ -1,0 +1,121 @@
+import os
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from wralin import spectrum, stagemodel  # noqa: E402
+from wralin.macrobench import (F1, F2, RECORD, SETTLE, STEP, Bench, probes, without_includes,  # noqa: E402
+                               write_deck)
+from wralin.ngspice import NgspiceError, Session  # noqa: E402
+from wralin.stagemodel import source_amplitude  # noqa: E402
+
+OSDI = ROOT / "build" / "model" / "wralin_stage.osdi"
+START_DBM, LAST_DBM, STEP_DB = -20, -6, 2
+QUALIFY_DBC = -45
+CODES_COMPARED = 3
+COMPRESSION_DB = 1
+# Codes refitted at each raised power, the worst at -20 dBm
+REFITTED = 6
+
+
+def transistor_runs(bench):
+    """First power, in 2 dB steps from -20 dBm, at which three codes are worse than -45 dBc on the transistors."""
+    start = bench.search(source_amplitude(START_DBM))
+    worst = sorted(start, key=lambda code: start[code]["predicted"], reverse=True)
+    third_at_start = start[worst[CODES_COMPARED - 1]]["predicted"]
+    power = START_DBM
+    while power <= LAST_DBM:
+        # Transients run only where the fit has three codes worse than -45 dBc. A cubic's IMD3 rises
+        # 2 dB a dB, so the -20 dBm fit passes over powers that are far short without refitting.
+        estimate = third_at_start + 2 * (power - START_DBM)
+        if estimate < QUALIFY_DBC:
+            print(f"{power} dBm: third-worst code estimated at {estimate:.1f} dBc from the {START_DBM} dBm fit, "
+                  "no transients", file=sys.stderr)
+            power += STEP_DB
+            continue
+
+        amplitude = source_amplitude(power)
+        rows = start if power == START_DBM else bench.search(amplitude, worst[:REFITTED])
+        ranked = sorted(rows, key=lambda code: rows[code]["predicted"], reverse=True)[:CODES_COMPARED]
+        third = rows[ranked[-1]]["predicted"]
+        print(f"{power} dBm: worst predicted codes {ranked}, third at {third:.1f} dBc", file=sys.stderr)
+        if third < QUALIFY_DBC:
+            print(f"{power} dBm: no transients", file=sys.stderr)
+            power += STEP_DB
+            continue
+
+        runs = {}
+        for code in ranked:
+            bench.pins(code)
+            network = bench.networks()
+            result = bench.two_tone(amplitude, f"code{code}")
+            compression = network["gain_db"] - result["gain_db"]
+            print(f"{power} dBm, code {code}: IMD3 {result['imd3_dbc']:.2f} dBc, gain {result['gain_db']:.2f} dB "
+                  f"({compression:.2f} dB below small signal), cascode margin {result['vds_margin']:.3f} V",
+                  file=sys.stderr)
+            if compression > COMPRESSION_DB:
+                raise ValueError(f"code {code} is {compression:.2f} dB compressed at {power} dBm before three "
+                                 "codes qualify, so no figure")
+            runs[code] = {"row": rows[code], "network": network, "result": result}
+        if all(run["result"]["imd3_dbc"] > QUALIFY_DBC for run in runs.values()):
+            return power, amplitude, runs
+        power += STEP_DB
+    raise ValueError(f"fewer than three codes worse than {QUALIFY_DBC} dBc up to {LAST_DBM} dBm, so no figure")
+
+
+def model_runs(session, folder, vdd, amplitude, runs):
+    """The Verilog-A stage at each compared code, in one circuit, with the macro's networks at that code."""
+    if not OSDI.exists():
+        raise ValueError(f"{OSDI.relative_to(ROOT)} is missing, run make model")
+    stages = [stagemodel.stage(index, run["row"]["total"], run["network"]["y"], amplitude, (F1, F2), F1)
+              for index, run in enumerate(runs.values())]
+    deck = folder / "model_stage.sp"
+    deck.write_text(stagemodel.deck("Wralin model bench, Verilog-A stage",
+                                    without_includes(ROOT / "benches" / "board.spice"), stages, vdd))
+    session.command(f"osdi {OSDI}")
+    session.command(f"source {deck}")
+    session.command(f"save {' '.join(f'load{index}' for index in range(len(runs)))}")
+    session.command(f"tran {STEP:g} {SETTLE + RECORD:g} 0 {STEP:g}")
+    time = session.vector("time")
+    results = {}
+    for index, code in enumerate(runs):
+        results[code] = spectrum.two_tone(time, session.vector(f"load{index}"), F1, F2, SETTLE, SETTLE + RECORD)
+    return results
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    deck = write_deck(folder, "model_transistors.sp", "Wralin model bench, transistors")
+    session = Session(folder / "ngspice.log")
+    session.command(f"source {deck}")
+    bench = Bench(session, vdd, probes(Path(os.environ["SIGNOFF_NETLIST"]).read_text()))
+
+    # TRANSISTORS
+    power, amplitude, runs = transistor_runs(bench)
+
+    # MODEL
+    models = model_runs(session, folder, vdd, amplitude, runs)
+
+    errors = []
+    for code, run in runs.items():
+        transistor, model = run["result"]["imd3_dbc"], models[code]["imd3_dbc"]
+        errors.append(abs(model - transistor))
+        a1 = run["row"]["total"][0]
+        model_gain = spectrum.power_dbm(models[code]["f1"], 50) - spectrum.available_dbm(amplitude, 50)
+        print(f"code {code}: transistors {transistor:.2f} dBc, model {model:.2f} dBc, fit predicted "
+              f"{run['row']['predicted']:.2f} dBc; gain {run['result']['gain_db']:.2f} dB against the model's "
+              f"{model_gain:.2f} dB; |Y21| / a1 {abs(run['network']['y'][1, 0]) / a1:.3f}", file=sys.stderr)
+        print(f"model_code = {code}")
+    print(f"model_pin_dbm = {power}")
+    print(f"vds_margin_v = {min(run['result']['vds_margin'] for run in runs.values()):.4g}")
+    print(f"imd3_error_db = {max(errors):.4g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (NgspiceError, ValueError) as error:
+        sys.exit(f"model: {error}")

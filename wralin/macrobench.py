@@ -1,0 +1,224 @@
+import math
+import os
+import re
+from pathlib import Path
+
+import numpy as np
+
+from wralin import figures, nonlinear, settling, spectrum, stagemodel
+
+ROOT = Path(__file__).resolve().parent.parent
+
+F1, F2 = 900e6, 910e6
+SOURCE_AMPLITUDE = math.sqrt(8 * 50 * 10e-6)   # -20 dBm available a tone from 50 ohm
+SETTLE, RECORD, STEP = 60e-9, 100e-9, 4e-12
+IBIAS = 50e-6
+CODES = range(32)
+# Sweep-source gain for reading each gate resistor, 8 mV across 8 kohm at 10 mV of sweep
+PROBE_GAIN, PROBE_STEP = 1e-4, 0.01
+
+BENCH = f"""
+* SUPPLY AND BIAS CURRENT
+vdd vdd 0 {{vdd}}
+xibias ibias vdd wralin_ibias
+
+* STATIC PINS THROUGH 1 KOHM
+vbias_en bias_en_s 0 {{vdd}}
+vcas_en cas_en_s 0 {{vdd}}
+vaux_en aux_en_s 0 {{vdd}}
+rbias_en bias_en_s bias_en 1k
+rcas_en cas_en_s cas_en 1k
+raux_en aux_en_s aux_en 1k
+{chr(10).join(f"vt{bit} t{bit}_s 0 0{chr(10)}rt{bit} t{bit}_s t{bit} 1k" for bit in range(5))}
+
+* MACRO
+* The zero-volt source reads the current into RFOUT, and the current source is the output
+* network's AC probe, both idle in the transients.
+xdut rfin rfout ibias t0 t1 t2 t3 t4 bias_en cas_en aux_en vdd 0 wralin
+voutput board_out rfout 0
+ioutput 0 rfout dc 0 ac 0
+
+* GATE SWEEP FOR THE TRIM SEARCH
+* Each source drives current around its own gate resistor, so only that gate moves. With the
+* sweep at zero both carry no current and the transients see the macro as it is wired.
+vsweep sweep 0 0
+gsweepm xdut.nbm xdut.xcore.gm sweep 0 0
+gsweepa xdut.nba xdut.xcore.ga sweep 0 0
+
+* TWO TONES FROM 50 OHM THROUGH THE BOARD
+vtone1 tone1 0 dc 0 ac 1 sin(0 {SOURCE_AMPLITUDE} {F1})
+vtone2 tone2 tone1 dc 0 sin(0 {SOURCE_AMPLITUDE} {F2})
+rsource tone2 source 50
+xboard source rfin board_out load vdd wralin_board
+rload load 0 50
+"""
+
+
+def without_includes(path):
+    """A file's text less its includes, which would bring the leaf blocks in a second time."""
+    return "\n".join(line for line in path.read_text().split("\n") if not line.lower().startswith(".include"))
+
+
+def defined(netlist, name):
+    return re.search(rf"^\s*\.subckt\s+{name}\s", netlist, re.I | re.M) is not None
+
+
+def write_deck(folder, file_name, title):
+    netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+    # The core comes from signoff once it is drawn; the levels above it always come from cells/.
+    parents = [without_includes(ROOT / "cells" / f"{name}.spice")
+               for name in ("wralin_core", "wralin") if not defined(netlist, name)]
+    deck = folder / file_name
+    deck.write_text("\n".join([
+        title,
+        f'.include "{os.environ["SIGNOFF_HEADER"]}"',
+        f'.include "{os.environ["SIGNOFF_NETLIST"]}"',
+        *parents,
+        without_includes(ROOT / "benches" / "board.spice"),
+        BENCH,
+        ".end",
+    ]) + "\n")
+    return deck
+
+
+def probes(netlist):
+    """Names of the cascode node and the cascode device, in the schematic or in the flat extraction."""
+    body = re.search(r"^\s*\.subckt\s+wralin_core\s.*?^\s*\.ends", netlist, re.I | re.M | re.S)
+    if body is None:
+        raise ValueError("the netlist defines no wralin_core")
+    body = body.group(0)
+    # The schematic core holds the stage as an instance of wralin_mgtr; the extraction is flat.
+    if re.search(r"^\s*xstage\s.*\swralin_mgtr\s*$", body, re.I | re.M):
+        return {"x": "xdut.xcore.xstage.x", "cascode": "xdut.xcore.xstage.xcas"}
+    # The cascode is the one nfet whose drain is the output.
+    cascodes = re.findall(r"^\s*(x\S+)\s+rfout\s+\S+\s+\S+\s+\S+\s+sky130_fd_pr__nfet_01v8\s", body, re.I | re.M)
+    if len(cascodes) != 1:
+        raise ValueError(f"{len(cascodes)} nfets drain into rfout in the extracted core, expected one")
+    return {"x": "xdut.xcore.xstage_x", "cascode": f"xdut.xcore.{cascodes[0].lower()}"}
+
+
+def mismatch_sample():
+    header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
+    return re.search(r"MC_MM_SWITCH\s*=\s*1\b", header) is not None
+
+
+class Bench:
+    def __init__(self, session, vdd, names):
+        self.session = session
+        self.vdd = vdd
+        self.names = names
+        self.resistance = None
+
+    def pins(self, code, aux=True):
+        for bit in range(5):
+            self.session.command(f"alter vt{bit} dc = {self.vdd if code >> bit & 1 else 0}")
+        self.session.command(f"alter vaux_en dc = {self.vdd if aux else 0}")
+
+    def divisions(self):
+        """Gate and RFIN phasors for 1 V of source, and the power that it delivers into RFIN."""
+        self.session.command("save all")
+        self.session.command(f"ac lin 1 {F1} {F1}")
+        rfin = self.session.vector("rfin")[0]
+        main = self.session.vector("xdut.xcore.gm")[0]
+        aux = self.session.vector("xdut.xcore.ga")[0]
+        current = self.session.vector("v.xboard.vprobe#branch")[0]
+        delivered = 0.5 * (rfin * np.conj(current)).real
+        return {"rfin": abs(rfin), "main": abs(main / rfin), "aux": abs(aux / rfin), "delivered": delivered}
+
+    def networks(self):
+        """Two-port Y of the macro at F1 between RFIN and RFOUT, in its board, and the transducer gain."""
+        self.session.command("save rfin rfout load v.xboard.vprobe#branch voutput#branch")
+        runs = []
+        for tone, probe in ((1, 0), (0, 1)):
+            self.session.command(f"alter vtone1 acmag = {tone}")
+            self.session.command(f"alter ioutput acmag = {probe}")
+            self.session.command(f"ac lin 1 {F1} {F1}")
+            voltages = [self.session.vector(name)[0] for name in ("rfin", "rfout")]
+            # The probe's own current enters RFOUT beside the board's.
+            currents = [self.session.vector("v.xboard.vprobe#branch")[0],
+                        self.session.vector("voutput#branch")[0] + probe]
+            runs.append((voltages, currents, self.session.vector("load")[0]))
+            if tone:
+                # Transducer gain from a source of 1 V behind 50 ohm
+                gain_db = 20 * math.log10(2 * abs(runs[-1][2]))
+        self.session.command("alter vtone1 acmag = 1")
+        self.session.command("alter ioutput acmag = 0")
+        return {"y": stagemodel.two_port_y([run[0] for run in runs], [run[1] for run in runs]), "gain_db": gain_db}
+
+    def gates(self, main_gain, aux_gain, start, stop, step):
+        self.session.command(f"alter gsweepm gain = {main_gain:.10g}")
+        self.session.command(f"alter gsweepa gain = {aux_gain:.10g}")
+        self.session.command("save all")
+        self.session.command(f"dc vsweep {start:.6g} {stop:.6g} {step:.6g}")
+        return (self.session.vector("v-sweep"), self.session.vector("xdut.xcore.gm"),
+                self.session.vector("xdut.xcore.ga"), -self.session.vector("vdd#branch"))
+
+    def gate_resistances(self):
+        """Each gate resistor, read from the gate step that a known sweep current gives."""
+        sweep, main, aux, _ = self.gates(PROBE_GAIN, PROBE_GAIN, 0, PROBE_STEP, PROBE_STEP)
+        current = PROBE_GAIN * (sweep[-1] - sweep[0])
+        return (main[-1] - main[0]) / current, (aux[-1] - aux[0]) / current
+
+    def sweep(self, main, aux, span, step=None):
+        """Stage current against a DC step at RFIN over 1.2 span, each gate moved by its own division."""
+        resistance_main, resistance_aux = self.resistance
+        step = span / 10 if step is None else step
+        sweep, gate_main, gate_aux, current = self.gates(
+            main / resistance_main, aux / resistance_aux, -1.2 * span, 1.2 * span + step / 2, step)
+
+        # A gate off its line means a sweep current leaked elsewhere, which would bend the fit.
+        for gate, division in ((gate_main, main), (gate_aux, aux)):
+            moved = gate - np.interp(0, sweep, gate)
+            if np.max(np.abs(moved - division * sweep)) > 1e-4 * division * span:
+                raise ValueError("a gate did not follow its share of the sweep")
+        return sweep, current
+
+    def search(self, amplitude, codes=CODES):
+        """Coefficients referred to RFIN at each code, fitted over the two-tone envelope of a source amplitude."""
+        # a3 is read from microamperes on 14 mA, so the sweeps solve far tighter than the transients.
+        self.session.command("option reltol=1e-7 abstol=1e-13 vntol=1e-9")
+        if self.resistance is None:
+            self.resistance = self.gate_resistances()
+        rows = {}
+        for code in codes:
+            self.pins(code)
+            division = self.divisions()
+            span = 2 * division["rfin"] * amplitude
+            total = nonlinear.taylor_fit(*self.sweep(division["main"], division["aux"], span), span)
+            predicted = nonlinear.imd3_from_taylor(total[0], total[2], division["rfin"] * amplitude)
+            rows[code] = {"division": division, "total": total, "predicted": predicted, "span": span}
+        self.session.command("alter gsweepm gain = 0")
+        self.session.command("alter gsweepa gain = 0")
+        self.session.command("option reltol=1e-4 abstol=1e-12 vntol=1e-6")
+        return rows
+
+    def two_tone(self, amplitude, name):
+        self.session.command(f"alter vtone1 sin = [ 0 {amplitude:.8g} {F1:g} ]")
+        self.session.command(f"alter vtone2 sin = [ 0 {amplitude:.8g} {F2:g} ]")
+        node_x = self.names["x"]
+        vdsat_name = f"@m.{self.names['cascode']}.msky130_fd_pr__nfet_01v8[vdsat]"
+        self.session.command(f"save load rfin rfout xdut.xcore.gm {node_x} v.xboard.vprobe#branch vdd#branch {vdsat_name}")
+        self.session.command(f"tran {STEP:g} {SETTLE + RECORD:g} 0 {STEP:g}")
+        time = self.session.vector("time")
+        start, stop = SETTLE, SETTLE + RECORD
+        load = self.session.vector("load")
+        result = spectrum.two_tone(time, load, F1, F2, start, stop)
+        rfin = spectrum.tone_phasors(time, self.session.vector("rfin"), [F1], start, stop)[0]
+        current = spectrum.tone_phasors(time, self.session.vector("v.xboard.vprobe#branch"), [F1], start, stop)[0]
+        inside = (time >= start) & (time <= stop)
+        drain = self.session.vector("rfout")[inside] - self.session.vector(node_x)[inside]
+        vdsat = self.session.vector(vdsat_name)[inside]
+        supply = settling.window_mean(time, -self.session.vector("vdd#branch"), start, stop)
+        result |= {
+            "name": name,
+            "gain_db": figures.gain_db(result["f1"], amplitude),
+            "delivered_dbm": figures.delivered_dbm(rfin, current),
+            "gate_dc": settling.window_mean(time, self.session.vector("xdut.xcore.gm"), start, stop),
+            "gate_mv": 1e3 * spectrum.tone_amplitudes(time, self.session.vector("xdut.xcore.gm"), [F1], start, stop)[0],
+            # The bench's own reference diode draws IBIAS from vdd as well, and is not the macro's.
+            "power_mw": figures.macro_power_mw(self.vdd, supply, IBIAS),
+            "vds_margin": float(np.min(drain - vdsat)),
+            "x_v": settling.window_mean(time, self.session.vector(node_x), start, stop),
+            "time": time, "load": load,
+        }
+        return result
