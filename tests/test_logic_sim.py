@@ -29,8 +29,8 @@ def replaced(text, old, new):
 def test_figures_of_a_failing_run():
     assert logic_sim.parse(CASE) == {
         "seed": 20261223,
-        "checks": 20388,
-        "failures": 7832,
+        "checks": 20404,
+        "failures": 7834,
         "unknown_bits": 56,
     }
 
@@ -38,7 +38,7 @@ def test_figures_of_a_failing_run():
 def test_mismatch_reports_are_not_figures():
     # a report names an output and its value, never a figure
     text = "MISMATCH at 1.000 ns (cycle, 0 edges): failures is 1, reference 0\n" + CASE
-    assert logic_sim.parse(text)["failures"] == 7832
+    assert logic_sim.parse(text)["failures"] == 7834
 
 
 # MISSING OR GARBLED OUTPUT
@@ -53,25 +53,25 @@ def test_missing_figure_fails():
         logic_sim.parse(without(CASE, "unknown_bits = 56"))
 
 
-@pytest.mark.parametrize("line", ["failures = x", "failures = -3", "failures =", "failures = 7832.0"])
+@pytest.mark.parametrize("line", ["failures = x", "failures = -3", "failures =", "failures = 7834.0"])
 def test_garbled_figure_fails(line):
     with pytest.raises(ValueError, match="garbled"):
-        logic_sim.parse(replaced(CASE, "failures = 7832", line))
+        logic_sim.parse(replaced(CASE, "failures = 7834", line))
 
 
 def test_figure_printed_twice_fails():
     with pytest.raises(ValueError, match="twice"):
-        logic_sim.parse(replaced(CASE, "failures = 7832", "failures = 7832\nfailures = 0"))
+        logic_sim.parse(replaced(CASE, "failures = 7834", "failures = 7834\nfailures = 0"))
 
 
 def test_run_without_checks_fails():
     with pytest.raises(ValueError, match="no checks"):
-        logic_sim.parse(replaced(CASE, "checks = 20388", "checks = 0"))
+        logic_sim.parse(replaced(CASE, "checks = 20404", "checks = 0"))
 
 
 def test_more_failures_than_checks_fails():
     with pytest.raises(ValueError, match="more failures"):
-        logic_sim.parse(replaced(CASE, "checks = 20388", "checks = 7831"))
+        logic_sim.parse(replaced(CASE, "checks = 20404", "checks = 7833"))
 
 
 # TOOL FAILURE
