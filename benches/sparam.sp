@@ -1,4 +1,4 @@
-Wralin sparam: S-parameters from 0.1 to 5 GHz at codes 0, 16 and 31 and in bypass, straps at twice their estimate
+Wralin sparam: S-parameters from 0.1 to 10 GHz at codes 0, 16 and 31 and in bypass, straps at twice their estimate
 
 .include ../cells/wralin.spice
 .include board.spice
@@ -32,22 +32,22 @@ vport2 port2 0 dc 0 ac 0 portnum 2 z0 50
 
 .control
 let Rbase = 50
-sp lin 491 100meg 5g
+sp lin 991 100meg 10g
 wrs2p code0.s2p
 alterparam bit4=1
 reset
-sp lin 491 100meg 5g
+sp lin 991 100meg 10g
 wrs2p code16.s2p
 alterparam bit0=1
 alterparam bit1=1
 alterparam bit2=1
 alterparam bit3=1
 reset
-sp lin 491 100meg 5g
+sp lin 991 100meg 10g
 wrs2p code31.s2p
 alterparam lin=0
 reset
-sp lin 491 100meg 5g
+sp lin 991 100meg 10g
 wrs2p bypass.s2p
 .endc
 .end
