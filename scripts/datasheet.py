@@ -1,5 +1,4 @@
 import csv
-import subprocess
 import sys
 import tomllib
 from dataclasses import dataclass
@@ -34,7 +33,6 @@ class Run:
     corner: str
     folder: Path      # the signoff --out folder
     source: str
-    version: str
 
     @property
     def name(self):
@@ -45,23 +43,10 @@ class Run:
         return self.folder / "spec" / self.bench / self.corner
 
     def caption(self):
-        return f"{self.corner}, {self.source}, run {self.name} of {self.version} (make datasheet)"
+        return f"{self.corner}, {self.source}, run {self.name} (make datasheet)"
 
 
 # RUNS
-def version():
-    head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
-    if head.returncode != 0:
-        raise RuntimeError(f"git rev-parse failed: {head.stderr.strip()}")
-
-    # The plots are rewritten by every run, so they do not count as a change to the tree.
-    status = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no", "--", ".",
-                             ":(exclude)doc/datasheet_*.png"], cwd=ROOT, capture_output=True, text=True)
-    if status.returncode != 0:
-        raise RuntimeError(f"git status failed: {status.stderr.strip()}")
-    return head.stdout.strip() + ("+changes" if status.stdout.strip() else "")
-
-
 def source(data):
     cells = data / "cells.spice"
     text = cells.read_text()
@@ -72,12 +57,12 @@ def source(data):
     raise ValueError(f"{cells}: no wralin_core in the run's cells")
 
 
-def find_run(runs, bench, corner, tag):
+def find_run(runs, bench, corner):
     folder = runs / f"{bench}.{corner}"
     data = folder / "spec" / bench / corner
     if not data.is_dir():
         raise FileNotFoundError(f"{data}: no {bench} run at {corner}")
-    return Run(bench, corner, folder, source(data), tag)
+    return Run(bench, corner, folder, source(data))
 
 
 def corner_vdd(name):
@@ -267,9 +252,9 @@ def summary(runs):
     return rows
 
 
-def write_summary(rows, path, tag):
+def write_summary(rows, path):
     with path.open("w", newline="") as handle:
-        handle.write(f"# written by scripts/datasheet.py from the runs under {path.parent} at {tag}\n")
+        handle.write(f"# written by scripts/datasheet.py from the runs under {path.parent}\n")
         writer = csv.writer(handle)
         writer.writerow(("figure", "corner", "network", "frequency_ghz", "value", "unit", "run"))
         for figure, corner, network, frequency, value, unit, run in rows:
@@ -281,14 +266,13 @@ def main():
     if len(sys.argv) != 3:
         sys.exit("usage: datasheet.py RUNS DOC")
     runs_folder, doc = Path(sys.argv[1]), Path(sys.argv[2])
-    tag = version()
     runs = {
-        "sparam": {corner: find_run(runs_folder, "sparam", corner, tag) for corner in CORNERS},
-        "wake": {"tt": find_run(runs_folder, "wake", "tt", tag)},
+        "sparam": {corner: find_run(runs_folder, "sparam", corner) for corner in CORNERS},
+        "wake": {"tt": find_run(runs_folder, "wake", "tt")},
     }
 
     rows = summary(runs)
-    write_summary(rows, runs_folder / "summary.csv", tag)
+    write_summary(rows, runs_folder / "summary.csv")
     for figure, corner, network, frequency, value, unit, run in rows:
         where = f" at {frequency:.2f} GHz" if frequency != "" else ""
         print(f"{corner:8} {figure:24} {network:7} {value:9.4g} {unit:3}{where}  ({run})")
