@@ -34,3 +34,8 @@ export PRE_GLOBAL_ROUTE_TCL = $(FLOW_DESIGN_DIR)/padding.tcl
 
 # ROUTING
 export OR_SEED = 7
+
+# CLOCK TREE
+# The tree keeps running in power-down, so it is built from clkbuf_2. The stock choice of
+# clkbuf_16 gave four times the clock power at the fast corner.
+export CTS_BUF_LIST = sky130_fd_sc_hd__clkbuf_2
