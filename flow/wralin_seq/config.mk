@@ -10,6 +10,10 @@ export VERILOG_FILES = $(PROJECT_ROOT)/rtl/wralin_seq.sv
 export SDC_FILE = $(FLOW_DESIGN_DIR)/constraint.sdc
 export SYNTH_HDL_FRONTEND = slang
 
+# Delay cells are not for logic. The port buffers otherwise come out as clkdlybuf4s15_1,
+# whose licon.8a markers Magic's full DRC flags.
+export DONT_USE_CELLS = *clkdlybuf* *dlygate* *dlymetal*
+
 # CORNERS
 # The stock flow repairs only the corners it is given. These are the kit's libraries nearest
 # to the macro's ss_cold (1.62 V, -40 C) and ff_hot (1.98 V, 85 C) corners. The ss library's
