@@ -58,6 +58,11 @@ def transistor_runs(bench):
             if compression > COMPRESSION_DB:
                 raise ValueError(f"code {code} is {compression:.2f} dB compressed at {power} dBm before three "
                                  "codes qualify, so no figure")
+            # A two-tone gain well above the AC gain means the stage is not the amplifier that the AC
+            # run describes (an oscillation, for one), so no model can be compared with it.
+            if compression < -COMPRESSION_DB:
+                raise ValueError(f"code {code} has {-compression:.2f} dB more gain at {power} dBm than at small "
+                                 "signal, so no figure")
             runs[code] = {"row": rows[code], "network": network, "result": result}
         if all(run["result"]["imd3_dbc"] > QUALIFY_DBC for run in runs.values()):
             return power, amplitude, runs

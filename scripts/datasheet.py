@@ -21,6 +21,9 @@ UPPER_BAND = (5e9, 10e9)
 CARRIER = 900e6
 CARRIER_TOLERANCE = 1e6      # no interpolation, the sweep must hold the carrier
 WINDOW = 1e-6                # current averaging before EN falls and at the end of the run
+IMD3_POWER = -20             # dBm a tone, the specification's two-tone test
+IMD3_LIMIT = -40             # imd3 row
+AGREEMENT_DB = 3             # model_agreement row
 
 FIGURE_SIZE = (600 / 90, 400 / 90)
 DPI = 90
@@ -33,6 +36,7 @@ class Run:
     corner: str
     folder: Path      # the signoff --out folder
     source: str
+    target: str       # the make target that ran it
 
     @property
     def name(self):
@@ -43,7 +47,7 @@ class Run:
         return self.folder / "spec" / self.bench / self.corner
 
     def caption(self):
-        return f"{self.corner}, {self.source}, run {self.name} (make datasheet)"
+        return f"{self.corner}, {self.source}, run {self.name} ({self.target})"
 
 
 # RUNS
@@ -57,12 +61,13 @@ def source(data):
     raise ValueError(f"{cells}: no wralin_core in the run's cells")
 
 
-def find_run(runs, bench, corner):
+def find_run(runs, bench, corner, target="make datasheet", model=False):
     folder = runs / f"{bench}.{corner}"
     data = folder / "spec" / bench / corner
     if not data.is_dir():
         raise FileNotFoundError(f"{data}: no {bench} run at {corner}")
-    return Run(bench, corner, folder, source(data))
+    kind = f"model fitted on the {source(data)}" if model else source(data)
+    return Run(bench, corner, folder, kind, target)
 
 
 def corner_vdd(name):
@@ -134,10 +139,11 @@ def new_figure(rows=1):
     return figure, axes[:, 0]
 
 
-def save(figure, run, path):
+def save(figure, run, path, also=None):
     import matplotlib.pyplot as plt
 
-    figure.text(0.01, 0.01, run.caption(), fontsize=6, color="dimgrey")
+    caption = run.caption() if also is None else f"{run.caption()}; {also.caption()}"
+    figure.text(0.01, 0.01, caption, fontsize=6, color="dimgrey")
     figure.tight_layout(rect=(0, 0.03, 1, 1))
     figure.savefig(path, dpi=DPI)
     plt.close(figure)
@@ -223,7 +229,67 @@ def plot_wake(runs, doc):
     return [save(figure, run, doc / "datasheet_wake_tt.png")]
 
 
-PLOTS = [plot_sparameters, plot_stability, plot_wake]
+def read_table(path):
+    with path.open() as handle:
+        rows = [{key: float(value) for key, value in row.items()} for row in csv.DictReader(handle)]
+    if not rows:
+        raise ValueError(f"{path}: no rows")
+    return rows
+
+
+def plot_imd3_code(runs, doc):
+    figure, (axes,) = new_figure()
+    colours = {"tt": "tab:green", "ss_cold": "tab:blue", "ff_hot": "tab:red"}
+    for corner in CORNERS:
+        run = runs["sweep"][corner]
+        rows = [row for row in read_table(run.data / "sweep.csv") if row["power_dbm"] == IMD3_POWER]
+        rows.sort(key=lambda row: row["code"])
+        axes.plot([row["code"] for row in rows], [row["model_imd3_dbc"] for row in rows],
+                  color=colours[corner], label=f"{corner}, model")
+    points = runs["sweep_points"]["tt"]
+    at_power = [row for row in read_table(points.data / "points.csv") if row["power_dbm"] == IMD3_POWER]
+    axes.plot([row["code"] for row in at_power], [row["imd3_dbc"] for row in at_power], "o",
+              color=colours["tt"], markerfacecolor="none", label="tt, transistors")
+    axes.axhline(IMD3_LIMIT, color="black", linewidth=0.8)
+    axes.text(0, IMD3_LIMIT, " imd3 limit", va="bottom", fontsize=6)
+    axes.set_title(f"IMD3 against trim code, {IMD3_POWER:.0f} dBm a tone at 900 and 910 MHz")
+    axes.set_xlabel("trim code")
+    axes.set_ylabel("IMD3 (dBc)")
+    axes.set_xlim(0, 31)
+    axes.grid(alpha=0.3)
+    axes.legend(loc="lower left")
+    return [save(figure, runs["sweep"]["tt"], doc / "datasheet_imd3_code.png", also=points)]
+
+
+def plot_imd3_power(runs, doc):
+    run, points = runs["sweep"]["tt"], runs["sweep_points"]["tt"]
+    model = read_table(run.data / "sweep.csv")
+    transistors = read_table(points.data / "points.csv")
+    figure, (axes,) = new_figure()
+    for code, colour in zip(sorted({row["code"] for row in transistors}), ("tab:red", "tab:orange", "tab:blue")):
+        line = sorted((row for row in model if row["code"] == code), key=lambda row: row["power_dbm"])
+        axes.plot([row["power_dbm"] for row in line], [row["model_imd3_dbc"] for row in line], color=colour,
+                  label=f"code {code:.0f}, model")
+        dots = [row for row in transistors if row["code"] == code]
+        axes.plot([row["power_dbm"] for row in dots], [row["imd3_dbc"] for row in dots], "o", color=colour,
+                  markerfacecolor="none", label=f"code {code:.0f}, transistors")
+
+        # The model stops holding where it leaves the transistors by more than the agreement row's 3 dB.
+        for row in dots:
+            match = next(point for point in line if point["power_dbm"] == row["power_dbm"])
+            if abs(match["model_imd3_dbc"] - row["imd3_dbc"]) > AGREEMENT_DB:
+                axes.plot(row["power_dbm"], row["imd3_dbc"], "x", color="black", markersize=7)
+    axes.plot([], [], "x", color="black", label="model off by more than 3 dB")
+    axes.axhline(IMD3_LIMIT, color="black", linewidth=0.8)
+    axes.set_title("IMD3 against input power, tt")
+    axes.set_xlabel("input power a tone (dBm)")
+    axes.set_ylabel("IMD3 (dBc)")
+    axes.grid(alpha=0.3)
+    axes.legend(loc="upper left", ncol=2)
+    return [save(figure, run, doc / "datasheet_imd3_power.png", also=points)]
+
+
+PLOTS = [plot_sparameters, plot_stability, plot_wake, plot_imd3_code, plot_imd3_power]
 
 
 # SUMMARY
@@ -263,12 +329,14 @@ def write_summary(rows, path):
 
 
 def main():
-    if len(sys.argv) != 3:
-        sys.exit("usage: datasheet.py RUNS DOC")
-    runs_folder, doc = Path(sys.argv[1]), Path(sys.argv[2])
+    if len(sys.argv) != 4:
+        sys.exit("usage: datasheet.py RUNS SWEEP DOC")
+    runs_folder, sweep_folder, doc = (Path(argument) for argument in sys.argv[1:])
     runs = {
         "sparam": {corner: find_run(runs_folder, "sparam", corner) for corner in CORNERS},
         "wake": {"tt": find_run(runs_folder, "wake", "tt")},
+        "sweep": {corner: find_run(sweep_folder, "sweep", corner, "make sweep", model=True) for corner in CORNERS},
+        "sweep_points": {"tt": find_run(sweep_folder, "sweep_points", "tt", "make sweep")},
     }
 
     rows = summary(runs)
