@@ -40,6 +40,10 @@ export PRE_GLOBAL_ROUTE_TCL = $(FLOW_DESIGN_DIR)/padding.tcl
 export OR_SEED = 7
 
 # CLOCK TREE
-# The tree keeps running in power-down, so it is built from clkbuf_2. The stock choice of
-# clkbuf_16 gave four times the clock power at the fast corner.
+# CLK keeps running in power-down, so only the gated counter clock gets a tree. The stock tree
+# on CLK itself, with its latency-balancing delay buffers, added eleven clkbuf_2 that toggle in
+# power-down and raised the macro's power-down current at ff_hot from about 2.5 to 8.3 uA. CLK
+# reaches the synchroniser and the clock gate through its port buffer alone.
 export CTS_BUF_LIST = sky130_fd_sc_hd__clkbuf_2
+export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -buf_list sky130_fd_sc_hd__clkbuf_2 \
+  -clk_nets counter_clk -dont_use_dummy_load
