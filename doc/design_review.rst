@@ -34,8 +34,8 @@ on the schematic for DR rows and on the extracted core for RV rows.
    * - DR-4
      - With the plain stage near -50 dBc, no three codes are worse than -45 dBc and the model row cannot be measured.
      - Blocks model_agreement
-     - The ladder starts on the over-cancelled side (a3 positive from code 0 to 17 at tt on the extracted core).
-     - model bench, not yet built (pending)
+     - The ladder starts on the over-cancelled side (a3 positive from code 0 to 17 at tt on the extracted core). The model bench raises the power in 2 dB steps until three codes qualify on the transistors, and prints the power and the codes. At tt three codes (29 to 31) first qualify at -14 dBm a tone.
+     - model bench (``model_pin_dbm``, ``model_code``)
    * - DR-5
      - A range centred on the gm'' peak spacing need not hold the a3 null, and res_high_po moves the step by +8 % and -10 % at the corners.
      - IMD3 margin
@@ -49,7 +49,7 @@ on the schematic for DR rows and on the extracted core for RV rows.
    * - DR-7
      - The sequencer in d_cosim drew no current, while nine flops clocked at 32 MHz draw about 8 uA at ff_hot.
      - Power-down current on silicon
-     - Kit clock gate (sky130_fd_sc_hd__dlclkp_1) on the counter. wake runs the synthesised sequencer as kit cells with CLK running.
+     - Kit clock gate (sky130_fd_sc_hd__dlclkp_1) on the counter. wake runs the sequencer as kit cells with CLK running, now as the stock flow routes it, with its SPEF wire loads. The flow's own clock tree on CLK added ten toggling buffers and 5.6 uA at ff_hot, so the tree is built on the gated clock alone (doc/failures/routed_clock_tree.rst).
      - wake ``ipd_ua``
    * - DR-8
      - Capacitance-only extraction hides the bypass loop inductance, and 0.2 nH puts K below 1 above 4.7 GHz.
@@ -60,7 +60,7 @@ on the schematic for DR rows and on the extracted core for RV rows.
      - A 20 ns EN dip between CLK edges left the counter at READY.
      - Wake-up order
      - EN low and RST_N low clear the synchroniser, counter and outputs asynchronously.
-     - logic_sim, not yet built (pending). The RTL passed an Icarus check outside CI.
+     - logic_sim, with 10 ns EN dips between CLK edges in every step (0 failures in 20404 checks), and the logic fault ``seq_dip_keeps_count`` (2532 failures)
    * - DR-10
      - With CAS_EN stuck low, settle_us and ipd_ua both passed on a stage that never woke.
      - Verification credibility
@@ -114,8 +114,8 @@ on the schematic for DR rows and on the extracted core for RV rows.
    * - RV-10
      - The least K in 0.1 to 5 GHz sat at 5.000 GHz in code 0 at every corner, so K was still falling at the band's end.
      - Margin unknown above the row's band
-     - Open. The datasheet is to plot K and mu to 10 GHz while the row stays 0.1 to 5 GHz. The datasheet is not built yet and is listed in signoff/pending. On the extracted core the least K in the band is 1.338, 1.374 and 1.266 at tt, ss_cold and ff_hot (sparam); nothing above 5 GHz was run.
-     - Datasheet curve, not built yet (pending)
+     - sparam now sweeps to 10 GHz, and k_min is still taken over 0.1 to 5 GHz. K keeps falling above 5 GHz and reaches 1.013, 1.002 and 1.004 at 10 GHz in code 0 at tt, ss_cold and ff_hot, with mu 1.011, 1.001 and 1.003 there (extracted). K stays above 1 to 10 GHz, but with almost no margin at the top, and the datasheet states it.
+     - Datasheet curves of K and mu from 0.1 to 10 GHz (``make datasheet``)
    * - RV-11
      - ITRIM cannot come out of VBM once the replica is fed by IBIAS alone.
      - Blocks the Iq target
@@ -129,8 +129,8 @@ on the schematic for DR rows and on the extracted core for RV rows.
    * - RV-13
      - At the -14 to -12 dBm a tone that the model bench needs, the first cut's cascode margin fell below zero and the cubic fitted at -20 dBm was used at twice its swing.
      - Blocks model_agreement
-     - Partly done. The mended bias keeps the cascode's least Vds - Vdsat at 0.264 V at tt (code 17) and 0.110 V at ss_cold (code 10) with -12 dBm a tone, against 0.72 and 0.62 V at -20 dBm. These come from the twotone decks of the extracted runs with both tones raised by 8 dB, run once with ``ngspice -b`` outside CI. Fitting over the swing used and printing the margin belong to the model bench, which is not built yet (pending).
-     - Model bench, not built yet (pending)
+     - The model bench fits the coefficients over the swing at the power it uses, and prints the cascode's least Vds - Vdsat on the transistors there. With the mended bias, three codes qualify at -14 dBm at tt, the cascode keeps 0.48 V, and the model is within 1.08 dB of the transistors (extracted; 1.34 dB on the schematic). The model fault (``replica_finger_width``, Iq doubled) leaves the cascode 0.10 V and gives 4.71 dB.
+     - model bench (``vds_margin_v``, ``imd3_error_db``) and the model fault
    * - RV-14
      - ``make twotone`` stopped with "No module named 'scipy'" on a machine without the packages.
      - Blocks a new user

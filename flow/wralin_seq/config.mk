@@ -41,7 +41,7 @@ export OR_SEED = 7
 
 # CLOCK TREE
 # CLK keeps running in power-down, so only the gated counter clock gets a tree. The stock tree
-# on CLK itself, with its latency-balancing delay buffers, added eleven clkbuf_2 that toggle in
+# on CLK itself, with its latency-balancing delay buffers, added ten clkbuf_2 that toggle in
 # power-down and raised the macro's power-down current at ff_hot from about 2.5 to 8.3 uA. CLK
 # reaches the synchroniser and the clock gate through its port buffer alone.
 export CTS_BUF_LIST = sky130_fd_sc_hd__clkbuf_2
