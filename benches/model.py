@@ -1,4 +1,3 @@
-import os
 import sys
 from pathlib import Path
 
@@ -6,9 +5,8 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from wralin import spectrum, stagemodel  # noqa: E402
-from wralin.macrobench import (F1, F2, RECORD, SETTLE, STEP, Bench, probes, without_includes,  # noqa: E402
-                               write_deck)
-from wralin.ngspice import NgspiceError, Session  # noqa: E402
+from wralin.macrobench import F1, F2, RECORD, SETTLE, STEP, open_bench, without_includes  # noqa: E402
+from wralin.ngspice import NgspiceError  # noqa: E402
 from wralin.stagemodel import source_amplitude  # noqa: E402
 
 OSDI = ROOT / "build" / "model" / "wralin_stage.osdi"
@@ -91,18 +89,13 @@ def model_runs(session, folder, vdd, amplitude, runs):
 
 
 def main():
-    folder = Path(os.environ["SIGNOFF_DIR"])
-    vdd = float(os.environ["SIGNOFF_VDD"])
-    deck = write_deck(folder, "model_transistors.sp", "Wralin model bench, transistors")
-    session = Session(folder / "ngspice.log")
-    session.command(f"source {deck}")
-    bench = Bench(session, vdd, probes(Path(os.environ["SIGNOFF_NETLIST"]).read_text()))
+    folder, session, bench = open_bench("model_transistors.sp", "Wralin model bench, transistors")
 
     # TRANSISTORS
     power, amplitude, runs = transistor_runs(bench)
 
     # MODEL
-    models = model_runs(session, folder, vdd, amplitude, runs)
+    models = model_runs(session, folder, bench.vdd, amplitude, runs)
 
     errors = []
     for code, run in runs.items():

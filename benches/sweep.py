@@ -1,4 +1,3 @@
-import os
 import sys
 from pathlib import Path
 
@@ -6,9 +5,8 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from wralin import nonlinear, spectrum, stagemodel  # noqa: E402
-from wralin.macrobench import (CODES, F1, F2, RECORD, SETTLE, STEP, Bench, probes,  # noqa: E402
-                               without_includes, write_deck)
-from wralin.ngspice import NgspiceError, Session  # noqa: E402
+from wralin.macrobench import CODES, F1, F2, RECORD, SETTLE, STEP, open_bench, without_includes  # noqa: E402
+from wralin.ngspice import NgspiceError  # noqa: E402
 from wralin.stagemodel import source_amplitude  # noqa: E402
 
 OSDI = ROOT / "build" / "model" / "wralin_stage.osdi"
@@ -52,14 +50,9 @@ def model_imd3(session, folder, vdd, rows, power):
 
 
 def main():
-    folder = Path(os.environ["SIGNOFF_DIR"])
-    vdd = float(os.environ["SIGNOFF_VDD"])
     if not OSDI.exists():
         raise ValueError(f"{OSDI.relative_to(ROOT)} is missing, run make model")
-    deck = write_deck(folder, "sweep_transistors.sp", "Wralin model sweep, coefficients from the transistors")
-    session = Session(folder / "ngspice.log")
-    session.command(f"source {deck}")
-    bench = Bench(session, vdd, probes(Path(os.environ["SIGNOFF_NETLIST"]).read_text()))
+    folder, session, bench = open_bench("sweep_transistors.sp", "Wralin model sweep, coefficients from the transistors")
 
     # COEFFICIENTS
     rows = coefficients(bench)
@@ -69,7 +62,7 @@ def main():
     with open(folder / "sweep.csv", "w") as table:
         table.write("power_dbm,code,a1,a2,a3,model_imd3_dbc,fit_imd3_dbc,model_gain_db\n")
         for power in POWERS:
-            results = model_imd3(session, folder, vdd, rows, power)
+            results = model_imd3(session, folder, bench.vdd, rows, power)
             for code in CODES:
                 a1, a2, a3 = rows[code]["fits"][power]
                 rfin = rows[code]["division"]["rfin"] * source_amplitude(power)

@@ -1,11 +1,10 @@
-import os
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from wralin.macrobench import Bench, probes, write_deck  # noqa: E402
-from wralin.ngspice import NgspiceError, Session  # noqa: E402
+from wralin.macrobench import open_bench  # noqa: E402
+from wralin.ngspice import NgspiceError  # noqa: E402
 from wralin.stagemodel import source_amplitude  # noqa: E402
 
 CODES = (0, 16, 31)
@@ -13,12 +12,7 @@ POWERS = (-26, -20, -14, -8)   # dBm a tone
 
 
 def main():
-    folder = Path(os.environ["SIGNOFF_DIR"])
-    vdd = float(os.environ["SIGNOFF_VDD"])
-    deck = write_deck(folder, "sweep_points.sp", "Wralin two-tone points beside the model sweep")
-    session = Session(folder / "ngspice.log")
-    session.command(f"source {deck}")
-    bench = Bench(session, vdd, probes(Path(os.environ["SIGNOFF_NETLIST"]).read_text()))
+    folder, _, bench = open_bench("sweep_points.sp", "Wralin two-tone points beside the model sweep")
 
     with open(folder / "points.csv", "w") as table:
         table.write("power_dbm,code,imd3_dbc,gain_db,compression_db,vds_margin_v\n")

@@ -8,8 +8,8 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from wralin import figures, nonlinear, spectrum  # noqa: E402
-from wralin.macrobench import RECORD, SETTLE, SOURCE_AMPLITUDE, Bench, mismatch_sample, probes, write_deck  # noqa: E402
-from wralin.ngspice import NgspiceError, Session  # noqa: E402
+from wralin.macrobench import RECORD, SETTLE, SOURCE_AMPLITUDE, mismatch_sample, open_bench  # noqa: E402
+from wralin.ngspice import NgspiceError  # noqa: E402
 
 # code with the best worst-corner IMD3 in the extracted searches, held by the stretch row
 FIXED_CODE = 12
@@ -38,12 +38,7 @@ def plot(result, path):
 
 
 def main():
-    folder = Path(os.environ["SIGNOFF_DIR"])
-    vdd = float(os.environ["SIGNOFF_VDD"])
-    deck = write_deck(folder, "twotone.sp", "Wralin two-tone bench")
-    session = Session(folder / "ngspice.log")
-    session.command(f"source {deck}")
-    bench = Bench(session, vdd, probes(Path(os.environ["SIGNOFF_NETLIST"]).read_text()))
+    folder, _, bench = open_bench("twotone.sp", "Wralin two-tone bench")
 
     # TRIM SEARCH
     rows = bench.search(SOURCE_AMPLITUDE)

@@ -6,6 +6,7 @@ from pathlib import Path
 import numpy as np
 
 from wralin import figures, nonlinear, settling, spectrum, stagemodel
+from wralin.ngspice import Session
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -79,6 +80,16 @@ def write_deck(folder, file_name, title):
         ".end",
     ]) + "\n")
     return deck
+
+
+def open_bench(file_name, title):
+    """The bench's deck written into SIGNOFF_DIR and sourced in a new session: folder, session and bench."""
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    deck = write_deck(folder, file_name, title)
+    session = Session(folder / "ngspice.log")
+    session.command(f"source {deck}")
+    bench = Bench(session, float(os.environ["SIGNOFF_VDD"]), probes(Path(os.environ["SIGNOFF_NETLIST"]).read_text()))
+    return folder, session, bench
 
 
 def probes(netlist):

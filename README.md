@@ -38,7 +38,8 @@ power-down, and a SystemVerilog sequencer wakes the stage in order.
 | wralin_bias | cells/wralin_bias.spice | IBIAS mirrors (pin near 1.05 V), two-finger replica of M1 under six cascode fingers, ITRIM copy, cascode-gate stacks, charge path for the bias step |
 | wralin_trim | cells/wralin_trim.spice | 3.4 kohm offset and 31 steps of 143 ohm (tt), 32-way transmission-gate tap tree |
 | wralin | cells/wralin.spice | analog top, with the strap estimates from the drawn lengths |
-| wralin_seq | rtl/wralin_seq.sv | wake-up sequencer |
+| wralin_seq | rtl/wralin_seq.sv, flow/wralin_seq | wake-up sequencer, and its stock OpenROAD flow on sky130hd |
+| wralin_stage | model/wralin_stage.va | Verilog-A model of the stage, a1 v + a2 v^2 + a3 v^3 referred to RFIN |
 
 ## Layout
 
@@ -71,8 +72,9 @@ other corners' figures come from the same runs.
 | Active power with two tones (mW) | at most 45, at tt | 23.2 | 23.2 | 20.4 | 20.4 | 27.0 | 27.0 | twotone |
 | IMD3 over 8 mismatch samples, worst (dBc) | -40 or better | -60.6 | not run | -62.0 | not run | -60.7 | not run | twotone |
 | Whole circuit, gain after READY at code 19 (dB) | at least 10 | 13.03 | 13.13 | 13.45 | 13.54 | 13.19 | 13.29 | whole |
-| Model against transistors (dB) | at most 3, at tt | not built | | | | | | model |
-| Sequencer bench, reset test, routing, slack | zero failures, no negative slack | not built | | | | | | logic_sim, logic_flow |
+| Model against transistors (dB) | at most 3, at tt | 1.08 (-14 dBm, codes 29 to 31) | 1.34 | | | | | model |
+| Sequencer bench, reset test | zero failures, zero unknown bits | 0 of 20404, 0 | | | | | | logic_sim |
+| Sequencer routed, slack slow and fast (ns) | no violation, no negative slack | 0, 0.716, 0.228 | | | | | | logic_flow |
 | Stretch: IMD3 at tt (dBc) | -50 or better | -65.4 | -66.3 | | | | | twotone |
 | Stretch: IMD3 at fixed code 12 (dBc) | -40 or better | -70.3 | -68.4 | -57.8 | -58.5 | -67.0 | -67.8 | twotone |
 
@@ -109,7 +111,9 @@ The project needs these on the machine:
 
 - `signoff`, the project's sign-off command. Its last line is the verdict, and only SIGNOFF PASS
   is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
-- ngspice 45 with libngspice, Icarus Verilog 13, Yosys, Magic, netgen and KLayout, on the PATH.
+- ngspice 45 with libngspice, Icarus Verilog 13, Yosys, Magic, netgen, KLayout, OpenROAD and
+  OpenVAF, on the PATH.
+- OpenROAD-flow-scripts in `$FLOW_HOME` (`.ci/run` takes /opt/orfs/flow when it is unset).
 - A Python in `$PYTHON_EXE` with the klayout module, for the layout script (`.ci/run` takes
   /opt/eda/bin/python3 when it is unset).
 - The sky130A PDK under `$PDK_ROOT`.
@@ -123,10 +127,13 @@ make twotone    # two-tone test at tt on the extracted core: prints the figures,
 make check      # unit tests, then signoff run on both configurations
 ```
 
-`make` alone builds the sequencer for d_cosim and as kit cells. `make layout` draws the core and
-`make extracted` extracts it and merges its fingers. `make gm3` repeats the gm'' analysis of the
-unit finger, and `make crossings` runs sparam, wake and twotone at the four crossings of the
-specification's ranges (outside CI).
+`make` alone builds the sequencer for d_cosim and through the stock flow, whose routed netlist
+the wake bench runs. `make layout` draws the core, `make extracted` extracts it and merges its
+fingers, and `make model` compiles the Verilog-A stage. Outside CI, `make gm3` repeats the gm''
+analysis of the unit finger, `make crossings` runs sparam, wake and twotone at the four crossings
+of the specification's ranges, `make sweep` runs IMD3 against input power and code on the model at
+three corners with transistor points at tt (doc/sweep.rst), and `make datasheet` writes the
+datasheet's curves (doc/datasheet.rst).
 
 ## Verification
 
@@ -145,14 +152,19 @@ signoff, in two configurations:
 | sparam | S-parameters from 0.1 to 5 GHz at codes 0, 16 and 31 and in bypass, straps at twice their estimate |
 | wake | enable toggled with CLK running at codes 0 and 31, the sequencer as sky130_fd_sc_hd cells at transistor level |
 | whole | the macro with its sequencer RTL in d_cosim, 900 MHz gain after READY |
+| model | trim search and two-tone runs on the transistors at three codes worse than -45 dBc, then the Verilog-A stage with the macro's networks at the same power and codes |
+| logic_sim | self-checking Icarus testbench of the sequencer around a reference model, with its reset test |
+| logic_flow | the stock OpenROAD flow on sky130hd, then OpenSTA at the slow and fast corners with a 5 % derate |
 | division | the core alone, main and auxiliary gate divisions at 900 MHz |
 
-The measurements are in the `wralin` package and have their own tests under `tests/`. Two
-planted faults must be caught: `tests/faults/no_output_damping.patch` (sparam) and
-`tests/faults/main_block_row_missing.patch` (LVS of the core).
+The measurements are in the `wralin` package and have their own tests under `tests/`. Four
+planted faults must be caught: `tests/faults/no_output_damping.patch` (sparam),
+`tests/faults/replica_finger_width.patch` (model against transistors),
+`tests/faults/seq_dip_keeps_count.patch` (logic_sim) and `tests/faults/main_block_row_missing.patch`
+(LVS of the core).
 
 `.ci/run` (build, `make twotone`, `make check`) took 12 min 2 s of wall time on a clean clone
 with an empty HOME on an 8-core machine, of which signoff's rows of `signoff/wralin.toml` took
 6 min 58 s.
 
-What is not built yet is listed in `signoff/pending`, which CI prints. Design notes are in `doc/`.
+What is not met yet is listed in `signoff/pending`, which CI prints. The datasheet is doc/datasheet.rst, and the design notes are in `doc/`.
