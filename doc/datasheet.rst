@@ -96,10 +96,12 @@ The corners are tt (tt, 1.80 V, 27 C), ss_cold (ss, 1.62 V, -40 C, passives high
 Electrical characteristics
 --------------------------
 
-Every figure below comes from ``signoff run signoff/wralin.toml`` in the CI run of this commit's
-parent (``.ci/run``), unless its run is named. "Extracted" means the drawn core from its merged
-extraction, with the gate switches, bias and trim as schematics with estimated wire loads and the
-sequencer as the stock flow routes it. The limit is the specification's.
+Every figure below comes from ``signoff run signoff/wralin.toml`` in ``.ci/run`` (2026-12-23, the
+run that the README times), unless its run is named. "Extracted" means the drawn core from its
+merged extraction, with the gate switches, bias and trim as schematics with estimated wire loads and
+the sequencer as the stock flow routes it. The limit is the specification's. The mismatch row holds
+at tt alone, so its ss_cold and ff_hot figures come from ``signoff sim signoff/wralin.toml twotone
+--corner ss_cold,ff_hot --samples 8`` on the same circuits.
 
 .. list-table::
    :header-rows: 1
@@ -127,7 +129,7 @@ sequencer as the stock flow routes it. The limit is the specification's.
      - -40 dBc or better
      - extracted
    * - IMD3, worst of 8 mismatch samples
-     - each sample's best code
+     - each sample's best code (seeds fixed)
      - -60.6 dBc
      - -62.0 dBc
      - -60.7 dBc
@@ -171,14 +173,14 @@ sequencer as the stock flow routes it. The limit is the specification's.
    * - Iq settling after EN, 2 % band
      - codes 0 and 31
      - 1.040, 1.047 us
-     - see CI
+     - 1.116, 1.047 us
      - 0.985, 0.992 us
      - at most 2 us
      - extracted
    * - Power-down current
      - VDD, RFOUT and IBIAS, CLK running, codes 0 and 31
-     - 1.47 uA
-     - see CI
+     - 1.47, 1.47 uA
+     - 1.24, 1.23 uA
      - 2.47, 2.73 uA
      - at most 5 uA at ff_hot
      - extracted

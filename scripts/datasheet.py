@@ -139,10 +139,11 @@ def new_figure(rows=1):
     return figure, axes[:, 0]
 
 
-def save(figure, run, path, also=None):
+def save(figure, run, path, also=None, caption=None):
     import matplotlib.pyplot as plt
 
-    caption = run.caption() if also is None else f"{run.caption()}; {also.caption()}"
+    if caption is None:
+        caption = run.caption() if also is None else f"{run.caption()}; {also.caption()}"
     figure.text(0.01, 0.01, caption, fontsize=6, color="dimgrey")
     figure.tight_layout(rect=(0, 0.03, 1, 1))
     figure.savefig(path, dpi=DPI)
@@ -258,7 +259,9 @@ def plot_imd3_code(runs, doc):
     axes.set_xlim(0, 31)
     axes.grid(alpha=0.3)
     axes.legend(loc="lower left")
-    return [save(figure, runs["sweep"]["tt"], doc / "datasheet_imd3_code.png", also=points)]
+    names = ", ".join(runs["sweep"][corner].name for corner in CORNERS)
+    caption = f"model fitted on the {runs['sweep']['tt'].source.split('the ', 1)[-1]}, runs {names} (make sweep); {points.caption()}"
+    return [save(figure, runs["sweep"]["tt"], doc / "datasheet_imd3_code.png", caption=caption)]
 
 
 def plot_imd3_power(runs, doc):

@@ -22,3 +22,7 @@ Fix:
 
 With both, the macro draws 2.47 and 2.73 uA in power-down at ff_hot (wake, extracted core, routed
 sequencer with wire loads).
+
+The synthesised netlist also raised READY 1.436 us after EN at tt, 46 CLK edges, where the RTL (the
+whole bench) and the routed netlist give 1.561 us, 50 edges (wake_code0.dat of the two wake runs at
+tt). The cause was not traced, since that netlist is no longer used.

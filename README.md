@@ -54,11 +54,12 @@ in doc/layout.rst.
 
 ## Results
 
-Every figure below comes from `signoff sim signoff/wralin.toml BENCH --corner tt,ss_cold,ff_hot`
-at the commit that holds this README. "Extracted" runs use the merged extraction of the drawn
-core, as signoff does by default; "schematic" runs add `--schematic`. The gate switches, bias,
-trim and sequencer are schematics in both. twotone runs with `--samples 0`, and once with
-`--samples 8` at each corner for the mismatch row. Rows marked at tt are held at tt only; the
+The extracted figures come from `signoff run signoff/wralin.toml` in the last CI run below, which
+uses the merged extraction of the drawn core, and the schematic figures from `signoff sim
+signoff/wralin.toml BENCH --corner tt,ss_cold,ff_hot --schematic`. The gate switches, bias and trim
+are schematics in both, and the wake bench runs the sequencer as the stock flow routes it. The
+mismatch row holds at tt alone, so its ss_cold and ff_hot figures come from `signoff sim ... twotone
+--samples 8` at those corners, on the same circuits. Rows marked at tt are held at tt only; the
 other corners' figures come from the same runs.
 
 | Row | Limit | tt extracted | tt schematic | ss_cold extracted | ss_cold schematic | ff_hot extracted | ff_hot schematic | Bench |
@@ -67,8 +68,8 @@ other corners' figures come from the same runs.
 | IMD3 at the best code (dBc) | -40 or better | -65.4 (code 17) | -66.3 (code 17) | -62.5 (code 10) | -63.5 (code 10) | -63.7 (code 17) | -64.4 (code 17) | twotone |
 | IMD3 improvement over bypass (dB) | at least 10, at tt | 15.2 | 16.0 | 14.9 | 15.8 | 13.2 | 13.9 | twotone |
 | Least Rollett K, 0.1 to 5 GHz | above 1 | 1.338 | 1.625 | 1.374 | 1.658 | 1.266 | 1.547 | sparam |
-| Iq within 2 % after EN, codes 0 and 31 (us) | at most 2 | 1.048, 1.041 | 1.010, 1.003 | 1.117, 1.048 | 1.076, 1.015 | 0.985, 0.992 | 0.947, 0.953 | wake |
-| Power-down current, codes 0 and 31 (uA) | at most 5, at ff_hot | 1.45, 1.45 | 1.45, 1.45 | 1.23, 1.22 | 1.23, 1.22 | 2.42, 2.68 | 2.42, 2.68 | wake |
+| Iq within 2 % after EN, codes 0 and 31 (us) | at most 2 | 1.047, 1.040 | 1.010, 1.004 | 1.116, 1.047 | 1.075, 1.015 | 0.985, 0.992 | 0.947, 0.953 | wake |
+| Power-down current, codes 0 and 31 (uA) | at most 5, at ff_hot | 1.47, 1.47 | 1.47, 1.47 | 1.24, 1.23 | 1.24, 1.23 | 2.47, 2.73 | 2.47, 2.73 | wake |
 | Active power with two tones (mW) | at most 45, at tt | 23.2 | 23.2 | 20.4 | 20.4 | 27.0 | 27.0 | twotone |
 | IMD3 over 8 mismatch samples, worst (dBc) | -40 or better | -60.6 | not run | -62.0 | not run | -60.7 | not run | twotone |
 | Whole circuit, gain after READY at code 19 (dB) | at least 10 | 13.03 | 13.13 | 13.45 | 13.54 | 13.19 | 13.29 | whole |
@@ -163,8 +164,8 @@ planted faults must be caught: `tests/faults/no_output_damping.patch` (sparam),
 `tests/faults/seq_dip_keeps_count.patch` (logic_sim) and `tests/faults/main_block_row_missing.patch`
 (LVS of the core).
 
-`.ci/run` (build, `make twotone`, `make check`) took 12 min 2 s of wall time on a clean clone
-with an empty HOME on an 8-core machine, of which signoff's rows of `signoff/wralin.toml` took
-6 min 58 s.
+`.ci/run` (build, `make twotone`, `make check`) took 27 min 31 s of wall time on a clean clone
+with an empty HOME on an 8-core machine, while `make datasheet` ran beside it on the same cores.
+signoff's rows of `signoff/wralin.toml` took 15 min 3 s of that and its three faults 5 min 48 s.
 
 What is not met yet is listed in `signoff/pending`, which CI prints. The datasheet is doc/datasheet.rst, and the design notes are in `doc/`.
