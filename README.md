@@ -168,4 +168,7 @@ planted faults must be caught: `tests/faults/no_output_damping.patch` (sparam),
 with an empty HOME on an 8-core machine, while `make datasheet` ran beside it on the same cores.
 signoff's rows of `signoff/wralin.toml` took 15 min 3 s of that and its three faults 5 min 48 s.
 
-What is not met yet is listed in `signoff/pending`, which CI prints. The datasheet is doc/datasheet.rst, and the design notes are in `doc/`.
+What is not met yet is listed in `signoff/pending`, which CI prints. The datasheet is
+doc/datasheet.rst. The model and its bench are described in doc/model.rst and its sweep in
+doc/sweep.rst, the sequencer and its flow in doc/sequencer.rst, and the other design notes and the
+design review are in `doc/`.
