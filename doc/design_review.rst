@@ -27,7 +27,7 @@ on the schematic for DR rows and on the extracted core for RV rows.
      - Drain load near 55 ohm from the board match, cascode three times the main width.
      - twotone prints ``vds_margin_v`` at every corner
    * - DR-3
-     - Unequal DC-block ratios leave a3 only 21 dB below plain at the least-|a3| code.
+     - Unequal DC-block ratios leave a3 only 21 dB below plain at the least-``|a3|`` code.
      - IMD3 and model margin
      - Blocks of 9.2 and 11 pF hold both gates at 0.954 to 0.957 of RFIN at code 19, within 0.3 %. The trim search takes each division from an AC run and sweeps both gates together along those divisions.
      - twotone trim search (``trim.csv`` in the run folder)

@@ -79,7 +79,7 @@ bias and trim as schematics), and once with ``--schematic``:
   -45.80 dBc at codes 31 to 29 (an earlier run of the same bench, which still ran transients there).
 - The cascode keeps 0.48 V of Vds - Vdsat at -14 dBm (0.47 V on the schematic), well above the
   0.1 V that the model needs.
-- The model's gain is within 0.15 dB of the transistors' and |Y21| / a1 is 1.00, so the DC
+- The model's gain is within 0.15 dB of the transistors' and ``|Y21|`` / a1 is 1.00, so the DC
   transconductance holds at 900 MHz.
 - The model reads IMD3 about 1 dB worse than the transistors at every compared code.
 

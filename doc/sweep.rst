@@ -23,7 +23,7 @@ Model
    :header-rows: 1
 
    * - Corner
-     - Least |a3| at -20 dBm
+     - Least ``|a3|`` at -20 dBm
      - Model IMD3 there
      - Worst code at -20 dBm
      - Worst code at -14 dBm
@@ -44,7 +44,7 @@ Model
      - -43.9 dBc
 
 - The worst code rises 2 dB a dB up to -12 dBm at every corner, as a cubic does.
-- At ff_hot the least |a3| at -20 dBm is the steep null below the auxiliary device's gm'' peak at
+- At ff_hot the least ``|a3|`` at -20 dBm is the steep null below the auxiliary device's gm'' peak at
   code 3 (the trim_range item in signoff/pending), and the upper null is at code 17.
 - As the power rises, the fit over the wider envelope moves the upper null up, at tt to codes 19,
   20 and 24 at -10, -8 and -6 dBm.
