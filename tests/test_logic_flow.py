@@ -8,6 +8,23 @@ from benches.logic_flow import (ReportError, antenna_violations, count_violation
 CASES = Path(__file__).parent / "cases"
 
 
+# A KLayout report database with three markers, written here rather than kept as a file
+DRC_ITEM = """  <item>
+   <category>'m1.2'</category>
+   <cell>wralin_seq</cell>
+   <values><value>edge-pair: (31.005,22.44;31.005,22.61)|(31.125,22.61;31.125,22.44)</value></values>
+  </item>
+"""
+DRC_REPORT = f"""<?xml version="1.0" encoding="utf-8"?>
+<report-database>
+ <top-cell>wralin_seq</top-cell>
+ <categories><category><name>m1.2</name></category></categories>
+ <items>
+{DRC_ITEM * 3} </items>
+</report-database>
+"""
+
+
 def case(name):
     return (CASES / name).read_text()
 
@@ -18,8 +35,8 @@ def test_violations_of_known_reports():
     log = case("logic_flow_route.log")
     assert route_violations(log, case("logic_flow_route_drc.rpt")) == 2
     assert antenna_violations(log) == 1
-    assert drc_markers(case("logic_flow_drc.lyrdb")) == 3
-    assert count_violations(log, case("logic_flow_route_drc.rpt"), case("logic_flow_drc.lyrdb")) == 6
+    assert drc_markers(DRC_REPORT) == 3
+    assert count_violations(log, case("logic_flow_route_drc.rpt"), DRC_REPORT) == 6
 
 
 def test_clean_route_has_an_empty_report():
@@ -45,7 +62,7 @@ def test_log_without_counts_fails():
 
 
 def test_garbled_drc_database_fails():
-    whole = case("logic_flow_drc.lyrdb")
+    whole = DRC_REPORT
     with pytest.raises(ReportError, match="not XML"):
         drc_markers(whole[: len(whole) // 2])
     with pytest.raises(ReportError, match="no item list"):

@@ -8,6 +8,30 @@ spec = importlib.util.spec_from_file_location("seq_spice", HERE.parent / "script
 seq_spice = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(seq_spice)
 
+# Three nets of a routed SPEF file, an escaped bus bit among them
+SPEF = """*SPEF "ieee 1481-1999"
+*DESIGN "wralin_seq"
+*C_UNIT 1 PF
+*R_UNIT 1 OHM
+
+*NAME_MAP
+*1 _00_
+*2 count\\[0\\]
+*3 clk
+
+*PORTS
+clk I
+
+*D_NET *1 0.0012
+*END
+
+*D_NET *2 0.0034
+*END
+
+*D_NET *3 0.0056
+*END
+"""
+
 KIT = {"sky130_fd_sc_hd__inv_1": ["A", "VGND", "VNB", "VPB", "VPWR", "Y"],
        "sky130_fd_sc_hd__buf_1": ["A", "VGND", "VNB", "VPB", "VPWR", "X"]}
 
@@ -25,8 +49,10 @@ def module():
         }}}}
 
 
-def test_spef_totals_in_farads_under_unescaped_names():
-    caps = seq_spice.read_spef_caps(HERE / "cases" / "seq_routed.spef")
+def test_spef_totals_in_farads_under_unescaped_names(tmp_path):
+    spef = tmp_path / "routed.spef"
+    spef.write_text(SPEF)
+    caps = seq_spice.read_spef_caps(spef)
     assert caps == pytest.approx({"_00_": 1.2e-15, "count[0]": 3.4e-15, "clk": 5.6e-15})
 
 
