@@ -130,7 +130,10 @@ def time_corner(folder, corner, liberty, results):
 
 
 def main():
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    try:
+        folder = Path(os.environ["SIGNOFF_DIR"])
+    except KeyError:
+        sys.exit("logic_flow: SIGNOFF_DIR is not set")
     try:
         seconds = run_flow(folder)
         paths = flow_variables(["RESULTS_DIR", "REPORTS_DIR", "LOG_DIR", "CORNERS",

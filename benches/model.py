@@ -1,15 +1,12 @@
 import sys
 from pathlib import Path
 
-ROOT = Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from wralin import spectrum, stagemodel  # noqa: E402
-from wralin.macrobench import F1, F2, RECORD, SETTLE, STEP, open_bench, without_includes  # noqa: E402
+from wralin.macrobench import model_two_tone, open_bench  # noqa: E402
 from wralin.ngspice import NgspiceError  # noqa: E402
 from wralin.stagemodel import source_amplitude  # noqa: E402
 
-OSDI = ROOT / "build" / "model" / "wralin_stage.osdi"
 START_DBM, LAST_DBM, STEP_DB = -20, -6, 2
 QUALIFY_DBC = -45
 CODES_COMPARED = 3
@@ -68,26 +65,6 @@ def transistor_runs(bench):
     raise ValueError(f"fewer than three codes worse than {QUALIFY_DBC} dBc up to {LAST_DBM} dBm, so no figure")
 
 
-def model_runs(session, folder, vdd, amplitude, runs):
-    """The Verilog-A stage at each compared code, in one circuit, with the macro's networks at that code."""
-    if not OSDI.exists():
-        raise ValueError(f"{OSDI.relative_to(ROOT)} is missing, run make model")
-    stages = [stagemodel.stage(index, run["row"]["total"], run["network"]["y"], amplitude, (F1, F2), F1)
-              for index, run in enumerate(runs.values())]
-    deck = folder / "model_stage.sp"
-    deck.write_text(stagemodel.deck("Wralin model bench, Verilog-A stage",
-                                    without_includes(ROOT / "benches" / "board.spice"), stages, vdd))
-    session.command(f"osdi {OSDI}")
-    session.command(f"source {deck}")
-    session.command(f"save {' '.join(f'load{index}' for index in range(len(runs)))}")
-    session.command(f"tran {STEP:g} {SETTLE + RECORD:g} 0 {STEP:g}")
-    time = session.vector("time")
-    results = {}
-    for index, code in enumerate(runs):
-        results[code] = spectrum.two_tone(time, session.vector(f"load{index}"), F1, F2, SETTLE, SETTLE + RECORD)
-    return results
-
-
 def main():
     folder, session, bench = open_bench("model_transistors.sp", "Wralin model bench, transistors")
 
@@ -95,17 +72,18 @@ def main():
     power, amplitude, runs = transistor_runs(bench)
 
     # MODEL
-    models = model_runs(session, folder, bench.vdd, amplitude, runs)
+    models = model_two_tone(session, folder, "model_stage.sp", "Wralin model bench, Verilog-A stage",
+                            {code: (run["row"]["total"], run["network"]["y"]) for code, run in runs.items()},
+                            amplitude, bench.vdd)
 
     errors = []
     for code, run in runs.items():
         transistor, model = run["result"]["imd3_dbc"], models[code]["imd3_dbc"]
         errors.append(abs(model - transistor))
         a1 = run["row"]["total"][0]
-        model_gain = spectrum.power_dbm(models[code]["f1"], 50) - spectrum.available_dbm(amplitude, 50)
         print(f"code {code}: transistors {transistor:.2f} dBc, model {model:.2f} dBc, fit predicted "
               f"{run['row']['predicted']:.2f} dBc; gain {run['result']['gain_db']:.2f} dB against the model's "
-              f"{model_gain:.2f} dB; |Y21| / a1 {abs(run['network']['y'][1, 0]) / a1:.3f}", file=sys.stderr)
+              f"{models[code]['gain_db']:.2f} dB; |Y21| / a1 {abs(run['network']['y'][1, 0]) / a1:.3f}", file=sys.stderr)
         print(f"model_code = {code}")
     print(f"model_pin_dbm = {power}")
     print(f"vds_margin_v = {min(run['result']['vds_margin'] for run in runs.values()):.4g}")

@@ -55,47 +55,32 @@ def test_mu_of_a_matched_pad():
 FREQUENCIES = np.linspace(0.5e9, 1.5e9, 11)
 
 
+# Each least-factor search with the pad's known answer for that factor
+FACTORS = pytest.mark.parametrize("least, known", [(k_min, pad_k), (mu_min, pad_mu)], ids=["k", "mu"])
+
+
+@FACTORS
 @pytest.mark.parametrize(
     "transmission, frequency",
     [(np.linspace(0.9, 0.5, 11), 0.8e9), (np.linspace(0.5, 0.9, 11), 1.0e9)],
     ids=["minimum-low", "minimum-high"],
 )
-def test_k_min_finds_the_band_edge(transmission, frequency):
+def test_least_factor_finds_the_band_edge(least, known, transmission, frequency):
     # The band is 0.8-1.0 GHz, the sweep runs past it on both sides
     network = pad(FREQUENCIES, transmission)
-    k, found, index = k_min([network], 0.8e9, 1.0e9)
+    value, found, index = least([network], 0.8e9, 1.0e9)
     assert found == pytest.approx(frequency)
-    assert k == pytest.approx(pad_k(transmission[FREQUENCIES == frequency][0]))
+    assert value == pytest.approx(known(transmission[FREQUENCIES == frequency][0]))
     assert index == 0
 
 
+@FACTORS
 @pytest.mark.parametrize("order", [(0.6, 0.8), (0.8, 0.6)], ids=["second-worse", "first-worse"])
-def test_k_min_across_networks(order):
+def test_least_factor_across_networks(least, known, order):
     networks = [pad(FREQUENCIES, np.full(11, a), name=f"pad{a}") for a in order]
-    k, _, index = k_min(networks, 0.8e9, 1.0e9)
+    value, _, index = least(networks, 0.8e9, 1.0e9)
     assert index == order.index(0.8)
-    assert k == pytest.approx(pad_k(0.8))
-
-
-@pytest.mark.parametrize(
-    "transmission, frequency",
-    [(np.linspace(0.9, 0.5, 11), 0.8e9), (np.linspace(0.5, 0.9, 11), 1.0e9)],
-    ids=["minimum-low", "minimum-high"],
-)
-def test_mu_min_finds_the_band_edge(transmission, frequency):
-    network = pad(FREQUENCIES, transmission)
-    mu, found, index = mu_min([network], 0.8e9, 1.0e9)
-    assert found == pytest.approx(frequency)
-    assert mu == pytest.approx(pad_mu(transmission[FREQUENCIES == frequency][0]))
-    assert index == 0
-
-
-@pytest.mark.parametrize("order", [(0.6, 0.8), (0.8, 0.6)], ids=["second-worse", "first-worse"])
-def test_mu_min_across_networks(order):
-    networks = [pad(FREQUENCIES, np.full(11, a), name=f"pad{a}") for a in order]
-    mu, _, index = mu_min(networks, 0.8e9, 1.0e9)
-    assert index == order.index(0.8)
-    assert mu == pytest.approx(pad_mu(0.8))
+    assert value == pytest.approx(known(0.8))
 
 
 def test_k_min_refuses_bad_input():

@@ -1,6 +1,6 @@
-import math
 import os
 import re
+from contextlib import contextmanager
 from pathlib import Path
 
 import numpy as np
@@ -9,9 +9,10 @@ from wralin import figures, nonlinear, settling, spectrum, stagemodel
 from wralin.ngspice import Session
 
 ROOT = Path(__file__).resolve().parent.parent
+OSDI = ROOT / "build" / "model" / "wralin_stage.osdi"
 
 F1, F2 = 900e6, 910e6
-SOURCE_AMPLITUDE = math.sqrt(8 * 50 * 10e-6)   # -20 dBm available a tone from 50 ohm
+SOURCE_AMPLITUDE = stagemodel.source_amplitude(-20)   # -20 dBm available a tone from 50 ohm
 SETTLE, RECORD, STEP = 60e-9, 100e-9, 4e-12
 IBIAS = 50e-6
 CODES = range(32)
@@ -148,10 +149,9 @@ class Bench:
             # The probe's own current enters RFOUT beside the board's.
             currents = [self.session.vector("v.xboard.vprobe#branch")[0],
                         self.session.vector("voutput#branch")[0] + probe]
-            runs.append((voltages, currents, self.session.vector("load")[0]))
+            runs.append((voltages, currents))
             if tone:
-                # Transducer gain from a source of 1 V behind 50 ohm
-                gain_db = 20 * math.log10(2 * abs(runs[-1][2]))
+                gain_db = figures.gain_db(abs(self.session.vector("load")[0]), 1.0)
         self.session.command("alter vtone1 acmag = 1")
         self.session.command("alter ioutput acmag = 0")
         return {"y": stagemodel.two_port_y([run[0] for run in runs], [run[1] for run in runs]), "gain_db": gain_db}
@@ -184,23 +184,29 @@ class Bench:
                 raise ValueError("a gate did not follow its share of the sweep")
         return sweep, current
 
-    def search(self, amplitude, codes=CODES):
-        """Coefficients referred to RFIN at each code, fitted over the two-tone envelope of a source amplitude."""
+    @contextmanager
+    def sweeping(self):
+        """Tolerances for the DC sweeps, the gate resistors read once, and the macro as wired afterwards."""
         # a3 is read from microamperes on 14 mA, so the sweeps solve far tighter than the transients.
         self.session.command("option reltol=1e-7 abstol=1e-13 vntol=1e-9")
         if self.resistance is None:
             self.resistance = self.gate_resistances()
-        rows = {}
-        for code in codes:
-            self.pins(code)
-            division = self.divisions()
-            span = 2 * division["rfin"] * amplitude
-            total = nonlinear.taylor_fit(*self.sweep(division["main"], division["aux"], span), span)
-            predicted = nonlinear.imd3_from_taylor(total[0], total[2], division["rfin"] * amplitude)
-            rows[code] = {"division": division, "total": total, "predicted": predicted, "span": span}
+        yield
         self.session.command("alter gsweepm gain = 0")
         self.session.command("alter gsweepa gain = 0")
         self.session.command("option reltol=1e-4 abstol=1e-12 vntol=1e-6")
+
+    def search(self, amplitude, codes=CODES):
+        """Coefficients referred to RFIN at each code, fitted over the two-tone envelope of a source amplitude."""
+        rows = {}
+        with self.sweeping():
+            for code in codes:
+                self.pins(code)
+                division = self.divisions()
+                span = 2 * division["rfin"] * amplitude
+                total = nonlinear.taylor_fit(*self.sweep(division["main"], division["aux"], span), span)
+                predicted = nonlinear.imd3_from_taylor(total[0], total[2], division["rfin"] * amplitude)
+                rows[code] = {"division": division, "total": total, "predicted": predicted, "span": span}
         return rows
 
     def two_tone(self, amplitude, name):
@@ -233,3 +239,25 @@ class Bench:
             "time": time, "load": load,
         }
         return result
+
+
+def model_two_tone(session, folder, file_name, title, stages, amplitude, vdd):
+    """The Verilog-A stage for each (coefficients, macro Y) entry, all in one circuit, under the two tones."""
+    if not OSDI.exists():
+        raise ValueError(f"{OSDI.relative_to(ROOT)} is missing, run make model")
+    if not getattr(session, "osdi_loaded", False):
+        session.command(f"osdi {OSDI}")
+        session.osdi_loaded = True
+    keys = list(stages)
+    lines = [stagemodel.stage(index, *stages[key], amplitude, (F1, F2), F1) for index, key in enumerate(keys)]
+    deck = folder / file_name
+    deck.write_text(stagemodel.deck(title, without_includes(ROOT / "benches" / "board.spice"), lines, vdd))
+    session.command(f"source {deck}")
+    session.command(f"save {' '.join(f'load{index}' for index in range(len(keys)))}")
+    session.command(f"tran {STEP:g} {SETTLE + RECORD:g} 0 {STEP:g}")
+    time = session.vector("time")
+    results = {}
+    for index, key in enumerate(keys):
+        result = spectrum.two_tone(time, session.vector(f"load{index}"), F1, F2, SETTLE, SETTLE + RECORD)
+        results[key] = result | {"gain_db": figures.gain_db(result["f1"], amplitude)}
+    return results
