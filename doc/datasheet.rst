@@ -215,7 +215,8 @@ at tt alone, so its ss_cold and ff_hot figures come from ``signoff sim signoff/w
 
 At 900 MHz at tt (``make datasheet``, sparam.tt, extracted) ``|S21|`` is 15.09, 13.05 and 12.51 dB at
 codes 0, 16 and 31 and 12.44 dB in bypass, ``|S11|`` is -14.3 to -13.5 dB and ``|S22|`` -4.5 to -4.2 dB.
-The active supply current at tt is 14.73 mA at code 0 and 12.38 mA at code 31 with no RF (wake).
+The active supply current at tt is 14.73 mA at code 0 and 12.39 mA at code 31 with no RF (wake in
+the CI run, extracted).
 
 Curves
 ------

@@ -34,7 +34,7 @@ on the schematic for DR rows and on the extracted core for RV rows.
    * - DR-4
      - With the plain stage near -50 dBc, no three codes are worse than -45 dBc and the model row cannot be measured.
      - Blocks model_agreement
-     - The ladder starts on the over-cancelled side (a3 positive from code 0 to 17 at tt on the extracted core). The model bench raises the power in 2 dB steps until three codes qualify on the transistors, and prints the power and the codes. At tt three codes (29 to 31) first qualify at -14 dBm a tone.
+     - The ladder starts on the over-cancelled side (a3 positive from code 0 to 17 at tt on the extracted core). The model bench raises the power in 2 dB steps until three codes qualify on the transistors, and prints the power and the codes. At tt three codes (29 to 31) first qualify at -14 dBm a tone (model bench, extracted core).
      - model bench (``model_pin_dbm``, ``model_code``)
    * - DR-5
      - A range centred on the gm'' peak spacing need not hold the a3 null, and res_high_po moves the step by +8 % and -10 % at the corners.
@@ -60,7 +60,7 @@ on the schematic for DR rows and on the extracted core for RV rows.
      - A 20 ns EN dip between CLK edges left the counter at READY.
      - Wake-up order
      - EN low and RST_N low clear the synchroniser, counter and outputs asynchronously.
-     - logic_sim, with 10 ns EN dips between CLK edges in every step (0 failures in 20404 checks), and the logic fault ``seq_dip_keeps_count`` (2532 failures)
+     - logic_sim on the RTL, with 10 ns EN dips between CLK edges in every step (0 failures in 20404 checks), and the logic fault ``seq_dip_keeps_count`` (2532 failures), both in the CI run
    * - DR-10
      - With CAS_EN stuck low, settle_us and ipd_ua both passed on a stage that never woke.
      - Verification credibility

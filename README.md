@@ -74,8 +74,8 @@ other corners' figures come from the same runs.
 | IMD3 over 8 mismatch samples, worst (dBc) | -40 or better | -60.6 | not run | -62.0 | not run | -60.7 | not run | twotone |
 | Whole circuit, gain after READY at code 19 (dB) | at least 10 | 13.03 | 13.13 | 13.45 | 13.54 | 13.19 | 13.29 | whole |
 | Model against transistors (dB) | at most 3, at tt | 1.08 (-14 dBm, codes 29 to 31) | 1.34 | | | | | model |
-| Sequencer bench, reset test | zero failures, zero unknown bits | 0 of 20404, 0 | | | | | | logic_sim |
-| Sequencer routed, slack slow and fast (ns) | no violation, no negative slack | 0, 0.716, 0.228 | | | | | | logic_flow |
+| Sequencer bench, reset test (RTL in Icarus) | zero failures, zero unknown bits | 0 of 20404, 0 | | | | | | logic_sim |
+| Sequencer routed by the stock flow, slack slow and fast (ns) | no violation, no negative slack | 0, 0.716, 0.228 | | | | | | logic_flow |
 | Stretch: IMD3 at tt (dBc) | -50 or better | -65.4 | -66.3 | | | | | twotone |
 | Stretch: IMD3 at fixed code 12 (dBc) | -40 or better | -70.3 | -68.4 | -57.8 | -58.5 | -67.0 | -67.8 | twotone |
 
@@ -164,9 +164,9 @@ planted faults must be caught: `tests/faults/no_output_damping.patch` (sparam),
 `tests/faults/seq_dip_keeps_count.patch` (logic_sim) and `tests/faults/main_block_row_missing.patch`
 (LVS of the core).
 
-`.ci/run` (build, `make twotone`, `make check`) took 27 min 31 s of wall time on a clean clone
-with an empty HOME on an 8-core machine, while `make datasheet` ran beside it on the same cores.
-signoff's rows of `signoff/wralin.toml` took 15 min 3 s of that and its three faults 5 min 48 s.
+`.ci/run` (build, `make twotone`, `make check`) took 22 min 3 s of wall time on a clean clone
+with an empty HOME on an 8-core machine, with nothing else running. signoff's rows of
+`signoff/wralin.toml` took 10 min 46 s of that and its three faults 5 min 4 s.
 
 What is not met yet is listed in `signoff/pending`, which CI prints. The datasheet is
 doc/datasheet.rst. The model and its bench are described in doc/model.rst and its sweep in
