@@ -1,3 +1,4 @@
+import argparse
 import math
 import os
 import sys
@@ -37,8 +38,11 @@ def plot(result, path):
     figure.savefig(path, dpi=90)
 
 
-def main():
-    folder, _, bench = open_bench("twotone.sp", "Wralin two-tone bench")
+def main(package):
+    if package:
+        folder, _, bench = open_bench("twotone_package.sp", "Wralin two-tone bench in the package", package=True)
+    else:
+        folder, _, bench = open_bench("twotone.sp", "Wralin two-tone bench")
 
     # TRIM SEARCH
     rows = bench.search(SOURCE_AMPLITUDE)
@@ -74,7 +78,10 @@ def main():
         return
 
     # FIXED CODE
-    if best == FIXED_CODE:
+    # The stretch row of one fixed code is the bare board's.
+    if package:
+        fixed = None
+    elif best == FIXED_CODE:
         fixed = trimmed
     else:
         bench.pins(FIXED_CODE)
@@ -87,7 +94,8 @@ def main():
     scale = math.sqrt(wanted / bench.divisions()["delivered"])
     bypass = bench.two_tone(SOURCE_AMPLITUDE * scale, "bypass")
 
-    print(f"imd3_fixed_dbc = {fixed['imd3_dbc']:.4g}")
+    if fixed is not None:
+        print(f"imd3_fixed_dbc = {fixed['imd3_dbc']:.4g}")
     print(f"imd3_bypass_dbc = {bypass['imd3_dbc']:.4g}")
     print(f"vds_margin_bypass_v = {bypass['vds_margin']:.4g}")
     try:
@@ -98,6 +106,8 @@ def main():
 
 if __name__ == "__main__":
     try:
-        main()
+        parser = argparse.ArgumentParser()
+        parser.add_argument("--package", action="store_true", help="the macro in benches/package.spice")
+        main(parser.parse_args().package)
     except (NgspiceError, ValueError) as error:
         sys.exit(f"twotone: {error}")

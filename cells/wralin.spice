@@ -6,17 +6,22 @@
 .include wralin_trim.spice
 
 .subckt wralin rfin rfout ibias t0 t1 t2 t3 t4 bias_en cas_en aux_en vdd vss strap=1
-xcore rfin rfout nbm nba nbc bypass source wralin_core
+xcore rfin rfout nbm nba nbc bypass core_vss wralin_core
 xsw vbm vba vbc nbm nba nbc bias_en aux_en cas_en vdd vss wralin_gatesw
-xbias ibias vbm vbc itrim bias_en cas_en vdd vss wralin_bias
+xbias ibias vbm vbc itrim bias_en cas_en source vdd vss wralin_bias
 xtrim vbm vba itrim t0 t1 t2 t3 t4 bias_en vdd vss wralin_trim
 
-* STRAP ESTIMATES
-* 1 nH/mm of strap. The layout script prints 47 um from the bypass cells to the main sources and
-* 15 um from the sources to the core's vss port; the route on to the macro's VSS pins is not
-* drawn yet and keeps its estimate, 100 um in all. The strap parameter scales both for sparam.
-lbypass bypass bypass_r {strap*47p}
-rbypass bypass_r source 0.2
+* STRAP AND STRIP ESTIMATES
+* 1 nH/mm of strap. The layout script prints 28 um and 0.23 ohm for the bypass loop, from the
+* cascode gate buses through the plates on both sides to the metal 4 return plane, and 15 um from
+* the sources to the core's vss port. The route on to the macro's VSS pads is not drawn yet and
+* keeps its estimate, 100 um in all. The strap parameter scales both for the stability benches.
+* The capacitance-only extraction puts every device source on the vss port; the script prints
+* 0.26 ohm for the source strips' contacts and metal, carried here, and the replica takes the
+* same drop.
+rstrips core_vss source 0.26
+lbypass bypass bypass_r {strap*28p}
+rbypass bypass_r source 0.23
 lreturn source return_r {strap*100p}
 rreturn return_r vss 0.3
 .ends wralin

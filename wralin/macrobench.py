@@ -19,7 +19,9 @@ CODES = range(32)
 # Sweep-source gain for reading each gate resistor, 8 mV across 8 kohm at 10 mV of sweep
 PROBE_GAIN, PROBE_STEP = 1e-4, 0.01
 
-BENCH = f"""
+TRIM_PINS = "\n".join(f"vt{bit} t{bit}_s 0 0\nrt{bit} t{bit}_s t{bit}{{pin}} 1k" for bit in range(5))
+
+BARE = f"""
 * SUPPLY AND BIAS CURRENT
 vdd vdd 0 {{vdd}}
 xibias ibias vdd wralin_ibias
@@ -31,7 +33,7 @@ vaux_en aux_en_s 0 {{vdd}}
 rbias_en bias_en_s bias_en 1k
 rcas_en cas_en_s cas_en 1k
 raux_en aux_en_s aux_en 1k
-{chr(10).join(f"vt{bit} t{bit}_s 0 0{chr(10)}rt{bit} t{bit}_s t{bit} 1k" for bit in range(5))}
+{TRIM_PINS.format(pin="")}
 
 * MACRO
 * The zero-volt source reads the current into RFOUT, and the current source is the output
@@ -40,13 +42,6 @@ xdut rfin rfout ibias t0 t1 t2 t3 t4 bias_en cas_en aux_en vdd 0 wralin
 voutput board_out rfout 0
 ioutput 0 rfout dc 0 ac 0
 
-* GATE SWEEP FOR THE TRIM SEARCH
-* Each source drives current around its own gate resistor, so only that gate moves. With the
-* sweep at zero both carry no current and the transients see the macro as it is wired.
-vsweep sweep 0 0
-gsweepm xdut.nbm xdut.xcore.gm sweep 0 0
-gsweepa xdut.nba xdut.xcore.ga sweep 0 0
-
 * TWO TONES FROM 50 OHM THROUGH THE BOARD
 vtone1 tone1 0 dc 0 ac 1 sin(0 {SOURCE_AMPLITUDE} {F1})
 vtone2 tone2 tone1 dc 0 sin(0 {SOURCE_AMPLITUDE} {F2})
@@ -54,6 +49,56 @@ rsource tone2 source 50
 xboard source rfin board_out load vdd wralin_board
 rload load 0 50
 """
+
+PACKAGED = f"""
+* BOARD SUPPLY AND BIAS CURRENT
+vdd supply 0 {{vdd}}
+xibias ibias_pin supply wralin_ibias
+
+* BOARD PINS THROUGH 1 KOHM
+{TRIM_PINS.format(pin="_pin")}
+ren supply en_pin 1k
+rclk 0 clk_pin 1k
+rrst_n supply rst_n_pin 1k
+rlin_en supply lin_en_pin 1k
+rready ready_pin 0 100k
+
+* ENABLES
+* The sequencer drives these on the die, from the die's own supply and ground.
+rbias_en die_vdd bias_en 1k
+rcas_en die_vdd cas_en 1k
+vaux_en aux_en_s die_vss {{vdd}}
+raux_en aux_en_s aux_en 1k
+
+* MACRO IN ITS PACKAGE
+* The zero-volt sources read the currents into the die's RFIN and RFOUT pads.
+xdut rfin rfout ibias t0 t1 t2 t3 t4 bias_en cas_en aux_en die_vdd die_vss wralin
+vprobe pad_in rfin 0
+voutput pad_out rfout 0
+ioutput die_vss rfout dc 0 ac 0
+xpackage source load supply ibias_pin t0_pin t1_pin t2_pin t3_pin t4_pin en_pin clk_pin rst_n_pin
++ lin_en_pin ready_pin 0 pad_in pad_out die_vdd ibias t0 t1 t2 t3 t4 en clk rst_n lin_en ready die_vss
++ wralin_package
+
+* TWO TONES FROM 50 OHM
+vtone1 tone1 0 dc 0 ac 1 sin(0 {SOURCE_AMPLITUDE} {F1})
+vtone2 tone2 tone1 dc 0 sin(0 {SOURCE_AMPLITUDE} {F2})
+rsource tone2 source 50
+rload load 0 50
+"""
+
+# GATE SWEEP FOR THE TRIM SEARCH
+# Each source drives current around its own gate resistor, so only that gate moves. With the
+# sweep at zero both carry no current and the transients see the macro as it is wired.
+SWEEP = """
+vsweep sweep 0 0
+gsweepm xdut.nbm xdut.xcore.gm sweep 0 0
+gsweepa xdut.nba xdut.xcore.ga sweep 0 0
+"""
+
+# current into the die's RFIN, and the die's ground where it is not the bench's
+SURROUND = {False: {"input": "v.xboard.vprobe#branch", "ground": None},
+            True: {"input": "vprobe#branch", "ground": "die_vss"}}
 
 
 def without_includes(path):
@@ -65,7 +110,7 @@ def defined(netlist, name):
     return re.search(rf"^\s*\.subckt\s+{name}\s", netlist, re.I | re.M) is not None
 
 
-def write_deck(folder, file_name, title):
+def write_deck(folder, file_name, title, package=False):
     netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
     # The core comes from signoff once it is drawn; the levels above it always come from cells/.
     parents = [without_includes(ROOT / "cells" / f"{name}.spice")
@@ -77,19 +122,21 @@ def write_deck(folder, file_name, title):
         f'.include "{os.environ["SIGNOFF_NETLIST"]}"',
         *parents,
         without_includes(ROOT / "benches" / "board.spice"),
-        BENCH,
+        *([without_includes(ROOT / "benches" / "package.spice"), PACKAGED] if package else [BARE]),
+        SWEEP,
         ".end",
     ]) + "\n")
     return deck
 
 
-def open_bench(file_name, title):
+def open_bench(file_name, title, package=False):
     """The bench's deck written into SIGNOFF_DIR and sourced in a new session: folder, session and bench."""
     folder = Path(os.environ["SIGNOFF_DIR"])
-    deck = write_deck(folder, file_name, title)
+    deck = write_deck(folder, file_name, title, package)
     session = Session(folder / "ngspice.log")
     session.command(f"source {deck}")
-    bench = Bench(session, float(os.environ["SIGNOFF_VDD"]), probes(Path(os.environ["SIGNOFF_NETLIST"]).read_text()))
+    names = probes(Path(os.environ["SIGNOFF_NETLIST"]).read_text()) | SURROUND[package]
+    bench = Bench(session, float(os.environ["SIGNOFF_VDD"]), names)
     return folder, session, bench
 
 
@@ -126,28 +173,33 @@ class Bench:
             self.session.command(f"alter vt{bit} dc = {self.vdd if code >> bit & 1 else 0}")
         self.session.command(f"alter vaux_en dc = {self.vdd if aux else 0}")
 
+    def pad(self, name):
+        """A node's voltage against the die's own ground."""
+        ground = self.names["ground"]
+        return self.session.vector(name) - (self.session.vector(ground) if ground else 0)
+
     def divisions(self):
         """Gate and RFIN phasors for 1 V of source, and the power that it delivers into RFIN."""
         self.session.command("save all")
         self.session.command(f"ac lin 1 {F1} {F1}")
-        rfin = self.session.vector("rfin")[0]
+        rfin = self.pad("rfin")[0]
         main = self.session.vector("xdut.xcore.gm")[0]
         aux = self.session.vector("xdut.xcore.ga")[0]
-        current = self.session.vector("v.xboard.vprobe#branch")[0]
+        current = self.session.vector(self.names["input"])[0]
         delivered = 0.5 * (rfin * np.conj(current)).real
         return {"rfin": abs(rfin), "main": abs(main / rfin), "aux": abs(aux / rfin), "delivered": delivered}
 
     def networks(self):
         """Two-port Y of the macro at F1 between RFIN and RFOUT, in its board, and the transducer gain."""
-        self.session.command("save rfin rfout load v.xboard.vprobe#branch voutput#branch")
+        self.session.command(f"save rfin rfout load {self.names['input']} voutput#branch {self.names['ground'] or ''}")
         runs = []
         for tone, probe in ((1, 0), (0, 1)):
             self.session.command(f"alter vtone1 acmag = {tone}")
             self.session.command(f"alter ioutput acmag = {probe}")
             self.session.command(f"ac lin 1 {F1} {F1}")
-            voltages = [self.session.vector(name)[0] for name in ("rfin", "rfout")]
+            voltages = [self.pad(name)[0] for name in ("rfin", "rfout")]
             # The probe's own current enters RFOUT beside the board's.
-            currents = [self.session.vector("v.xboard.vprobe#branch")[0],
+            currents = [self.session.vector(self.names["input"])[0],
                         self.session.vector("voutput#branch")[0] + probe]
             runs.append((voltages, currents))
             if tone:
@@ -161,8 +213,10 @@ class Bench:
         self.session.command(f"alter gsweepa gain = {aux_gain:.10g}")
         self.session.command("save all")
         self.session.command(f"dc vsweep {start:.6g} {stop:.6g} {step:.6g}")
-        return (self.session.vector("v-sweep"), self.session.vector("xdut.xcore.gm"),
-                self.session.vector("xdut.xcore.ga"), -self.session.vector("vdd#branch"))
+
+        # In the package the die's ground moves with the stage current, and the gates ride on it.
+        return (self.session.vector("v-sweep"), self.pad("xdut.xcore.gm"), self.pad("xdut.xcore.ga"),
+                -self.session.vector("vdd#branch"))
 
     def gate_resistances(self):
         """Each gate resistor, read from the gate step that a known sweep current gives."""
@@ -214,30 +268,37 @@ class Bench:
         self.session.command(f"alter vtone2 sin = [ 0 {amplitude:.8g} {F2:g} ]")
         node_x = self.names["x"]
         vdsat_name = f"@m.{self.names['cascode']}.msky130_fd_pr__nfet_01v8[vdsat]"
-        self.session.command(f"save load rfin rfout xdut.xcore.gm {node_x} v.xboard.vprobe#branch vdd#branch {vdsat_name}")
+        self.session.command(f"save load rfin rfout xdut.xcore.gm {node_x} {self.names['input']} vdd#branch {vdsat_name} "
+                             f"{self.names['ground'] or ''}")
         self.session.command(f"tran {STEP:g} {SETTLE + RECORD:g} 0 {STEP:g}")
         time = self.session.vector("time")
         start, stop = SETTLE, SETTLE + RECORD
         load = self.session.vector("load")
         result = spectrum.two_tone(time, load, F1, F2, start, stop)
-        rfin = spectrum.tone_phasors(time, self.session.vector("rfin"), [F1], start, stop)[0]
-        current = spectrum.tone_phasors(time, self.session.vector("v.xboard.vprobe#branch"), [F1], start, stop)[0]
+        rfin = spectrum.tone_phasors(time, self.pad("rfin"), [F1], start, stop)[0]
+        current = spectrum.tone_phasors(time, self.session.vector(self.names["input"]), [F1], start, stop)[0]
         inside = (time >= start) & (time <= stop)
         drain = self.session.vector("rfout")[inside] - self.session.vector(node_x)[inside]
         vdsat = self.session.vector(vdsat_name)[inside]
         supply = settling.window_mean(time, -self.session.vector("vdd#branch"), start, stop)
+
         result |= {
             "name": name,
             "gain_db": figures.gain_db(result["f1"], amplitude),
             "delivered_dbm": figures.delivered_dbm(rfin, current),
-            "gate_dc": settling.window_mean(time, self.session.vector("xdut.xcore.gm"), start, stop),
-            "gate_mv": 1e3 * spectrum.tone_amplitudes(time, self.session.vector("xdut.xcore.gm"), [F1], start, stop)[0],
+            "gate_dc": settling.window_mean(time, self.pad("xdut.xcore.gm"), start, stop),
+            "gate_mv": 1e3 * spectrum.tone_amplitudes(time, self.pad("xdut.xcore.gm"), [F1], start, stop)[0],
             # The bench's own reference diode draws IBIAS from vdd as well, and is not the macro's.
             "power_mw": figures.macro_power_mw(self.vdd, supply, IBIAS),
             "vds_margin": float(np.min(drain - vdsat)),
             "x_v": settling.window_mean(time, self.session.vector(node_x), start, stop),
             "time": time, "load": load,
         }
+
+        # ngspice keeps a transient's integration state in coupled inductors, and the next operating
+        # point then lands on a false solution (the package's die supply at 1.06 V), so the circuit
+        # is reloaded. Every later run sets its own pins, tones and sweep gains again.
+        self.session.command("reset")
         return result
 
 
