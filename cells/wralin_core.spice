@@ -5,5 +5,5 @@
 
 .subckt wralin_core rfin rfout nbm nba nbc bypass vss
 xstage rfout gm ga gc vss wralin_mgtr
-xgates rfin gm ga gc nbm nba nbc bypass vss wralin_gaterc
+xgates rfin rfin_inner gm ga gc nbm nba nbc bypass vss wralin_gaterc
 .ends wralin_core

@@ -1,35 +1,51 @@
 * Gate networks of the MGTR stage: input load, DC blocks, bias resistors, cascode bypass
 
-.subckt wralin_gaterc rfin gm ga gc nbm nba nbc bypass vss
+.subckt wralin_gaterc rfin rfin_inner gm ga gc nbm nba nbc bypass vss
+
+* INPUT SERIES RESISTOR
+* 8.5 ohm between the pad and the input node keeps the input lossy where the package's bond
+* wires would leave Rollett K below 1. With the package, K at 10 GHz rises from 0.85 to 1.12 for
+* 0.5 dB of gain. Legs of 0.51 um, as in the output damping, because Magic rejects a 0.5 um body.
+xrser1 rfin rfin_inner vss sky130_fd_pr__res_high_po w=5.73 l=0.51
+xrser2 rfin rfin_inner vss sky130_fd_pr__res_high_po w=5.73 l=0.51
+xrser3 rfin rfin_inner vss sky130_fd_pr__res_high_po w=5.73 l=0.51
 
 * INPUT LOAD
-* four 400 ohm legs in parallel set the 100 ohm real part at RFIN
-xrin1 rfin vss vss sky130_fd_pr__res_high_po w=5.73 l=5.77
-xrin2 rfin vss vss sky130_fd_pr__res_high_po w=5.73 l=5.77
-xrin3 rfin vss vss sky130_fd_pr__res_high_po w=5.73 l=5.77
-xrin4 rfin vss vss sky130_fd_pr__res_high_po w=5.73 l=5.77
+* four 400 ohm legs in parallel set the 100 ohm real part at the input node
+xrin1 rfin_inner vss vss sky130_fd_pr__res_high_po w=5.73 l=5.77
+xrin2 rfin_inner vss vss sky130_fd_pr__res_high_po w=5.73 l=5.77
+xrin3 rfin_inner vss vss sky130_fd_pr__res_high_po w=5.73 l=5.77
+xrin4 rfin_inner vss vss sky130_fd_pr__res_high_po w=5.73 l=5.77
 
 * DC BLOCKS
 * 9.31 pF on the main gate and 10.9 pF on the auxiliary gate hold both gates at one division of
 * RFIN at 900 MHz, at about 17 times the gate's own load once drawn. Top plates go on the gates, so
 * the bottom plates' substrate capacitance loads RFIN instead. Eight units keep each under the
 * kit's 30 um MIM side.
-xccm1 gm rfin sky130_fd_pr__cap_mim_m3_1 w=23.97 l=23.97
-xccm2 gm rfin sky130_fd_pr__cap_mim_m3_1 w=23.97 l=23.97
-xccm3 gm rfin sky130_fd_pr__cap_mim_m3_1 w=23.97 l=23.97
-xccm4 gm rfin sky130_fd_pr__cap_mim_m3_1 w=23.97 l=23.97
-xccm5 gm rfin sky130_fd_pr__cap_mim_m3_1 w=23.97 l=23.97
-xccm6 gm rfin sky130_fd_pr__cap_mim_m3_1 w=23.97 l=23.97
-xccm7 gm rfin sky130_fd_pr__cap_mim_m3_1 w=23.97 l=23.97
-xccm8 gm rfin sky130_fd_pr__cap_mim_m3_1 w=23.97 l=23.97
-xcca1 ga rfin sky130_fd_pr__cap_mim_m3_1 w=25.945 l=25.945
-xcca2 ga rfin sky130_fd_pr__cap_mim_m3_1 w=25.945 l=25.945
-xcca3 ga rfin sky130_fd_pr__cap_mim_m3_1 w=25.945 l=25.945
-xcca4 ga rfin sky130_fd_pr__cap_mim_m3_1 w=25.945 l=25.945
-xcca5 ga rfin sky130_fd_pr__cap_mim_m3_1 w=25.945 l=25.945
-xcca6 ga rfin sky130_fd_pr__cap_mim_m3_1 w=25.945 l=25.945
-xcca7 ga rfin sky130_fd_pr__cap_mim_m3_1 w=25.945 l=25.945
-xcca8 ga rfin sky130_fd_pr__cap_mim_m3_1 w=25.945 l=25.945
+xccm1 gm rfin_inner sky130_fd_pr__cap_mim_m3_1 w=26.31 l=26.31
+xccm2 gm rfin_inner sky130_fd_pr__cap_mim_m3_1 w=26.31 l=26.31
+xccm3 gm rfin_inner sky130_fd_pr__cap_mim_m3_1 w=26.31 l=26.31
+xccm4 gm rfin_inner sky130_fd_pr__cap_mim_m3_1 w=26.31 l=26.31
+xccm5 gm rfin_inner sky130_fd_pr__cap_mim_m3_1 w=26.31 l=26.31
+xccm6 gm rfin_inner sky130_fd_pr__cap_mim_m3_1 w=26.31 l=26.31
+xccm7 gm rfin_inner sky130_fd_pr__cap_mim_m3_1 w=26.31 l=26.31
+xccm8 gm rfin_inner sky130_fd_pr__cap_mim_m3_1 w=26.31 l=26.31
+xccm9 gm rfin_inner sky130_fd_pr__cap_mim_m3_1 w=26.31 l=26.31
+xccm10 gm rfin_inner sky130_fd_pr__cap_mim_m3_1 w=26.31 l=26.31
+xccm11 gm rfin_inner sky130_fd_pr__cap_mim_m3_1 w=26.31 l=26.31
+xccm12 gm rfin_inner sky130_fd_pr__cap_mim_m3_1 w=26.31 l=26.31
+xcca1 ga rfin_inner sky130_fd_pr__cap_mim_m3_1 w=27.9 l=27.9
+xcca2 ga rfin_inner sky130_fd_pr__cap_mim_m3_1 w=27.9 l=27.9
+xcca3 ga rfin_inner sky130_fd_pr__cap_mim_m3_1 w=27.9 l=27.9
+xcca4 ga rfin_inner sky130_fd_pr__cap_mim_m3_1 w=27.9 l=27.9
+xcca5 ga rfin_inner sky130_fd_pr__cap_mim_m3_1 w=27.9 l=27.9
+xcca6 ga rfin_inner sky130_fd_pr__cap_mim_m3_1 w=27.9 l=27.9
+xcca7 ga rfin_inner sky130_fd_pr__cap_mim_m3_1 w=27.9 l=27.9
+xcca8 ga rfin_inner sky130_fd_pr__cap_mim_m3_1 w=27.9 l=27.9
+xcca9 ga rfin_inner sky130_fd_pr__cap_mim_m3_1 w=27.9 l=27.9
+xcca10 ga rfin_inner sky130_fd_pr__cap_mim_m3_1 w=27.9 l=27.9
+xcca11 ga rfin_inner sky130_fd_pr__cap_mim_m3_1 w=27.9 l=27.9
+xcca12 ga rfin_inner sky130_fd_pr__cap_mim_m3_1 w=27.9 l=27.9
 
 * GATE BIAS RESISTORS
 * far ends nbm, nba and nbc are switched in wralin_gatesw
@@ -39,11 +55,13 @@ xrba nba ga vss sky130_fd_pr__res_high_po w=0.69 l=16
 xrbc nbc gc vss sky130_fd_pr__res_high_po w=0.69 l=16
 
 * CASCODE BYPASS
-* four cells along the cascode gate bus; bottom plates alone form the bypass port, which is
-* strapped to the main source fingers one level up
-xcb1 gc bypass sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-xcb2 gc bypass sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-xcb3 gc bypass sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-xcb4 gc bypass sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+* Two cells beside each side of the cascode rows, top plates on the ties over their whole
+* length. The bottom plates alone form the bypass port; a metal 4 plane over the cascode rows
+* joins them and stops 0.4 um short of the vss plate over the main rows, and the level above
+* closes that seam.
+xcb1 gc bypass sky130_fd_pr__cap_mim_m3_1 w=16.7 l=29
+xcb2 gc bypass sky130_fd_pr__cap_mim_m3_1 w=16.7 l=29
+xcb3 gc bypass sky130_fd_pr__cap_mim_m3_1 w=16.7 l=29
+xcb4 gc bypass sky130_fd_pr__cap_mim_m3_1 w=16.7 l=29
 
 .ends wralin_gaterc

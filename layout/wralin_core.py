@@ -25,10 +25,17 @@ CAS_PAIRS = 45                   # per row, eight rows: 720 fingers
 MAIN_ROWS, CAS_ROWS = 6, 8
 
 # CAPACITOR UNITS
-# eight DC block units a gate, because the kit's MIM generator stops at 30 um a side
-MAIN_SIDE, AUX_SIDE = 23.97, 25.945
-BYPASS_SIDE, DAMP_SIDE = 22.0, 27.2
+# twelve DC block units a gate, because the kit's MIM generator stops at 30 um a side
+MAIN_SIDE, AUX_SIDE = 26.31, 27.9
+DC_COLUMNS, DC_ROWS = 3, 4
+BYPASS_W, BYPASS_L = 16.7, 29.0   # two cells each side of the cascode rows, 3.94 pF in all
+DAMP_SIDE = 27.2
 CAP_GAP = 1.0
+
+# KIT RESISTANCES
+# contact and sheet values from the extract section of sky130A.tech, ohm a cut and ohm/sq
+CUT_OHM = {LICON: 185.0, MCON: 9.3, VIA1: 4.5, VIA2: 3.41, VIA3: 3.41, VIA4: 0.38}
+SHEET_OHM = {LI: 12.8, MET1: 0.125, MET2: 0.125, MET3: 0.047, MET4: 0.047, MET5: 0.029}
 
 layout = db.Layout()
 layout.dbu = 0.001
@@ -60,6 +67,7 @@ def cuts(spec, x0, y0, x1, y1, size, space, margin=0.0, margin_y=None):
     for i in range(nx):
         for j in range(ny):
             box(spec, sx + i * step, sy + j * step, sx + i * step + size, sy + j * step + size)
+    return nx * ny
 
 
 # metal below, cut, metal above, cut size, cut space, enclosure
@@ -68,11 +76,13 @@ VIA_STACK = [(MET1, VIA1, MET2, 0.15, 0.17, 0.085), (MET2, VIA2, MET3, 0.2, 0.2,
 
 
 def vias(lower, upper, x0, y0, x1, y1):
-    """Stacked vias over one box, from metal `lower` up to metal `upper`."""
+    """Stacked vias over one box, from metal `lower` up to metal `upper`; returns the cut counts."""
+    counts = {}
     for below, cut, above, size, space, margin in VIA_STACK[lower - 1:upper - 1]:
         box(below, x0, y0, x1, y1)
         box(above, x0, y0, x1, y1)
-        cuts(cut, x0, y0, x1, y1, size, space, margin)
+        counts[cut] = cuts(cut, x0, y0, x1, y1, size, space, margin)
+    return counts
 
 
 def port(spec, x0, y0, x1, y1, name):
@@ -82,7 +92,19 @@ def port(spec, x0, y0, x1, y1, name):
 
 
 # TRANSISTOR ROWS
-def row(x0, y0, gates, sd_nets, pads, dummies):
+# met2 bus span, via1 rows and met1 strip span of each bus, for rows whose `double` bus takes
+# two via1 a strip; that bus grows past the diffusion and the other one moves aside
+BUSES = {
+    None: {"low": ((0.05, 0.50), (0.20,), (0.095, 1.105)),
+           "high": ((0.70, 1.15), (0.85,), (0.095, 1.105))},
+    "low": {"low": ((-0.55, 0.62), (0.095, 0.415), (0.01, 1.105)),
+            "high": ((0.76, 1.25), (0.85,), (0.095, 1.105))},
+    "high": {"low": ((-0.30, 0.44), (0.20,), (0.095, 1.105)),
+             "high": ((0.58, 1.75), (0.635, 0.955), (0.095, 1.19))},
+}
+
+
+def row(x0, y0, gates, sd_nets, pads, dummies, double=None):
     """Diffusion row; sd_nets picks the low or high bus of each source or drain region."""
     n = len(gates)
     x1 = x0 + 2 * END_SD + n * GATE_L + (n - 1) * (PITCH - GATE_L)
@@ -108,6 +130,7 @@ def row(x0, y0, gates, sd_nets, pads, dummies):
     box(NPC, x0, y0 - 0.46, x1, y0 - 0.09)
 
     # source and drain strips
+    buses = BUSES[double]
     for j, net in enumerate(sd_nets):
         cx = x0 + END_SD - 0.165 + j * PITCH
         for yy in (0.175, 0.515, 0.855):
@@ -115,11 +138,12 @@ def row(x0, y0, gates, sd_nets, pads, dummies):
         box(LI, cx - 0.085, y0 + 0.095, cx + 0.085, y0 + 1.105)
         for yy in (0.155, 0.515, 0.875):
             box(MCON, cx - 0.085, y0 + yy, cx + 0.085, y0 + yy + 0.17)
-        box(MET1, cx - 0.13, y0 + 0.095, cx + 0.13, y0 + 1.105)
-        vy = 0.20 if net == "low" else 0.85
-        box(VIA1, cx - 0.075, y0 + vy, cx + 0.075, y0 + vy + 0.15)
-    box(MET2, x0, y0 + 0.05, x1, y0 + 0.50)
-    box(MET2, x0, y0 + 0.70, x1, y0 + 1.15)
+        _, via_rows, strip = buses[net]
+        box(MET1, cx - 0.13, y0 + strip[0], cx + 0.13, y0 + strip[1])
+        for vy in via_rows:
+            box(VIA1, cx - 0.075, y0 + vy, cx + 0.075, y0 + vy + 0.15)
+    for span, _, _ in buses.values():
+        box(MET2, x0 - 0.05, y0 + span[0], x1 + 0.05, y0 + span[1])
 
     # dummy gates tied to the outer source through li
     for i in dummies:
@@ -168,9 +192,12 @@ cas_rows = [ROW_PITCH * k for k in range(CAS_ROWS)]
 main_rows = [ROW_PITCH * (CAS_ROWS + k) for k in range(MAIN_ROWS)]
 for y0 in cas_rows:
     row(CAS_X0, y0, range(cas_gates), cas_nets, cas_pads, [])
-# odd main rows swap the vss and x buses, so that each gate bus runs beside both nets alike
+# odd main rows swap the vss and x buses, so that each gate bus runs beside both nets alike;
+# the vss bus of every main row takes two via1 a strip
+vss_bus = ["high" if k % 2 else "low" for k in range(MAIN_ROWS)]
 for k, y0 in enumerate(main_rows):
-    row(0.0, y0, range(main_gates), flipped_nets if k % 2 else main_nets, main_pads, [0, main_gates - 1])
+    row(0.0, y0, range(main_gates), flipped_nets if k % 2 else main_nets, main_pads, [0, main_gates - 1],
+        vss_bus[k])
 
 # TAPS
 RAIL_L, RAIL_R = -4.0, ROW_LEN + 4.0
@@ -188,7 +215,8 @@ for rx in (RAIL_L, RAIL_R - 0.41):
 
 # GATE BUSES AND TIES
 TIE_MAIN = (-1.6, -0.9)
-TIE_CAS = (-2.8, -2.1)
+TIE_CAS = (-3.3, -2.1)
+CAS_BUS_TOP = cas_rows[-1] + 1.93
 
 
 def mirror(span):
@@ -201,39 +229,47 @@ for y0 in main_rows:
     aux_tie = mirror(TIE_MAIN)
     box(MET1, -0.3, y0 - 0.73, aux_tie[1] + 0.05, y0 - 0.13)
     vias(1, 2, aux_tie[0], y0 - 0.73, aux_tie[1], y0 - 0.13)
-for y0 in cas_rows:
-    for bus in ((y0 + 1.33, y0 + 1.93), (y0 - 0.73, y0 - 0.13)):
-        box(MET1, TIE_CAS[0] - 0.05, bus[0], mirror(TIE_CAS)[1] + 0.05, bus[1])
-        for tie in (TIE_CAS, mirror(TIE_CAS)):
-            vias(1, 2, tie[0], bus[0], tie[1], bus[1])
+cas_buses = [span for y0 in cas_rows for span in ((y0 + 1.33, y0 + 1.93), (y0 - 0.73, y0 - 0.13))]
+for span in cas_buses:
+    box(MET1, TIE_CAS[0] - 0.05, span[0], mirror(TIE_CAS)[1] + 0.05, span[1])
+    for tie in (TIE_CAS, mirror(TIE_CAS)):
+        tie_cuts = vias(1, 2, tie[0], span[0], tie[1], span[1])
 box(MET2, TIE_MAIN[0], main_rows[0] + 1.33, TIE_MAIN[1], main_rows[-1] + 1.93)
 box(MET2, *mirror(TIE_MAIN)[:1], main_rows[0] - 0.73, mirror(TIE_MAIN)[1], main_rows[-1] - 0.13)
-GC_TOP = 63.0
-box(MET2, TIE_CAS[0], -2.0, TIE_CAS[1], GC_TOP)
-box(MET2, mirror(TIE_CAS)[0], cas_rows[0] - 0.73, mirror(TIE_CAS)[1], GC_TOP)
+
+# cascode gate risers: each tie is stacked up to metal 4 over its whole length
+for tie in (TIE_CAS, mirror(TIE_CAS)):
+    riser_cuts = vias(2, 4, tie[0], cas_rows[0] - 0.73, tie[1], CAS_BUS_TOP)
 
 # SOURCE AND DRAIN STRAPS
 # even straps carry vss over the main rows and rfout over the cascode rows, odd straps node x
 VSS_BAR = (45.6, 51.5)
 RFOUT_BAR = (-5.0, -1.6)
 straps = [XC + STRAP_PITCH * (k - 9) for k in range(19)]
+
+
+def strap_via(x0, y0, double, net):
+    """Via2 from one met2 bus of a row up to a strap; returns the cut count."""
+    span = BUSES[double][net][0]
+    return vias(2, 3, x0, y0 + span[0], x0 + STRAP_W, y0 + span[1])[VIA2]
+
+
+vss_via2 = 0
 for k, sx in enumerate(straps):
-    x0, x1 = sx - STRAP_W / 2, sx + STRAP_W / 2
+    x0 = sx - STRAP_W / 2
     if k % 2:
-        box(MET3, x0, cas_rows[0] - 0.05, x1, main_rows[-1] + 1.2)
+        box(MET3, x0, cas_rows[0] - 0.05, x0 + STRAP_W, main_rows[-1] + 1.2)
         for y0 in cas_rows:
-            vias(2, 3, x0, y0 + 0.05, x1, y0 + 0.50)
+            strap_via(x0, y0, None, "low")
         for r, y0 in enumerate(main_rows):
-            low = r % 2 == 1
-            vias(2, 3, x0, y0 + (0.05 if low else 0.70), x1, y0 + (0.50 if low else 1.15))
+            strap_via(x0, y0, vss_bus[r], "low" if vss_bus[r] == "high" else "high")
     else:
-        box(MET3, x0, RFOUT_BAR[1], x1, cas_rows[-1] + 1.2)
-        box(MET3, x0, main_rows[0], x1, VSS_BAR[0])
+        box(MET3, x0, RFOUT_BAR[1], x0 + STRAP_W, cas_rows[-1] + 1.2)
+        box(MET3, x0, main_rows[0], x0 + STRAP_W, VSS_BAR[0])
         for y0 in cas_rows:
-            vias(2, 3, x0, y0 + 0.70, x1, y0 + 1.15)
+            strap_via(x0, y0, None, "high")
         for r, y0 in enumerate(main_rows):
-            low = r % 2 == 0
-            vias(2, 3, x0, y0 + (0.05 if low else 0.70), x1, y0 + (0.50 if low else 1.15))
+            vss_via2 += strap_via(x0, y0, vss_bus[r], vss_bus[r])
 
 # vss bar over the top tap strip
 box(MET3, RAIL_L, VSS_BAR[0], RAIL_R, VSS_BAR[1])
@@ -273,25 +309,37 @@ def res_high_po(cx, y0, w, length):
 
 
 # Magic reads the body of a res_high_po as 0.16 um shorter than its marker, so a 0.5 um leg
-# fails the 0.35 um minimum; the damping legs are drawn 0.51 um long, which adds 0.6% to 25 ohm
+# fails the 0.35 um minimum; the short legs are drawn 0.51 um long, which adds 0.6% to 25 ohm
 LEG_PITCH = 7.0
-DAMP_L = 0.51
+SHORT_L = 0.51
 
-# input load: four legs from rfin down to the vss bar
+# input load: four legs from the inner rfin bus down to the vss bar
 RIN_Y0 = 49.0
 RFIN_STACK = (57.0, 58.8)
+RFIN_BUS = (56.7, 59.3)
 rin_heads = [res_high_po(XC + (k - 1.5) * LEG_PITCH, RIN_Y0, 5.73, 5.77) for k in range(4)]
 for bottom, top_head in rin_heads:
-    vias(1, 3, bottom[0], bottom[1], bottom[2], bottom[3])
-    vias(1, 2, top_head[0], top_head[1], top_head[2], top_head[3])
+    vias(1, 3, *bottom)
+    vias(1, 2, *top_head)
 left, right = rin_heads[0][1][0], rin_heads[-1][1][2]
 vias(2, 4, left, RFIN_STACK[0], right, RFIN_STACK[1])
 for bottom, top_head in rin_heads:
     vias(4, 5, top_head[0] + 0.5, RFIN_STACK[0], top_head[2] - 0.5, RFIN_STACK[1])
 
+# input series resistor: three short legs from the rfin bar down to the inner rfin bus
+SERIES_Y0 = 61.0
+series_heads = [res_high_po(XC + (k - 1) * LEG_PITCH, SERIES_Y0, 5.73, SHORT_L) for k in range(3)]
+for bottom, top_head in series_heads:
+    vias(1, 5, *bottom)
+    vias(1, 3, *top_head)
+left, right = series_heads[0][0][0], series_heads[-1][0][2]
+box(MET5, left, RFIN_BUS[0], right, series_heads[0][0][3])
+rfin_bar = (left, series_heads[0][1][1], right, series_heads[0][1][3])
+box(MET3, *rfin_bar)
+
 # output damping: four short legs from the rfout bar down to the damping capacitor
 DAMP_Y0 = -12.2
-damp_heads = [res_high_po(XC + (k - 1.5) * LEG_PITCH, DAMP_Y0, 5.73, DAMP_L) for k in range(4)]
+damp_heads = [res_high_po(XC + (k - 1.5) * LEG_PITCH, DAMP_Y0, 5.73, SHORT_L) for k in range(4)]
 left, right = damp_heads[0][0][0], damp_heads[-1][0][2]
 for bottom, top_head in damp_heads:
     vias(1, 3, *top_head)
@@ -300,117 +348,177 @@ box(MET3, left, damp_heads[0][1][1], right, RFOUT_BAR[1])
 box(MET3, left, damp_heads[0][0][1], right, damp_heads[0][0][3])
 vias(3, 4, left, damp_heads[0][0][1], right, damp_heads[0][0][3])
 
-# gate bias resistors beside the ties
+# gate bias resistors: main and auxiliary above the bypass cells, cascode below them
 RB_L, RB_W = 16.0, 0.69
-rbm = res_high_po(-6.0, 16.0, RB_W, RB_L)
-rbc = res_high_po(-8.3, -2.0, RB_W, RB_L)
-rba = res_high_po(ROW_LEN + 6.0, 16.0, RB_W, RB_L)
+rbm = res_high_po(-6.0, 33.0, RB_W, RB_L)
+rba = res_high_po(ROW_LEN + 6.0, 33.0, RB_W, RB_L)
+rbc = res_high_po(-6.0, -26.0, RB_W, RB_L)
 
 
 # MIM CAPACITORS
-def mim(x0, y0, side):
+def mim(x0, y0, width, height):
     """One MIM unit: capm with its top contact array; plates are drawn by the caller."""
-    box(CAPM, x0, y0, x0 + side, y0 + side)
-    cuts(VIA3, x0, y0, x0 + side, y0 + side, 0.2, 0.8, 0.5)
-    return (x0, y0, x0 + side, y0 + side)
+    box(CAPM, x0, y0, x0 + width, y0 + height)
+    cuts(VIA3, x0, y0, x0 + width, y0 + height, 0.2, 0.8, 0.5)
+    return (x0, y0, x0 + width, y0 + height)
 
 
-def mim_bank(x0, y0, side, columns, rows):
-    units = [mim(x0 + c * (side + CAP_GAP), y0 + r * (side + CAP_GAP), side)
+def mim_bank(x0, y0, side, columns, rows, height=None):
+    height = side if height is None else height
+    units = [mim(x0 + c * (side + CAP_GAP), y0 + r * (height + CAP_GAP), side, height)
              for c in range(columns) for r in range(rows)]
     x1 = x0 + columns * side + (columns - 1) * CAP_GAP
-    y1 = y0 + rows * side + (rows - 1) * CAP_GAP
+    y1 = y0 + rows * height + (rows - 1) * CAP_GAP
     box(MET3, x0 - 0.14, y0 - 0.14, x1 + 0.14, y1 + 0.14)
     box(MET4, x0, y0, x1, y1)
     return units, (x0, y0, x1, y1)
 
 
-# DC blocks: top plates on the gates and bottom plates on rfin, so that the bottom plate's
-# substrate capacitance loads the input rather than the gate divisions; mirrored about the stage
+# CASCODE BYPASS
+# Two cells sit beside the cascode rows on each side. Top plates reach over the ties, so the
+# risers are the tie stacks themselves. Bottom plates turn in above the ties onto a metal 4
+# plane over the cascode rows, which joins both sides and ends 0.4 um short of the vss plate
+# over the main rows; the level above joins the two across that seam, where its strap element
+# sits, because LVS keeps bypass a port of its own.
+BYP_X = -4.8
+BYP_Y0 = 12.36 - BYPASS_L / 2
+SEAM = (CAS_BUS_TOP + 1.15, CAS_BUS_TOP + 1.55)
+TURN = (CAS_BUS_TOP + 0.4, CAS_BUS_TOP + 2.15)
+bypass_banks = []
+for side in (-1, 1):
+    inner = BYP_X if side < 0 else ROW_LEN - BYP_X
+    outer = inner + side * (2 * BYPASS_W + CAP_GAP)
+    units, bank = mim_bank(min(inner, outer), BYP_Y0, BYPASS_W, 2, 1, BYPASS_L)
+    bypass_banks.append(bank)
+    tie = TIE_CAS if side < 0 else mirror(TIE_CAS)
+    box(MET4, inner, cas_rows[0] - 0.73, tie[1] if side < 0 else tie[0], CAS_BUS_TOP)
+    near = 0.2 if side < 0 else ROW_LEN - 0.2
+    box(MET3, inner, TURN[0], near, TURN[1])
+    box(MET4, inner - side * 0.4, TURN[0], near + side * 0.3, TURN[1])
+    turn_cuts = vias(3, 4, min(inner - side * 0.7, near + side * 0.3), TURN[0],
+                     max(inner - side * 0.7, near + side * 0.3), TURN[1])
+PLANE = (TIE_CAS[1] + 0.4, ROW_LEN - TIE_CAS[1] - 0.4)
+box(MET4, PLANE[0], RFOUT_BAR[1], PLANE[1], SEAM[0])
+
+# vss plate over the main rows and the vss bar, on every vss strap
+plate_cuts = 0
+for k, sx in enumerate(straps):
+    if k % 2 == 0:
+        plate_cuts += vias(3, 4, sx - STRAP_W / 2, SEAM[1], sx + STRAP_W / 2, VSS_BAR[0])[VIA3]
+vias(3, 4, 0.3, VSS_BAR[0], ROW_LEN - 0.3, VSS_BAR[1] - 0.2)
+box(MET4, 0.3, SEAM[1], ROW_LEN - 0.3, VSS_BAR[1] - 0.2)
+
+# DC blocks: top plates on the gates and bottom plates on the inner rfin bus, so that the bottom
+# plate's substrate capacitance loads the input rather than the gate divisions; mirrored about
+# the stage, outside the bypass cells
 DC_Y0 = -12.0
-DC_EDGE = 10.14
-main_units, main_box = mim_bank(-DC_EDGE - 2 * MAIN_SIDE - CAP_GAP, DC_Y0, MAIN_SIDE, 2, 4)
-aux_units, aux_box = mim_bank(ROW_LEN + DC_EDGE, DC_Y0, AUX_SIDE, 2, 4)
+DC_EDGE = 41.0
+main_width = DC_COLUMNS * MAIN_SIDE + (DC_COLUMNS - 1) * CAP_GAP
+main_units, main_box = mim_bank(-DC_EDGE - main_width, DC_Y0, MAIN_SIDE, DC_COLUMNS, DC_ROWS)
+aux_units, aux_box = mim_bank(ROW_LEN + DC_EDGE, DC_Y0, AUX_SIDE, DC_COLUMNS, DC_ROWS)
 GATE_TONGUE = (34.0, 38.0)
-RFIN_TONGUE = (56.7, 59.3)
 GATE_DROP = 6.4
 box(MET4, main_box[2], GATE_TONGUE[0], -GATE_DROP + 2.0, GATE_TONGUE[1])
 vias(3, 4, -GATE_DROP, GATE_TONGUE[0], -GATE_DROP + 2.0, GATE_TONGUE[1])
 box(MET3, -GATE_DROP, GATE_TONGUE[0], TIE_MAIN[1], GATE_TONGUE[1])
 vias(2, 3, TIE_MAIN[0], GATE_TONGUE[0], TIE_MAIN[1], GATE_TONGUE[1])
-vias(1, 3, *rbm[1])
+vias(1, 3, *rbm[0])
 box(MET4, ROW_LEN + GATE_DROP - 2.0, GATE_TONGUE[0], aux_box[0], GATE_TONGUE[1])
 vias(3, 4, ROW_LEN + GATE_DROP - 2.0, GATE_TONGUE[0], ROW_LEN + GATE_DROP, GATE_TONGUE[1])
 box(MET3, mirror(TIE_MAIN)[0], GATE_TONGUE[0], ROW_LEN + GATE_DROP, GATE_TONGUE[1])
 vias(2, 3, mirror(TIE_MAIN)[0], GATE_TONGUE[0], mirror(TIE_MAIN)[1], GATE_TONGUE[1])
-vias(1, 3, *rba[1])
-box(MET3, main_box[2], RFIN_TONGUE[0], -7.0, RFIN_TONGUE[1])
-vias(3, 5, -8.8, RFIN_TONGUE[0], -7.0, RFIN_TONGUE[1])
-box(MET3, ROW_LEN + 7.0, RFIN_TONGUE[0], aux_box[0], RFIN_TONGUE[1])
-vias(3, 5, ROW_LEN + 7.0, RFIN_TONGUE[0], ROW_LEN + 8.8, RFIN_TONGUE[1])
-box(MET5, -8.8, RFIN_TONGUE[0], ROW_LEN + 8.8, RFIN_TONGUE[1])
+vias(1, 3, *rba[0])
+box(MET3, main_box[2], RFIN_BUS[0], -7.0, RFIN_BUS[1])
+vias(3, 5, -8.8, RFIN_BUS[0], -7.0, RFIN_BUS[1])
+box(MET3, ROW_LEN + 7.0, RFIN_BUS[0], aux_box[0], RFIN_BUS[1])
+vias(3, 5, ROW_LEN + 7.0, RFIN_BUS[0], ROW_LEN + 8.8, RFIN_BUS[1])
+box(MET5, -8.8, RFIN_BUS[0], ROW_LEN + 8.8, RFIN_BUS[1])
 
-# auxiliary gate trim: the gate wiring is drawn alike for both gates, so it loads the smaller
-# main block the more; a poly plate on the auxiliary gate (about 11 fF to substrate) restores
-# the ratio of the two blocks and keeps the extracted divisions as close as the schematic's
-TRIM = (ROW_LEN + 7.2, ROW_LEN + 9.0)
-box(POLY, TRIM[0], 0.0, TRIM[1], 37.6)
-cuts(LICON, TRIM[0], 36.9, TRIM[1], 37.5, 0.17, 0.17, 0.08)
-box(NPC, TRIM[0] - 0.1, 36.7, TRIM[1] + 0.1, 37.7)
-box(LI, TRIM[0], 36.8, TRIM[1], 37.6)
-box(MET1, TRIM[0], 36.8, TRIM[1], 37.6)
-cuts(MCON, TRIM[0], 36.8, TRIM[1], 37.6, 0.17, 0.19, 0.06)
-vias(1, 4, TRIM[0], 36.8, TRIM[1] - 0.3, 37.6)
+# cascode gate resistor head up onto the foot of the left tie
+vias(1, 2, *rbc[1])
+box(MET2, rbc[1][0], rbc[1][1], rbc[1][2], -0.9)
+box(MET2, rbc[1][0], -1.4, TIE_CAS[1], -0.9)
+box(MET2, TIE_CAS[0], -1.4, TIE_CAS[1], cas_rows[0] - 0.73)
 
-# cascode gate resistor head onto the cascode tie
-vias(1, 2, rbc[0][0], rbc[0][1], rbc[0][2], rbc[0][3])
-box(MET2, rbc[0][0], -1.4, TIE_CAS[1], -0.9)
-
-# cascode bypass: 2 x 2 above the stage, top plate reached from both cascode ties
-BYP_Y0 = 60.5
-bypass_units, bypass_box = mim_bank(XC - BYPASS_SIDE - CAP_GAP / 2, BYP_Y0, BYPASS_SIDE, 2, 2)
-for tie in (TIE_CAS, mirror(TIE_CAS)):
-    vias(2, 4, tie[0] - 0.2, GC_TOP - 2.0, tie[1] + 0.2, GC_TOP)
-box(MET4, TIE_CAS[0] - 0.2, GC_TOP - 2.0, mirror(TIE_CAS)[1] + 0.2, GC_TOP)
-
-# damping capacitor: top plate on damp, bottom plate on vss, fed by side straps from the vss bar
+# damping capacitor: top plate on damp, bottom plate on vss, fed by metal 5 side straps from
+# the vss bar over the bypass risers
 damp_units, damp_box = mim_bank(XC - DAMP_SIDE / 2, -41.0, DAMP_SIDE, 1, 1)
 box(MET4, XC - 2.5, damp_box[3], XC + 2.5, damp_heads[0][0][3])
 box(MET3, RAIL_L + 0.2, damp_box[3] - 2.0, RAIL_R - 0.2, damp_box[3] + 0.14)
 SIDE = (RAIL_L + 0.2, -1.0)
 for span in (SIDE, mirror(SIDE)):
-    box(MET4, span[0], damp_box[3] - 2.0, span[1], VSS_BAR[1] - 0.2)
-    vias(3, 4, span[0], damp_box[3] - 2.0, span[1], damp_box[3])
-    vias(3, 4, span[0], VSS_BAR[0], span[1], VSS_BAR[1] - 0.2)
+    box(MET5, span[0], damp_box[3] - 2.0, span[1], VSS_BAR[1] - 0.2)
+    vias(3, 5, span[0], damp_box[3] - 2.0, span[1], damp_box[3])
+    vias(3, 5, span[0], VSS_BAR[0], span[1], VSS_BAR[1] - 0.2)
 
 # PORTS
 pins = {
-    "rfin": port(MET5, XC - 1.0, RFIN_TONGUE[0], XC + 1.0, RFIN_TONGUE[1], "rfin"),
+    "rfin": port(MET3, XC - 1.0, rfin_bar[1], XC + 1.0, rfin_bar[3], "rfin"),
     "rfout": port(MET3, XC - 1.0, RFOUT_BAR[0], XC + 1.0, RFOUT_BAR[1], "rfout"),
-    "nbm": port(MET1, *rbm[0], "nbm"),
-    "nba": port(MET1, *rba[0], "nba"),
-    "nbc": port(MET1, *rbc[1], "nbc"),
-    "bypass": port(MET3, XC - 1.0, bypass_box[1] - 0.14, XC + 1.0, bypass_box[1] + 0.5, "bypass"),
+    "nbm": port(MET1, *rbm[1], "nbm"),
+    "nba": port(MET1, *rba[1], "nba"),
+    "nbc": port(MET1, *rbc[0], "nbc"),
+    "bypass": port(MET4, XC - 1.0, SEAM[0] - 0.6, XC + 1.0, SEAM[0], "bypass"),
     "vss": port(MET3, XC - 1.0, VSS_BAR[1] - 1.0, XC + 1.0, VSS_BAR[1], "vss"),
 }
-
-# STRAP LENGTHS
-# drawn Manhattan lengths that the level above turns into inductance at 1 nH/mm
-sources = [(XC, y0 + (0.275 if r % 2 == 0 else 0.925)) for r, y0 in enumerate(main_rows)]
-source_centre = (XC, sum(y for _, y in sources) / len(sources))
-plates = [((u[0] + u[2]) / 2, (u[1] + u[3]) / 2) for u in bypass_units]
-plate_centre = (sum(x for x, _ in plates) / 4, sum(y for _, y in plates) / 4)
+port(MET4, XC - 1.0, SEAM[1], XC + 1.0, SEAM[1] + 0.6, "vss")
 
 
+# STRAP LENGTHS AND RESISTANCES
+# Drawn Manhattan lengths, which the level above turns into inductance at 1 nH/mm, and
+# resistances from the drawn widths, lengths and cut counts at the kit's values.
 def manhattan(a, b):
     return abs(a[0] - b[0]) + abs(a[1] - b[1])
 
 
-bypass_loop = manhattan(plate_centre, pins["bypass"]) + manhattan(pins["bypass"], pins["vss"]) \
-    + manhattan(pins["vss"], source_centre)
+def sheet(spec, length, width):
+    return SHEET_OHM[spec] * length / width
+
+
+def cut(spec, count):
+    return CUT_OHM[spec] / count
+
+
+sources = [(XC, y0 + sum(BUSES[vss_bus[r]][vss_bus[r]][0]) / 2) for r, y0 in enumerate(main_rows)]
+source_centre = (XC, sum(y for _, y in sources) / len(sources))
+
+# bypass loop, one side: each side serves the cascode fingers of its own half. Within a cell the
+# top and bottom plate currents run opposite, so the path through the plates is taken from the
+# riser to the turn, not round the plate centre.
+cas_first = CAS_X0 + END_SD + GATE_L / 2
+gate_centre = ((cas_first + XC) / 2, sum(y0 + FINGER_W / 2 for y0 in cas_rows) / CAS_ROWS)
+source_half = (XC / 2, source_centre[1])
+tie_centre = ((TIE_CAS[0] + TIE_CAS[1]) / 2, gate_centre[1])
+turn_point = (BYP_X, (TURN[0] + TURN[1]) / 2)
+seam_point = (source_half[0], (SEAM[0] + SEAM[1]) / 2)
+side_loop = manhattan(gate_centre, tie_centre) + manhattan(tie_centre, turn_point) \
+    + manhattan(turn_point, seam_point) + manhattan(seam_point, source_half)
+
+side_ohm = sheet(MET1, gate_centre[0] - TIE_CAS[1], 0.6) / len(cas_buses) \
+    + cut(VIA1, tie_cuts[VIA1] * len(cas_buses)) \
+    + cut(VIA2, riser_cuts[VIA2]) + cut(VIA3, riser_cuts[VIA3]) \
+    + sheet(MET4, TIE_CAS[0] - BYP_X, CAS_BUS_TOP - cas_rows[0] + 0.73) \
+    + cut(VIA3, turn_cuts[VIA3]) \
+    + sheet(MET4, seam_point[0] - PLANE[0], SEAM[0] - RFOUT_BAR[1]) \
+    + sheet(MET4, source_half[1] - SEAM[1], PLANE[1] - PLANE[0]) \
+    + cut(VIA3, plate_cuts)
+bypass_loop = side_loop / 2
+bypass_ohm = side_ohm / 2
+
+# source strips: three licons, three mcons and two via1, then the met2 bus to the nearest vss
+# strap, on average a quarter of the strap pitch away
+source_strip = cut(LICON, 3) + cut(MCON, 3) + cut(VIA1, 2) \
+    + sheet(MET2, STRAP_PITCH / 2, BUSES["low"]["low"][0][1] - BUSES["low"]["low"][0][0])
+source_strips = MAIN_ROWS * (len([net for net in main_nets[1:-1] if net == "low"]))
+source_ohm = source_strip / source_strips + cut(VIA2, vss_via2) + cut(VIA3, plate_cuts) \
+    + sheet(MET4, pins["vss"][1] - source_centre[1], ROW_LEN - 0.6)
 source_return = manhattan(source_centre, pins["vss"])
+
 bbox = top.dbbox()
-print(f"bypass_loop_um = {bypass_loop:.1f}")
+print(f"bypass_loop_um = {bypass_loop:.1f}  (each side {side_loop:.1f}, two sides in parallel)")
+print(f"bypass_loop_ohm = {bypass_ohm:.2f}  (each side {side_ohm:.2f})")
+print(f"source_strip_ohm = {source_strip:.1f}")
+print(f"source_ohm = {source_ohm:.3f}  ({source_strips} source strips)")
 print(f"source_return_um = {source_return:.1f}")
 print(f"core_area_um2 = {bbox.width() * bbox.height():.0f}  ({bbox.width():.2f} x {bbox.height():.2f} um)")
 
