@@ -1,4 +1,4 @@
-* Gate networks of the MGTR stage: input load, DC blocks, bias resistors, cascode bypass
+* Gate networks of the MGTR stage: input series resistor and load, DC blocks, bias resistors, cascode bypass
 
 .subckt wralin_gaterc rfin rfin_inner gm ga gc nbm nba nbc bypass vss
 
@@ -18,10 +18,11 @@ xrin3 rfin_inner vss vss sky130_fd_pr__res_high_po w=5.73 l=5.77
 xrin4 rfin_inner vss vss sky130_fd_pr__res_high_po w=5.73 l=5.77
 
 * DC BLOCKS
-* 9.31 pF on the main gate and 10.9 pF on the auxiliary gate hold both gates at one division of
-* RFIN at 900 MHz, at about 17 times the gate's own load once drawn. Top plates go on the gates, so
-* the bottom plates' substrate capacitance loads RFIN instead. Eight units keep each under the
-* kit's 30 um MIM side.
+* 16.9 pF on the main gate and 18.9 pF on the auxiliary gate hold both gates at one division of
+* RFIN at 900 MHz over all trim codes, at 25 to 35 times each gate's whole load once drawn. The
+* auxiliary gate capacitance follows the code, and the larger the blocks, the less that moves the
+* division. Top plates go on the gates, so the bottom plates' substrate capacitance loads the
+* input node instead. Twelve units keep each under the kit's 30 um MIM side.
 xccm1 gm rfin_inner sky130_fd_pr__cap_mim_m3_1 w=26.31 l=26.31
 xccm2 gm rfin_inner sky130_fd_pr__cap_mim_m3_1 w=26.31 l=26.31
 xccm3 gm rfin_inner sky130_fd_pr__cap_mim_m3_1 w=26.31 l=26.31
@@ -49,16 +50,16 @@ xcca12 ga rfin_inner sky130_fd_pr__cap_mim_m3_1 w=27.9 l=27.9
 
 * GATE BIAS RESISTORS
 * far ends nbm, nba and nbc are switched in wralin_gatesw
-* 8 kohm against 9.7 pF of block and gate
+* 8 kohm against about 17 pF of block and gate
 xrbm nbm gm vss sky130_fd_pr__res_high_po w=0.69 l=16
 xrba nba ga vss sky130_fd_pr__res_high_po w=0.69 l=16
 xrbc nbc gc vss sky130_fd_pr__res_high_po w=0.69 l=16
 
 * CASCODE BYPASS
-* Two cells beside each side of the cascode rows, top plates on the ties over their whole
-* length. The bottom plates alone form the bypass port; a metal 4 plane over the cascode rows
-* joins them and stops 0.4 um short of the vss plate over the main rows, and the level above
-* closes that seam.
+* 3.9 pF in four cells, two beside each side of the cascode rows, whose top plates reach over the
+* cascode gate ties and take them up on stacked vias along their whole length. The bottom plates
+* alone form the bypass port. A metal 4 plane over the cascode rows joins them and stops 0.4 um
+* short of the vss plate over the main rows, and the level above closes that seam.
 xcb1 gc bypass sky130_fd_pr__cap_mim_m3_1 w=16.7 l=29
 xcb2 gc bypass sky130_fd_pr__cap_mim_m3_1 w=16.7 l=29
 xcb3 gc bypass sky130_fd_pr__cap_mim_m3_1 w=16.7 l=29

@@ -34,8 +34,8 @@ CAP_GAP = 1.0
 
 # KIT RESISTANCES
 # contact and sheet values from the extract section of sky130A.tech, ohm a cut and ohm/sq
-CUT_OHM = {LICON: 185.0, MCON: 9.3, VIA1: 4.5, VIA2: 3.41, VIA3: 3.41, VIA4: 0.38}
-SHEET_OHM = {LI: 12.8, MET1: 0.125, MET2: 0.125, MET3: 0.047, MET4: 0.047, MET5: 0.029}
+CUT_OHM = {LICON: 185.0, MCON: 9.3, VIA1: 4.5, VIA2: 3.41, VIA3: 3.41}
+SHEET_OHM = {MET1: 0.125, MET2: 0.125, MET3: 0.047, MET4: 0.047}
 
 layout = db.Layout()
 layout.dbu = 0.001
@@ -92,6 +92,9 @@ def port(spec, x0, y0, x1, y1, name):
 
 
 # TRANSISTOR ROWS
+STRIP_LICONS = (0.175, 0.515, 0.855)   # three fill a 1.2 um finger
+STRIP_MCONS = (0.155, 0.515, 0.875)
+
 # met2 bus span, via1 rows and met1 strip span of each bus, for rows whose `double` bus takes
 # two via1 a strip; that bus grows past the diffusion and the other one moves aside
 BUSES = {
@@ -133,10 +136,10 @@ def row(x0, y0, gates, sd_nets, pads, dummies, double=None):
     buses = BUSES[double]
     for j, net in enumerate(sd_nets):
         cx = x0 + END_SD - 0.165 + j * PITCH
-        for yy in (0.175, 0.515, 0.855):
+        for yy in STRIP_LICONS:
             box(LICON, cx - 0.085, y0 + yy, cx + 0.085, y0 + yy + 0.17)
         box(LI, cx - 0.085, y0 + 0.095, cx + 0.085, y0 + 1.105)
-        for yy in (0.155, 0.515, 0.875):
+        for yy in STRIP_MCONS:
             box(MCON, cx - 0.085, y0 + yy, cx + 0.085, y0 + yy + 0.17)
         _, via_rows, strip = buses[net]
         box(MET1, cx - 0.13, y0 + strip[0], cx + 0.13, y0 + strip[1])
@@ -375,28 +378,26 @@ def mim_bank(x0, y0, side, columns, rows, height=None):
 
 
 # CASCODE BYPASS
-# Two cells sit beside the cascode rows on each side. Top plates reach over the ties, so the
-# risers are the tie stacks themselves. Bottom plates turn in above the ties onto a metal 4
-# plane over the cascode rows, which joins both sides and ends 0.4 um short of the vss plate
-# over the main rows; the level above joins the two across that seam, where its strap element
-# sits, because LVS keeps bypass a port of its own.
+# Two cells sit beside the cascode rows on each side. Their top plates reach over the ties, so
+# the risers are the tie stacks themselves. The bottom plates turn in above the ties onto a
+# metal 4 plane over the cascode rows, which joins both sides and stops 0.4 um short of the vss
+# plate over the main rows. The level above closes that seam and carries the loop's inductance
+# and resistance, which the capacitance-only extraction leaves out.
 BYP_X = -4.8
-BYP_Y0 = 12.36 - BYPASS_L / 2
+BYP_Y0 = (cas_rows[0] + cas_rows[-1] + FINGER_W - BYPASS_L) / 2
 SEAM = (CAS_BUS_TOP + 1.15, CAS_BUS_TOP + 1.55)
 TURN = (CAS_BUS_TOP + 0.4, CAS_BUS_TOP + 2.15)
-bypass_banks = []
 for side in (-1, 1):
     inner = BYP_X if side < 0 else ROW_LEN - BYP_X
     outer = inner + side * (2 * BYPASS_W + CAP_GAP)
-    units, bank = mim_bank(min(inner, outer), BYP_Y0, BYPASS_W, 2, 1, BYPASS_L)
-    bypass_banks.append(bank)
+    mim_bank(min(inner, outer), BYP_Y0, BYPASS_W, 2, 1, BYPASS_L)
     tie = TIE_CAS if side < 0 else mirror(TIE_CAS)
     box(MET4, inner, cas_rows[0] - 0.73, tie[1] if side < 0 else tie[0], CAS_BUS_TOP)
-    near = 0.2 if side < 0 else ROW_LEN - 0.2
-    box(MET3, inner, TURN[0], near, TURN[1])
-    box(MET4, inner - side * 0.4, TURN[0], near + side * 0.3, TURN[1])
-    turn_cuts = vias(3, 4, min(inner - side * 0.7, near + side * 0.3), TURN[0],
-                     max(inner - side * 0.7, near + side * 0.3), TURN[1])
+    edge = 0.2 if side < 0 else ROW_LEN - 0.2
+    box(MET3, inner, TURN[0], edge, TURN[1])
+    box(MET4, inner - side * 0.4, TURN[0], edge + side * 0.3, TURN[1])
+    turn_cuts = vias(3, 4, min(inner - side * 0.7, edge + side * 0.3), TURN[0],
+                     max(inner - side * 0.7, edge + side * 0.3), TURN[1])
 PLANE = (TIE_CAS[1] + 0.4, ROW_LEN - TIE_CAS[1] - 0.4)
 box(MET4, PLANE[0], RFOUT_BAR[1], PLANE[1], SEAM[0])
 
@@ -405,7 +406,7 @@ plate_cuts = 0
 for k, sx in enumerate(straps):
     if k % 2 == 0:
         plate_cuts += vias(3, 4, sx - STRAP_W / 2, SEAM[1], sx + STRAP_W / 2, VSS_BAR[0])[VIA3]
-vias(3, 4, 0.3, VSS_BAR[0], ROW_LEN - 0.3, VSS_BAR[1] - 0.2)
+bar_cuts = vias(3, 4, 0.3, VSS_BAR[0], ROW_LEN - 0.3, VSS_BAR[1] - 0.2)[VIA3]
 box(MET4, 0.3, SEAM[1], ROW_LEN - 0.3, VSS_BAR[1] - 0.2)
 
 # DC blocks: top plates on the gates and bottom plates on the inner rfin bus, so that the bottom
@@ -498,20 +499,23 @@ side_ohm = sheet(MET1, gate_centre[0] - TIE_CAS[1], 0.6) / len(cas_buses) \
     + cut(VIA1, tie_cuts[VIA1] * len(cas_buses)) \
     + cut(VIA2, riser_cuts[VIA2]) + cut(VIA3, riser_cuts[VIA3]) \
     + sheet(MET4, TIE_CAS[0] - BYP_X, CAS_BUS_TOP - cas_rows[0] + 0.73) \
-    + cut(VIA3, turn_cuts[VIA3]) \
+    + sheet(MET3, 0.7, TURN[1] - TURN[0]) + cut(VIA3, turn_cuts[VIA3]) \
     + sheet(MET4, seam_point[0] - PLANE[0], SEAM[0] - RFOUT_BAR[1]) \
-    + sheet(MET4, source_half[1] - SEAM[1], PLANE[1] - PLANE[0]) \
-    + cut(VIA3, plate_cuts)
+    + sheet(MET4, source_half[1] - SEAM[1], ROW_LEN - 0.6) + cut(VIA3, plate_cuts)
 bypass_loop = side_loop / 2
 bypass_ohm = side_ohm / 2
 
-# source strips: three licons, three mcons and two via1, then the met2 bus to the nearest vss
-# strap, on average a quarter of the strap pitch away
-source_strip = cut(LICON, 3) + cut(MCON, 3) + cut(VIA1, 2) \
+# source strip: each licon and mcon pair with its met1 run to the nearest via1, the pairs in
+# parallel, then the via1 and the met2 bus to the nearest vss strap, on average a quarter of
+# the vss strap pitch away
+_, via_rows, _ = BUSES["low"]["low"]
+branches = [CUT_OHM[LICON] + CUT_OHM[MCON] + sheet(MET1, min(abs(m - v) for v in via_rows), 0.26)
+            for m in STRIP_MCONS]
+source_strip = 1 / sum(1 / branch for branch in branches) + cut(VIA1, len(via_rows)) \
     + sheet(MET2, STRAP_PITCH / 2, BUSES["low"]["low"][0][1] - BUSES["low"]["low"][0][0])
-source_strips = MAIN_ROWS * (len([net for net in main_nets[1:-1] if net == "low"]))
+source_strips = MAIN_ROWS * len([net for net in main_nets[1:-1] if net == "low"])
 source_ohm = source_strip / source_strips + cut(VIA2, vss_via2) + cut(VIA3, plate_cuts) \
-    + sheet(MET4, pins["vss"][1] - source_centre[1], ROW_LEN - 0.6)
+    + sheet(MET4, VSS_BAR[0] - source_centre[1], ROW_LEN - 0.6) + cut(VIA3, bar_cuts)
 source_return = manhattan(source_centre, pins["vss"])
 
 bbox = top.dbbox()
