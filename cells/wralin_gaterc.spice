@@ -19,10 +19,10 @@ xrin4 rfin_inner vss vss sky130_fd_pr__res_high_po w=5.73 l=5.77
 
 * DC BLOCKS
 * 16.9 pF on the main gate and 18.9 pF on the auxiliary gate hold both gates at one division of
-* RFIN at 900 MHz over all trim codes, at 25 to 35 times each gate's whole load once drawn. The
-* auxiliary gate capacitance follows the code, and the larger the blocks, the less that moves the
-* division. Top plates go on the gates, so the bottom plates' substrate capacitance loads the
-* input node instead. Twelve units keep each under the kit's 30 um MIM side.
+* RFIN at 900 MHz over all trim codes, at about 25 to 35 times each gate's whole load once
+* drawn. The auxiliary gate capacitance follows the code, and the larger the blocks, the less
+* that moves the division. Top plates go on the gates, so the bottom plates' substrate
+* capacitance loads the input node instead. Twelve units keep each under the kit's 30 um MIM side.
 xccm1 gm rfin_inner sky130_fd_pr__cap_mim_m3_1 w=26.31 l=26.31
 xccm2 gm rfin_inner sky130_fd_pr__cap_mim_m3_1 w=26.31 l=26.31
 xccm3 gm rfin_inner sky130_fd_pr__cap_mim_m3_1 w=26.31 l=26.31

@@ -551,4 +551,4 @@ if len(sys.argv) > 2:
     view.set_config("background-color", "#ffffff")
     view.max_hier()
     view.zoom_fit()
-    view.save_image(sys.argv[2], 1000, 880)
+    view.save_image(sys.argv[2], 1000, round(1000 * bbox.height() / bbox.width()) + 80)
