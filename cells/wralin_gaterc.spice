@@ -5,10 +5,20 @@
 * INPUT SERIES RESISTOR
 * 8.5 ohm between the pad and the input node keeps the input lossy where the package's bond
 * wires would leave Rollett K below 1. With the package, K at 10 GHz rises from 0.85 to 1.12 for
-* 0.5 dB of gain. Legs of 0.51 um, as in the output damping, because Magic rejects a 0.5 um body.
+* 0.5 dB of gain. A 0.51 um leg is 102 ohm, mostly its heads, so twelve legs in parallel make
+* the 8.5 ohm. Legs of 0.51 um, as in the output damping, because Magic rejects a 0.5 um body.
 xrser1 rfin rfin_inner vss sky130_fd_pr__res_high_po w=5.73 l=0.51
 xrser2 rfin rfin_inner vss sky130_fd_pr__res_high_po w=5.73 l=0.51
 xrser3 rfin rfin_inner vss sky130_fd_pr__res_high_po w=5.73 l=0.51
+xrser4 rfin rfin_inner vss sky130_fd_pr__res_high_po w=5.73 l=0.51
+xrser5 rfin rfin_inner vss sky130_fd_pr__res_high_po w=5.73 l=0.51
+xrser6 rfin rfin_inner vss sky130_fd_pr__res_high_po w=5.73 l=0.51
+xrser7 rfin rfin_inner vss sky130_fd_pr__res_high_po w=5.73 l=0.51
+xrser8 rfin rfin_inner vss sky130_fd_pr__res_high_po w=5.73 l=0.51
+xrser9 rfin rfin_inner vss sky130_fd_pr__res_high_po w=5.73 l=0.51
+xrser10 rfin rfin_inner vss sky130_fd_pr__res_high_po w=5.73 l=0.51
+xrser11 rfin rfin_inner vss sky130_fd_pr__res_high_po w=5.73 l=0.51
+xrser12 rfin rfin_inner vss sky130_fd_pr__res_high_po w=5.73 l=0.51
 
 * INPUT LOAD
 * four 400 ohm legs in parallel set the 100 ohm real part at the input node

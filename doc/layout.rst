@@ -15,7 +15,7 @@ Floorplan
 
 The stage sits in the middle column. From the bottom up we placed the damping capacitor and its
 four resistor legs, the RFOUT bar, eight cascode rows, six rows of main and auxiliary fingers,
-the VSS bar, the input load, and the three legs of the input series resistor under the RFIN bar.
+the VSS bar, the input load, and the twelve legs of the input series resistor under the RFIN bar.
 Two bypass cells sit beside the cascode rows on each side. The main DC block is placed to the
 left of them and the auxiliary block to the right, each as three columns of four units.
 
@@ -107,8 +107,9 @@ The layout needed these changes to ``cells/wralin_gaterc.spice`` and ``cells/wra
      - shorter loop, no riser straps
    * - Input series resistor
      - none
-     - 3 legs w = 5.73 um, l = 0.51 um (8.5 ohm), rfin to rfin_inner
-     - Rollett K above 1 at 10 GHz with the package
+     - 12 legs w = 5.73 um, l = 0.51 um in parallel (8.5 ohm), rfin to rfin_inner
+     - Rollett K above 1 at 10 GHz with the package. A 0.51 um leg is 102 ohm, mostly its
+       heads, so three legs would give 34 ohm
    * - Input load, DC block bottom plates
      - on rfin
      - on rfin_inner
@@ -209,11 +210,11 @@ of this layout, whose report is ``build/signoff/wralin_core/report.json``.
    * - KLayout and Magic DRC
      - no violation
    * - LVS
-     - 46 devices and 7 ports match
+     - 55 devices and 7 ports match
    * - Core area
      - 42347 um2 (294.32 x 143.88 um), of which 20324 um2 is MIM
    * - Wiring capacitance
-     - 3393 fF
+     - 3435 fF
    * - Planted fault (main block with a row missing)
      - caught by LVS
 
@@ -236,7 +237,7 @@ stay as the schematics that ``cells/wralin.spice`` includes.
      - Least block to load ratio, main and auxiliary, extracted
    * - tt
      - 0.221 (code 0)
-     - 0.223 (code 0)
+     - 0.224 (code 0)
      - 30.4, 28.4
    * - ss_cold
      - 0.286 (code 31)

@@ -329,9 +329,11 @@ vias(2, 4, left, RFIN_STACK[0], right, RFIN_STACK[1])
 for bottom, top_head in rin_heads:
     vias(4, 5, top_head[0] + 0.5, RFIN_STACK[0], top_head[2] - 0.5, RFIN_STACK[1])
 
-# input series resistor: three short legs from the rfin bar down to the inner rfin bus
+# input series resistor: twelve short legs from the rfin bar down to the inner rfin bus
 SERIES_Y0 = 61.0
-series_heads = [res_high_po(XC + (k - 1) * LEG_PITCH, SERIES_Y0, 5.73, SHORT_L) for k in range(3)]
+SERIES_LEGS = 12
+series_heads = [res_high_po(XC + (k - (SERIES_LEGS - 1) / 2) * LEG_PITCH, SERIES_Y0, 5.73, SHORT_L)
+                for k in range(SERIES_LEGS)]
 for bottom, top_head in series_heads:
     vias(1, 5, *bottom)
     vias(1, 3, *top_head)
