@@ -29,8 +29,8 @@ left of them and the auxiliary block to the right, each as three columns of four
 - A metal 4 plate covers the main rows and the VSS bar and takes every VSS strap on via3 along
   its whole length.
 - Tap strips run under every row and join two tap rails, which form the one substrate ground.
-  Every body, tap and resistor body returns to vss. The bypass port touches only MIM bottom
-  plates and metal above them.
+  Every body, tap and resistor body returns to vss. The bypass net holds only MIM bottom plates
+  and upper metal, and touches no substrate.
 - The inner RFIN bus, which carries the input load and the DC blocks' bottom plates, crosses the
   stage on metal 5 above the VSS bar, so it does not couple to RFOUT.
 - Two metal 5 straps beside the stage take VSS from the VSS bar to the bottom plate of the
@@ -64,10 +64,10 @@ runs beside both nets alike.
 The two DC blocks are drawn and routed alike and mirrored about the stage. Their top plates are
 on the gates and their bottom plates on the inner RFIN bus, so the bottom plates' substrate
 capacitance loads the input and not the gate divisions. We sized them from the extracted gate
-loads. The auxiliary gate capacitance follows the trim code, because the auxiliary gate bias
-moves by about 0.22 V over the code range, so the division spread over the codes shrinks as the
-block grows against its load. Each block stands at 24.6 to 34.5 times its gate's whole load
-over the codes and corners, and the auxiliary block is 12.4 % larger than the main one.
+loads. The auxiliary gate bias moves by about 0.22 V over the code range, and its gate
+capacitance follows it. The larger a block is against its load, the less this moves the
+division. Each block stands at 24.6 to 34.5 times its gate's whole load over the codes and
+corners, and the auxiliary block is 12.4 % larger than the main one.
 
 Source strips
 -------------
@@ -176,8 +176,8 @@ and via3 3.41 ohm a cut, metal 1 and 2 0.125 ohm/sq, metal 3 and 4 0.047 ohm/sq)
   metal 1 to the via1, the two via1, and the metal 2 bus to the nearest VSS strap.
 - ``source_ohm`` is the common source resistance of the main and auxiliary devices: their 282
   source strips in parallel, the via2 under the VSS straps, the via3 into the VSS plate, and the
-  plate and the via3 over the VSS bar up to the vss port. The bypass resistance stops at the
-  straps, so the two do not overlap.
+  plate and the via3 over the VSS bar up to the vss port. The two figures share only the via3
+  between the straps and the VSS plate, which is 4 mohm.
 - The source return runs from the centroid of the sources to the vss port on the VSS bar.
 
 .. list-table::
@@ -224,7 +224,8 @@ The division row comes from ``benches/core_division.sp``. It instantiates the an
 with alterparam and reset and reads both gate divisions of RFIN at 900 MHz at each code, at the
 gate biases that the macro itself gives. It prints the worst error as ``division_error_pct``, its
 code as ``division_worst_code``, and the least ratio of each block to its whole gate load as
-``least_ratio_main`` and ``least_ratio_aux``. In signoff's run the core is the merged extraction,
+``least_ratio_main`` and ``least_ratio_aux``, taken as k/(1 - k) from the division k of the
+input node. In signoff's run the core is the merged extraction,
 and ``wralin_gatesw``, ``wralin_bias`` and ``wralin_trim``, which the configuration does not list,
 stay as the schematics that ``cells/wralin.spice`` includes.
 
