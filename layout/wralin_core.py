@@ -312,7 +312,7 @@ def res_high_po(cx, y0, w, length):
 
 
 # Magic reads the body of a res_high_po as 0.16 um shorter than its marker, so a 0.5 um leg
-# fails the 0.35 um minimum; the short legs are drawn 0.51 um long, which adds 0.6% to 25 ohm
+# fails the 0.35 um minimum; the short legs are drawn 0.51 um long, which adds 0.6% to each
 LEG_PITCH = 7.0
 SHORT_L = 0.51
 
