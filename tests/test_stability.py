@@ -1,10 +1,12 @@
+import re
 from pathlib import Path
 
 import numpy as np
 import pytest
 import skrf
 
-from wralin.stability import edwards_sinsky_mu, k_min, mu_min, rollett_k
+from wralin.stability import (edwards_sinsky_mu, k_min, largest_stable, least_case, limit_lines, mu_min,
+                              read_two_port, rollett_k)
 
 HERE = Path(__file__).parent
 
@@ -124,3 +126,109 @@ def test_mu_refuses_an_open_loop_with_a_matched_output():
     # S12 S21 and S22 both zero leave mu as 1/0
     with pytest.raises(ValueError, match="undefined"):
         edwards_sinsky_mu(pad(FREQUENCIES, np.zeros(11)))
+
+
+# DOWN-BOND LIMIT BY BISECTION
+LOW, HIGH, STEPS = 0.0, 2.0, 7
+RESOLUTION = (HIGH - LOW) / 2**STEPS
+FIGURE = re.compile(r"^\s*\w+\s*=\s*[-+0-9.]")
+
+
+def falling(crossing, slope=0.5):
+    return lambda value: 1 + slope * (crossing - value)
+
+
+@pytest.mark.parametrize("crossing", [0.013, 0.8, 1.3, 1.99])
+def test_bisection_finds_a_known_crossing(crossing):
+    limit = largest_stable(falling(crossing), LOW, HIGH, STEPS)
+    assert limit.status == "crossing"
+    assert limit.stable < crossing <= limit.unstable
+    assert limit.unstable - limit.stable == pytest.approx(RESOLUTION)
+    assert len(limit.points) == 2 + STEPS
+    assert limit_lines(limit, "ground_nh_max", "nH") == [f"ground_nh_max = {limit.stable:.10g}"]
+
+
+def test_bisection_counts_k_of_exactly_one_as_unstable():
+    limit = largest_stable(falling(0.5), LOW, HIGH, STEPS)
+    assert limit.stable < 0.5 == limit.unstable
+
+
+def test_bisection_below_at_both_ends_gives_no_figure():
+    limit = largest_stable(lambda value: 0.85 - 0.1 * value, LOW, HIGH, STEPS)
+    assert (limit.status, limit.stable, limit.unstable) == ("below", None, LOW)
+    lines = limit_lines(limit, "ground_nh_max", "nH")
+    assert not any(FIGURE.match(line) for line in lines)
+    assert "not found" in lines[0] and "0.85" in lines[0]
+
+
+def test_bisection_above_at_both_ends_gives_no_figure():
+    limit = largest_stable(lambda value: 1.5 - 0.1 * value, LOW, HIGH, STEPS)
+    assert (limit.status, limit.stable, limit.unstable) == ("above", HIGH, None)
+    lines = limit_lines(limit, "ground_nh_max", "nH")
+    assert not any(FIGURE.match(line) for line in lines)
+    assert "not found" in lines[0] and "1.3" in lines[0]
+
+
+@pytest.mark.parametrize("known", [(0.3, 0.9), (1.5, 1.1)], ids=["unstable-below", "stable-above"])
+def test_a_contradicting_point_withholds_the_figure(known):
+    limit = largest_stable(falling(0.8), LOW, HIGH, STEPS)
+    lines = limit_lines(limit, "ground_nh_max", "nH", known)
+    assert not any(FIGURE.match(line) for line in lines)
+    assert "not fall steadily" in lines[0]
+
+
+def test_an_agreeing_point_keeps_the_figure():
+    limit = largest_stable(falling(0.8), LOW, HIGH, STEPS)
+    assert FIGURE.match(limit_lines(limit, "ground_nh_max", "nH", (0.2, 1.3))[0])
+
+
+@pytest.mark.parametrize("value", [np.nan, np.inf, None, "1.2", True], ids=["nan", "inf", "none", "text", "bool"])
+def test_bisection_refuses_a_garbled_k(value):
+    with pytest.raises(ValueError, match="finite number"):
+        largest_stable(lambda _: value, LOW, HIGH, STEPS)
+
+
+@pytest.mark.parametrize("low, high, steps", [(2.0, 0.0, 7), (0.0, 0.0, 7), (0.0, np.inf, 7), (0.0, 2.0, 0),
+                                              (0.0, 2.0, 2.5)], ids=["reversed", "empty", "open", "no-steps", "half-steps"])
+def test_bisection_refuses_a_bad_bracket(low, high, steps):
+    with pytest.raises(ValueError):
+        largest_stable(falling(0.8), low, high, steps)
+
+
+# WORST OF NAMED CASES
+@pytest.mark.parametrize("order", [(0.5, 0.6, 0.7, 0.8), (0.8, 0.7, 0.6, 0.5)], ids=["worst-last", "worst-first"])
+def test_least_case_names_the_worst(order):
+    cases = {f"case{index}": pad(FREQUENCIES, np.full(11, a)) for index, a in enumerate(order)}
+    least = least_case(cases, 0.8e9, 1.0e9)
+    assert least.case == f"case{order.index(0.8)}"
+    assert least.k == pytest.approx(pad_k(0.8))
+
+
+def test_least_case_refuses_no_cases():
+    with pytest.raises(ValueError):
+        least_case({}, 0.8e9, 1.0e9)
+
+
+# TOUCHSTONE FILES
+def test_read_two_port_of_the_6db_pad():
+    network = read_two_port(HERE / "cases" / "tpad_6db.s2p")
+    assert np.allclose(rollett_k(network), pad_k(0.5), rtol=1e-6)
+
+
+def test_read_two_port_refuses_too_few_points():
+    with pytest.raises(ValueError, match="points"):
+        read_two_port(HERE / "cases" / "tpad_6db.s2p", points=991)
+
+
+def test_read_two_port_refuses_a_missing_file(tmp_path):
+    with pytest.raises(ValueError, match="missing"):
+        read_two_port(tmp_path / "code0.s2p")
+
+
+@pytest.mark.parametrize("text", ["", "# Hz S RI R 50\n1e8 0.1 0.2\n", "# Hz S RI R 50\n1e8" + " 0.1" * 8 + "\n2e8 0.1\n",
+                                  "ngspice stopped\n"], ids=["empty", "lone-short-row", "short-last-row", "no-header"])
+def test_read_two_port_refuses_a_garbled_file(tmp_path, text):
+    path = tmp_path / "code0.s2p"
+    path.write_text(text)
+    with pytest.raises(ValueError):
+        read_two_port(path)

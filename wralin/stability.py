@@ -1,3 +1,8 @@
+import math
+import numbers
+from pathlib import Path
+from typing import NamedTuple
+
 import numpy as np
 import skrf
 
@@ -70,3 +75,101 @@ def k_min(networks, fmin, fmax):
 def mu_min(networks, fmin, fmax):
     """Least mu over every network within [fmin, fmax]: (mu, frequency, network index)."""
     return least(networks, fmin, fmax, edwards_sinsky_mu)
+
+
+def read_two_port(path, points=None):
+    """A Touchstone 2-port file as an skrf.Network, refused when it is missing, garbled or short of points."""
+    path = Path(path)
+    if not path.is_file():
+        raise ValueError(f"{path} is missing")
+    try:
+        network = skrf.Network(str(path))
+    except Exception as error:  # scikit-rf raises many kinds on a garbled file
+        raise ValueError(f"{path} is not a Touchstone file: {error}") from error
+    _parameters(network)
+
+    # scikit-rf spreads a lone short row over all four parameters, so the numbers are counted here.
+    numbers = sum(len(line.split("!")[0].split()) for line in path.read_text().split("\n")
+                  if not line.lstrip().startswith(("!", "#")))
+    if numbers != 9 * len(network.f):
+        raise ValueError(f"{path} holds {numbers} numbers for {len(network.f)} points, not 9 a point")
+    if points is not None and len(network.f) != points:
+        raise ValueError(f"{path} holds {len(network.f)} points, not {points}")
+    return network
+
+
+class Least(NamedTuple):
+    k: float
+    frequency: float
+    case: str
+
+
+def least_case(cases, fmin, fmax):
+    """Least K over named networks within [fmin, fmax], with the case and frequency where it lies."""
+    names = list(cases)
+    k, frequency, index = k_min([cases[name] for name in names], fmin, fmax)
+    return Least(k, frequency, names[index])
+
+
+class Limit(NamedTuple):
+    status: str         # "crossing", "below" (unstable at low) or "above" (stable at high)
+    stable: float       # largest value found stable, None when low is not
+    unstable: float     # least value found unstable, None when high is stable
+    points: dict        # every value tried and its least K
+
+
+def largest_stable(least_k, low, high, steps):
+    """Largest value in [low, high] whose least K stays above 1, for a K that falls as the value rises.
+
+    The ends are tried first. Only when low is stable and high is not does a bisection of a fixed
+    number of steps narrow the crossing, and the figure is then the upper end of what was shown stable.
+    """
+    if not (math.isfinite(low) and math.isfinite(high) and low < high):
+        raise ValueError(f"empty bracket [{low}, {high}]")
+    if not (isinstance(steps, int) and steps >= 1):
+        raise ValueError(f"a bisection needs a whole number of steps, not {steps!r}")
+
+    points = {}
+
+    def stable(value):
+        k = least_k(value)
+        if isinstance(k, bool) or not isinstance(k, numbers.Real) or not math.isfinite(k):
+            raise ValueError(f"least K at {value:g} is {k!r}, not a finite number")
+        points[value] = float(k)
+        return k > 1
+
+    if not stable(low):
+        return Limit("below", None, low, points)
+    if stable(high):
+        return Limit("above", high, None, points)
+
+    for _ in range(steps):
+        middle = (low + high) / 2
+        if stable(middle):
+            low = middle
+        else:
+            high = middle
+    return Limit("crossing", low, high, points)
+
+
+def limit_lines(limit, name, unit, known=None):
+    """Lines that a bench prints for a limit: its figure at a crossing alone, otherwise a sentence.
+
+    known is a (value, least K) pair from outside the bisection. A pair that contradicts it shows
+    that K does not fall steadily with the value, and then no figure is printed either.
+    """
+    if known is not None:
+        value, k = known
+        if (k > 1 and limit.unstable is not None and value >= limit.unstable) or \
+                (k <= 1 and limit.stable is not None and value <= limit.stable):
+            return [f"{name} not found: least K is {k:.4g} at {value:g} {unit}, against the bisection, "
+                    "so K does not fall steadily as the value rises"]
+
+    if limit.status == "below":
+        return [f"{name} not found: least K is {limit.points[limit.unstable]:.4g} already at {limit.unstable:g} "
+                f"{unit}, the low end of the bracket, so there is no crossing to bisect"]
+    if limit.status == "above":
+        return [f"{name} not found: least K is {limit.points[limit.stable]:.4g} still at {limit.stable:g} {unit}, "
+                "the high end of the bracket, so the limit lies above it"]
+    # Enough digits that rounding never lifts the figure above what was shown stable
+    return [f"{name} = {limit.stable:.10g}"]
