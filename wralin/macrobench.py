@@ -65,7 +65,7 @@ def defined(netlist, name):
     return re.search(rf"^\s*\.subckt\s+{name}\s", netlist, re.I | re.M) is not None
 
 
-def write_deck(folder, file_name, title):
+def write_deck(folder, file_name, title, bench=BENCH, boards=("board.spice",)):
     netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
     # The core comes from signoff once it is drawn; the levels above it always come from cells/.
     parents = [without_includes(ROOT / "cells" / f"{name}.spice")
@@ -76,8 +76,8 @@ def write_deck(folder, file_name, title):
         f'.include "{os.environ["SIGNOFF_HEADER"]}"',
         f'.include "{os.environ["SIGNOFF_NETLIST"]}"',
         *parents,
-        without_includes(ROOT / "benches" / "board.spice"),
-        BENCH,
+        *(without_includes(ROOT / "benches" / board) for board in boards),
+        bench,
         ".end",
     ]) + "\n")
     return deck
