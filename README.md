@@ -151,6 +151,7 @@ signoff, in two configurations:
 |---|---|
 | twotone | trim search by DC sweeps of the whole stage, then 900 and 910 MHz at -20 dBm a tone on the macro as `cells/wralin.spice` wires it, at the best code, at the fixed code and with the auxiliary gates pulled down |
 | sparam | S-parameters from 0.1 to 5 GHz at codes 0, 16 and 31 and in bypass, straps at twice their estimate |
+| sparam_package | the same four cases from 0.1 to 10 GHz with the macro in its QFN-16 package on the board (`benches/package.spice`), then the largest ground down-bond inductance that keeps K above 1, by seven halvings of 0 to 2 nH, printed only where K crosses 1 inside that range |
 | wake | enable toggled with CLK running at codes 0 and 31, the sequencer as the stock flow routes it, in sky130_fd_sc_hd cells at transistor level with its SPEF wire loads |
 | whole | the macro with its sequencer RTL in d_cosim, 900 MHz gain after READY |
 | model | trim search and two-tone runs on the transistors at three codes worse than -45 dBc, then the Verilog-A stage with the macro's networks at the same power and codes |
