@@ -110,7 +110,7 @@ def defined(netlist, name):
     return re.search(rf"^\s*\.subckt\s+{name}\s", netlist, re.I | re.M) is not None
 
 
-def write_deck(folder, file_name, title, package=False):
+def write_deck(folder, file_name, title, bench, boards=("board.spice",)):
     netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
     # The core comes from signoff once it is drawn; the levels above it always come from cells/.
     parents = [without_includes(ROOT / "cells" / f"{name}.spice")
@@ -121,9 +121,8 @@ def write_deck(folder, file_name, title, package=False):
         f'.include "{os.environ["SIGNOFF_HEADER"]}"',
         f'.include "{os.environ["SIGNOFF_NETLIST"]}"',
         *parents,
-        without_includes(ROOT / "benches" / "board.spice"),
-        *([without_includes(ROOT / "benches" / "package.spice"), PACKAGED] if package else [BARE]),
-        SWEEP,
+        *(without_includes(ROOT / "benches" / board) for board in boards),
+        bench,
         ".end",
     ]) + "\n")
     return deck
@@ -132,7 +131,10 @@ def write_deck(folder, file_name, title, package=False):
 def open_bench(file_name, title, package=False):
     """The bench's deck written into SIGNOFF_DIR and sourced in a new session: folder, session and bench."""
     folder = Path(os.environ["SIGNOFF_DIR"])
-    deck = write_deck(folder, file_name, title, package)
+    if package:
+        deck = write_deck(folder, file_name, title, PACKAGED + SWEEP, ("board.spice", "package.spice"))
+    else:
+        deck = write_deck(folder, file_name, title, BARE + SWEEP)
     session = Session(folder / "ngspice.log")
     session.command(f"source {deck}")
     names = probes(Path(os.environ["SIGNOFF_NETLIST"]).read_text()) | SURROUND[package]
