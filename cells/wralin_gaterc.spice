@@ -60,10 +60,11 @@ xcca12 ga rfin_inner sky130_fd_pr__cap_mim_m3_1 w=27.9 l=27.9
 
 * GATE BIAS RESISTORS
 * far ends nbm, nba and nbc are switched in wralin_gatesw
-* 8 kohm against about 17 pF of block and gate
-xrbm nbm gm vss sky130_fd_pr__res_high_po w=0.69 l=16
-xrba nba ga vss sky130_fd_pr__res_high_po w=0.69 l=16
-xrbc nbc gc vss sky130_fd_pr__res_high_po w=0.69 l=16
+* 4 kohm against about 17 pF of block and gate, so the auxiliary gate's whole path settles
+* within 2 % of Iq in 1.46 us at ss_cold; 8 kohm took 1.93 us with the larger blocks
+xrbm nbm gm vss sky130_fd_pr__res_high_po w=0.69 l=8
+xrba nba ga vss sky130_fd_pr__res_high_po w=0.69 l=8
+xrbc nbc gc vss sky130_fd_pr__res_high_po w=0.69 l=8
 
 * CASCODE BYPASS
 * 3.9 pF in four cells, two beside each side of the cascode rows, whose top plates reach over the

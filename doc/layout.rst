@@ -118,6 +118,10 @@ The layout needed these changes to ``cells/wralin_gaterc.spice`` and ``cells/wra
      - rfin gm ga gc nbm nba nbc bypass vss
      - rfin rfin_inner gm ga gc nbm nba nbc bypass vss
      - the division bench probes the input node by one name in the schematic and the extraction
+   * - Gate bias resistors
+     - w = 0.69 um, l = 16 um, 8 kohm
+     - w = 0.69 um, l = 8 um, 4 kohm
+     - the larger blocks left Iq 1.93 us to settle at ss_cold with 8 kohm, and 1.46 us with 4 kohm
    * - Damping legs
      - l = 0.5 um, 25.3 ohm
      - l = 0.51 um, 25.4 ohm

@@ -354,10 +354,10 @@ box(MET3, left, damp_heads[0][0][1], right, damp_heads[0][0][3])
 vias(3, 4, left, damp_heads[0][0][1], right, damp_heads[0][0][3])
 
 # gate bias resistors: main and auxiliary above the bypass cells, cascode below them
-RB_L, RB_W = 16.0, 0.69
+RB_L, RB_W = 8.0, 0.69
 rbm = res_high_po(-6.0, 33.0, RB_W, RB_L)
 rba = res_high_po(ROW_LEN + 6.0, 33.0, RB_W, RB_L)
-rbc = res_high_po(-6.0, -26.0, RB_W, RB_L)
+rbc = res_high_po(-6.0, -18.0, RB_W, RB_L)
 
 
 # MIM CAPACITORS

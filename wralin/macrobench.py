@@ -211,18 +211,20 @@ class Bench:
         return {"y": stagemodel.two_port_y([run[0] for run in runs], [run[1] for run in runs]), "gain_db": gain_db}
 
     def gates(self, main_gain, aux_gain, start, stop, step):
+        """Sweep, main and auxiliary gates, the drops across their gate resistors, and the stage current."""
         self.session.command(f"alter gsweepm gain = {main_gain:.10g}")
         self.session.command(f"alter gsweepa gain = {aux_gain:.10g}")
         self.session.command("save all")
         self.session.command(f"dc vsweep {start:.6g} {stop:.6g} {step:.6g}")
 
         # In the package the die's ground moves with the stage current, and the gates ride on it.
-        return (self.session.vector("v-sweep"), self.pad("xdut.xcore.gm"), self.pad("xdut.xcore.ga"),
-                -self.session.vector("vdd#branch"))
+        main, aux = self.pad("xdut.xcore.gm"), self.pad("xdut.xcore.ga")
+        drops = (main - self.pad("xdut.nbm"), aux - self.pad("xdut.nba"))
+        return self.session.vector("v-sweep"), main, aux, drops, -self.session.vector("vdd#branch")
 
     def gate_resistances(self):
-        """Each gate resistor, read from the gate step that a known sweep current gives."""
-        sweep, main, aux, _ = self.gates(PROBE_GAIN, PROBE_GAIN, 0, PROBE_STEP, PROBE_STEP)
+        """Each gate resistor, read from the drop that a known sweep current gives across it."""
+        sweep, _, _, (main, aux), _ = self.gates(PROBE_GAIN, PROBE_GAIN, 0, PROBE_STEP, PROBE_STEP)
         current = PROBE_GAIN * (sweep[-1] - sweep[0])
         return (main[-1] - main[0]) / current, (aux[-1] - aux[0]) / current
 
@@ -230,15 +232,19 @@ class Bench:
         """Stage current against a DC step at RFIN over 1.2 span, each gate moved by its own division."""
         resistance_main, resistance_aux = self.resistance
         step = span / 10 if step is None else step
-        sweep, gate_main, gate_aux, current = self.gates(
+        sweep, gate_main, _, drops, current = self.gates(
             main / resistance_main, aux / resistance_aux, -1.2 * span, 1.2 * span + step / 2, step)
 
-        # A gate off its line means a sweep current leaked elsewhere, which would bend the fit.
-        for gate, division in ((gate_main, main), (gate_aux, aux)):
-            moved = gate - np.interp(0, sweep, gate)
+        # A drop off its line means a sweep current leaked elsewhere, which would bend the fit.
+        for drop, division in zip(drops, (main, aux)):
+            moved = drop - np.interp(0, sweep, drop)
             if np.max(np.abs(moved - division * sweep)) > 1e-4 * division * span:
                 raise ValueError("a gate did not follow its share of the sweep")
-        return sweep, current
+
+        # The replica holds VBM on the stage's source bar, so at DC the bias follows the source as the
+        # stage current moves it, which the DC blocks hide at 900 MHz. The step at RFIN is therefore
+        # read back from the main gate itself; the auxiliary bias comes off VBM and moves alike.
+        return (gate_main - np.interp(0, sweep, gate_main)) / main, current
 
     @contextmanager
     def sweeping(self):

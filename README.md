@@ -16,7 +16,7 @@ power-down, and a SystemVerilog sequencer wakes the stage in order.
                                                                            |
  50 ohm --Lin 8 nH--+-- RFIN ---+-- wralin_core (drawn) -------------+    Lout 12 nH
                                 |  100 ohm input load, DC blocks,    |     |
-                                |  8 kohm gate resistors, bypass,    |-- RFOUT --12 pF-- 50 ohm
+                                |  4 kohm gate resistors, bypass,    |-- RFOUT --12 pF-- 50 ohm
                                 |  M1 main || M2 aux, M3 cascode,    |
                                 |  output damping                    |
                                 +----^--------^--------^-------------+
@@ -32,12 +32,12 @@ power-down, and a SystemVerilog sequencer wakes the stage in order.
 | Block | File | Contents |
 |---|---|---|
 | wralin_mgtr | cells/wralin_mgtr.spice | M1 240 fingers, M2 312 fingers, M3 720 fingers, all 1.2/0.15 nfet_01v8, and a drain damping network |
-| wralin_gaterc | cells/wralin_gaterc.spice | 100 ohm input load, 9.31 and 10.9 pF DC blocks, 8 kohm gate resistors, 3.9 pF cascode bypass |
+| wralin_gaterc | cells/wralin_gaterc.spice | 8.5 ohm input series resistor, 100 ohm input load, 16.9 and 18.9 pF DC blocks, 4 kohm gate resistors, 3.9 pF cascode bypass in four cells beside the cascode rows |
 | wralin_core | cells/wralin_core.spice, layout/wralin_core.py | the two blocks above, drawn; ports rfin, rfout, nbm, nba, nbc, bypass, vss |
 | wralin_gatesw | cells/wralin_gatesw.spice | transmission-gate series switches to the gate resistors, their pull-downs and enable inverters |
-| wralin_bias | cells/wralin_bias.spice | IBIAS mirrors (pin near 1.05 V), two-finger replica of M1 under six cascode fingers, ITRIM copy, cascode-gate stacks, charge path for the bias step |
+| wralin_bias | cells/wralin_bias.spice | IBIAS mirrors (pin near 1.05 V), two-finger replica of M1 under six cascode fingers, degenerated like the stage's source strips and Kelvin-tied to its source bar, ITRIM copy, cascode-gate stacks, charge path for the bias step |
 | wralin_trim | cells/wralin_trim.spice | 3.4 kohm offset and 31 steps of 143 ohm (tt), 32-way transmission-gate tap tree |
-| wralin | cells/wralin.spice | analog top, with the strap estimates from the drawn lengths |
+| wralin | cells/wralin.spice | analog top, with the strap and source-strip estimates from the drawn core |
 | wralin_seq | rtl/wralin_seq.sv, flow/wralin_seq | wake-up sequencer, and its stock OpenROAD flow on sky130hd |
 | wralin_stage | model/wralin_stage.va | Verilog-A model of the stage, a1 v + a2 v^2 + a3 v^3 referred to RFIN |
 
