@@ -7,6 +7,11 @@ auxiliary device beside the main one is biased dVGS lower, where its positive gm
 device's negative gm''. A 5-bit res_high_po ladder trims dVGS, a replica of the main device sets
 Iq from IBIAS, and a sequencer wakes the stage in order and powers it down at once.
 
+The figures and curves below come from the runs that each names, on the design before the package
+work (input series resistor, bypass cells, larger DC blocks, 4 kohm gate resistors and the
+Kelvin-tied replica), and were not run again. The README gives the current figures and the
+stated package.
+
 .. code-block:: text
 
              board                          wralin                                  board

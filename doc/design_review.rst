@@ -139,7 +139,7 @@ on the schematic for DR rows and on the extracted core for RV rows.
    * - SR-2
      - With 0.2 nH from VSS to board ground K fell to 0.94 to 0.98. In the stated package the least K from 0.1 to 10 GHz was 0.846 at 9.88 GHz in code 0 at tt (0.830 at ss_cold, 0.850 at ff_hot), and below 1 even with the down-bonds near zero (``sparam_package`` on the signed-off core).
      - A packaged part may oscillate
-     - The bypass loop drawn short (SR-3) and an 8.5 ohm input series resistor that damps the input network above the coils' self-resonance, for 0.5 dB of gain (doc/failures/package_stability.rst). Least K in the package is now 1.240, 1.287 and 1.171 at tt, ss_cold and ff_hot, and ``ground_nh_max`` is 0.83, 0.91 and 0.72 nH a down-bond against the stated 0.2 nH (extracted).
+     - The bypass loop drawn short (SR-3) and an 8.5 ohm input series resistor that damps the input network above the coils' self-resonance, for 0.5 dB of gain (doc/failures/package_stability.rst). Least K in the package is now 1.242, 1.289 and 1.172 at tt, ss_cold and ff_hot, and ``ground_nh_max`` is 0.875, 0.938 and 0.766 nH a down-bond against the stated 0.2 nH (CI run, extracted).
      - ``sparam_package`` and the row ``package_k`` at every corner
    * - SR-3
      - The printed bypass loop (47 um) left out two 0.7 um metal 2 risers of about 49 um and 4.4 ohm up to a bank above the stage. With the loop counted whole K fell to 0.62 at 10 GHz in the package.
@@ -154,12 +154,12 @@ on the schematic for DR rows and on the extracted core for RV rows.
    * - SR-5
      - The division row passed on an 11.5 fF poly plate (without it 0.255 % at tt and 0.479 % at ss_cold) at fixed gate biases of 0.93 and 0.63 V. Judged over the 32 codes of the macro, the old layout gave 0.401 % at tt.
      - The drawn row passed on a tuning patch, at a bias the macro never uses
-     - Plate removed. Both DC blocks enlarged by about 1.8 times (16.9 and 18.9 pF) and sized MIM to MIM from the extracted gate loads, and the gate resistors cut to 4 kohm so that Iq still settles in time (doc/failures/division_without_plate.rst). The row now runs the macro's own bias over all 32 codes and prints the worst, 0.282 % (``signoff run signoff/wralin_core.toml``, extracted).
+     - Plate removed. Both DC blocks enlarged by about 1.8 times (16.9 and 18.9 pF) and sized MIM to MIM from the extracted gate loads, and the gate resistors cut to 4 kohm so that Iq still settles in time (doc/failures/division_without_plate.rst). The row now runs the macro's own bias over all 32 codes and prints the worst, 0.212, 0.282 and 0.273 % at tt, ss_cold and ff_hot (``signoff run signoff/wralin_core.toml`` in CI, extracted).
      - division row at every corner
    * - SR-11
      - The ground bond is a source term of the second-order interaction, and the package was to be judged by K alone.
      - Packaged IMD3 and improvement unmeasured
-     - One package-and-board netlist (``benches/package.spice``) for both packaged benches. ``twotone_package`` runs the two-tone bench in it with rows of the project's own at the specification's limits. At tt it gives 12.92 dB, -66.8 dBc at the DC pick and 14.81 dB of improvement (extracted), against a hand estimate near 11 dB.
+     - One package-and-board netlist (``benches/package.spice``) for both packaged benches. ``twotone_package`` runs the two-tone bench in it with rows of the project's own at the specification's limits. At tt it gives 12.84 dB, -66.96 dBc at the DC pick and 14.82 dB of improvement (CI run, extracted), against a hand estimate near 11 dB. At ss_cold and ff_hot, run once outside CI, it gives 13.49 and 13.27 dB, -65.32 and -64.87 dBc and 15.58 and 12.70 dB.
      - ``twotone_package`` at tt in CI
    * - SR-12
      - On-chip VDD decoupling would resonate with the ground bond and cost gain.
@@ -169,7 +169,7 @@ on the schematic for DR rows and on the extracted core for RV rows.
    * - SR-13
      - A second ground pin cannot be separate on one substrate, and a drop on the stage's ground enters M1's VGS unseen by a replica on another return.
      - LVS of the macro and the replica
-     - One ground, the source net with every tap. The replica's foot is Kelvin-tied to the main device's source bar (a port of the bias block), so a drop on the return enters both alike. Iq rose about 4 % at tt with the tie, because the replica no longer sat 4 mV below M1's source. No second ground pin was needed.
+     - One ground, the source net with every tap. The replica's foot is Kelvin-tied to the main device's source bar (a port of the bias block), so a drop on the return enters both alike. With the tie and the strip estimate, Iq at tt is 15.36 and 12.83 mA at codes 0 and 31, 4.3 and 3.6 % above the earlier figures, because the replica no longer sits about 4 mV below M1's source. No second ground pin was needed.
      - LVS of the core; wake and ``twotone_package``
    * - SR-14
      - Uncoupled 0.2 nH ground bonds beside 1 nH signal bonds and ideal Q = 10 coils are no real package.

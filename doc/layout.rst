@@ -241,21 +241,21 @@ stay as the schematics that ``cells/wralin.spice`` includes.
      - Schematic
      - Least block to load ratio, main and auxiliary, extracted
    * - tt
-     - 0.221 (code 0)
+     - 0.212 (code 0)
      - 0.224 (code 0)
-     - 30.4, 28.4
+     - 30.8, 28.9
    * - ss_cold
-     - 0.286 (code 31)
+     - 0.282 (code 31)
      - 0.304 (code 31)
-     - 34.5, 32.4
+     - 35.0, 32.8
    * - ff_hot
-     - 0.287 (code 0)
+     - 0.273 (code 0)
      - 0.292 (code 0)
-     - 26.5, 24.6
+     - 27.0, 25.1
 
-The extracted figures come from ``signoff run signoff/wralin_core.toml -j 2`` and ``signoff sim
-signoff/wralin_core.toml division --corner tt,ss_cold,ff_hot``, the schematic ones from the same
-``signoff sim`` with ``--schematic``. At every corner the main division is the larger at code 0
+The extracted figures come from ``signoff run signoff/wralin_core.toml`` in the CI run with the
+4 kohm gate resistors. The schematic figures come from ``signoff sim signoff/wralin_core.toml
+division --corner tt,ss_cold,ff_hot --schematic``, run with the earlier 8 kohm resistors. At every corner the main division is the larger at code 0
 and the smaller at code 31. The previous layout, with its trim plate, gave 0.401 % at tt (code 31)
 on this bench.
 

@@ -153,20 +153,16 @@ def test_bisection_counts_k_of_exactly_one_as_unstable():
     assert limit.stable < 0.5 == limit.unstable
 
 
-def test_bisection_below_at_both_ends_gives_no_figure():
-    limit = largest_stable(lambda value: 0.85 - 0.1 * value, LOW, HIGH, STEPS)
-    assert (limit.status, limit.stable, limit.unstable) == ("below", None, LOW)
+@pytest.mark.parametrize("k, status, stable, unstable, least", [
+    (lambda value: 0.85 - 0.1 * value, "below", None, LOW, "0.85"),
+    (lambda value: 1.5 - 0.1 * value, "above", HIGH, None, "1.3"),
+], ids=["below-at-both-ends", "above-at-both-ends"])
+def test_bisection_with_no_crossing_gives_no_figure(k, status, stable, unstable, least):
+    limit = largest_stable(k, LOW, HIGH, STEPS)
+    assert (limit.status, limit.stable, limit.unstable) == (status, stable, unstable)
     lines = limit_lines(limit, "ground_nh_max", "nH")
     assert not any(FIGURE.match(line) for line in lines)
-    assert "not found" in lines[0] and "0.85" in lines[0]
-
-
-def test_bisection_above_at_both_ends_gives_no_figure():
-    limit = largest_stable(lambda value: 1.5 - 0.1 * value, LOW, HIGH, STEPS)
-    assert (limit.status, limit.stable, limit.unstable) == ("above", HIGH, None)
-    lines = limit_lines(limit, "ground_nh_max", "nH")
-    assert not any(FIGURE.match(line) for line in lines)
-    assert "not found" in lines[0] and "1.3" in lines[0]
+    assert "not found" in lines[0] and least in lines[0]
 
 
 @pytest.mark.parametrize("known", [(0.3, 0.9), (1.5, 1.1)], ids=["unstable-below", "stable-above"])

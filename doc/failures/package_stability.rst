@@ -17,6 +17,6 @@ We fixed it in two places:
   load. It damps the input network, which was nearly lossless at 10 GHz, and costs 0.5 dB of gain
   at 900 MHz.
 
-``sparam_package`` then gives 1.240, 1.287 and 1.171 at tt, ss_cold and ff_hot, with
-``ground_nh_max`` of 0.83, 0.91 and 0.72 nH a down-bond (``signoff sim signoff/wralin.toml
-sparam_package --corner tt,ss_cold,ff_hot``, extracted core).
+``sparam_package`` then gives 1.242, 1.289 and 1.172 at tt, ss_cold and ff_hot, with
+``ground_nh_max`` of 0.875, 0.938 and 0.766 nH a down-bond (``signoff run signoff/wralin.toml`` in
+CI, extracted core).

@@ -45,62 +45,64 @@ power-down, and a SystemVerilog sequencer wakes the stage in order.
 
 ![wralin_core](doc/layout.png)
 
-The core is 167.80 by 146.78 um (24,630 um2), drawn by `layout/wralin_core.py` with klayout.db.
+The core is 294.32 by 143.88 um (42,347 um2), drawn by `layout/wralin_core.py` with klayout.db.
 Main and auxiliary fingers share six rows in a common-centroid order with dummies at the row
-ends, and the two DC blocks are mirrored about the stage. `signoff run signoff/wralin_core.toml`
-passes KLayout and Magic DRC, LVS, and the core's own row (main and auxiliary gate divisions within
-0.5 % at 900 MHz, extracted: 0.159 % at tt, 0.393 % at ss_cold, 0.0003 % at ff_hot). The notes are
-in doc/layout.rst.
+ends, the two DC blocks are mirrored about the stage, and the cascode bypass sits in four cells
+beside the cascode rows. `signoff run signoff/wralin_core.toml` passes KLayout and Magic DRC, LVS,
+and the core's own row: main and auxiliary gate divisions within 0.5 % at 900 MHz over the 32
+codes of the macro's own bias, worst 0.212, 0.282 and 0.273 % at tt, ss_cold and ff_hot (extracted, the CI run below). The script prints a
+bypass loop of 28.2 um and 0.23 ohm and 0.264 ohm for the source strips, which `cells/wralin.spice`
+carries. The notes are in doc/layout.rst.
 
 ## Results
 
-The extracted figures come from `signoff run signoff/wralin.toml` in the last CI run below, which
-uses the merged extraction of the drawn core, and the schematic figures from `signoff sim
-signoff/wralin.toml BENCH --corner tt,ss_cold,ff_hot --schematic`. The gate switches, bias and trim
-are schematics in both, and the wake bench runs the sequencer as the stock flow routes it. The
-mismatch row holds at tt alone, so its ss_cold and ff_hot figures come from `signoff sim ... twotone
---samples 8` at those corners, on the same circuits. Rows marked at tt are held at tt only; the
-other corners' figures come from the same runs.
+The figures come from `signoff run signoff/wralin.toml` in the CI run below, which uses the merged
+extraction of the drawn core. The gate switches, bias and trim are schematics, and the wake bench
+runs the sequencer as the stock flow routes it. Rows marked at tt are held at tt only; the other
+corners' figures come from the same runs. The schematic core was not run again after the changes
+of the package work (input series resistor, bypass cells, larger DC blocks, 4 kohm gate resistors,
+source-strip estimate and Kelvin-tied replica), and the mismatch samples ran at tt only.
 
-| Row | Limit | tt extracted | tt schematic | ss_cold extracted | ss_cold schematic | ff_hot extracted | ff_hot schematic | Bench |
-|---|---|---|---|---|---|---|---|---|
-| Power gain at 900 MHz (dB) | at least 10 | 13.16 | 13.26 | 13.92 | 14.02 | 13.35 | 13.45 | twotone |
-| IMD3 at the best code (dBc) | -40 or better | -65.4 (code 17) | -66.3 (code 17) | -62.5 (code 10) | -63.5 (code 10) | -63.7 (code 17) | -64.4 (code 17) | twotone |
-| IMD3 improvement over bypass (dB) | at least 10, at tt | 15.2 | 16.0 | 14.9 | 15.8 | 13.2 | 13.9 | twotone |
-| Least Rollett K, 0.1 to 5 GHz | above 1 | 1.338 | 1.625 | 1.374 | 1.658 | 1.266 | 1.547 | sparam |
-| Iq within 2 % after EN, codes 0 and 31 (us) | at most 2 | 1.047, 1.040 | 1.010, 1.004 | 1.116, 1.047 | 1.075, 1.015 | 0.985, 0.992 | 0.947, 0.953 | wake |
-| Power-down current, codes 0 and 31 (uA) | at most 5, at ff_hot | 1.47, 1.47 | 1.47, 1.47 | 1.24, 1.23 | 1.24, 1.23 | 2.47, 2.73 | 2.47, 2.73 | wake |
-| Active power with two tones (mW) | at most 45, at tt | 23.2 | 23.2 | 20.4 | 20.4 | 27.0 | 27.0 | twotone |
-| IMD3 over 8 mismatch samples, worst (dBc) | -40 or better | -60.6 | not run | -62.0 | not run | -60.7 | not run | twotone |
-| Whole circuit, gain after READY at code 19 (dB) | at least 10 | 13.03 | 13.13 | 13.45 | 13.54 | 13.19 | 13.29 | whole |
-| Model against transistors (dB) | at most 3, at tt | 1.08 (-14 dBm, codes 29 to 31) | 1.34 | | | | | model |
-| Sequencer bench, reset test (RTL in Icarus) | zero failures, zero unknown bits | 0 of 20404, 0 | | | | | | logic_sim |
-| Sequencer routed by the stock flow, slack slow and fast (ns) | no violation, no negative slack | 0, 0.716, 0.228 | | | | | | logic_flow |
-| Stretch: IMD3 at tt (dBc) | -50 or better | -65.4 | -66.3 | | | | | twotone |
-| Stretch: IMD3 at fixed code 12 (dBc) | -40 or better | -70.3 | -68.4 | -57.8 | -58.5 | -67.0 | -67.8 | twotone |
+| Row | Limit | tt | ss_cold | ff_hot | Bench |
+|---|---|---|---|---|---|
+| Power gain at 900 MHz (dB) | at least 10 | 12.75 | 13.45 | 13.19 | twotone |
+| IMD3 at the best code (dBc) | -40 or better | -67.15 (code 17) | -65.61 (code 10) | -65.55 (code 15) | twotone |
+| IMD3 improvement over bypass (dB) | at least 10, at tt | 15.80 | 16.68 | 14.18 | twotone |
+| Least Rollett K, 0.1 to 5 GHz | above 1 | 1.908 | 2.081 | 1.682 | sparam |
+| Iq within 2 % after EN, codes 0 and 31 (us) | at most 2 | 1.196, 1.173 | 1.460, 1.347 | 1.057, 1.070 | wake |
+| Power-down current, codes 0 and 31 (uA) | at most 5, at ff_hot | 1.47, 1.47 | 1.24, 1.23 | 2.47, 2.73 | wake |
+| Active power with two tones (mW) | at most 45, at tt | 23.94 | | | twotone |
+| IMD3 over 8 mismatch samples, worst (dBc) | -40 or better | -64.14 | not run | not run | twotone |
+| Whole circuit, gain after READY at code 19 (dB) | at least 10 | 12.60 | 12.94 | 12.84 | whole |
+| Model against transistors (dB) | at most 3, at tt | 0.65 (-14 dBm, codes 29 to 31) | | | model |
+| Sequencer bench, reset test (RTL in Icarus) | zero failures, zero unknown bits | 0, 0 | | | logic_sim |
+| Sequencer routed by the stock flow, slack slow and fast (ns) | no violation, no negative slack | 0, 0.716, 0.228 | | | logic_flow |
+| Stretch: IMD3 at tt (dBc) | -50 or better | -67.15 | | | twotone |
+| Stretch: IMD3 at fixed code 12 (dBc) | -40 or better | -70.12 | -59.72 | -66.02 | twotone |
 
-The extraction costs 0.7 to 1.0 dB of IMD3, 0.1 dB of gain and about 0.28 of K at every corner.
-The IBIAS mirror holds Iq within -2.4 % and +2.0 % of its 1.8 V value from 1.62 to 1.98 V at tt
-(`wake --corner tt --at vdd=1.62,1.8,1.98`, extracted). READY rises 1.561 us after EN at every
+Iq after wake-up is 15.36 and 12.83 mA at codes 0 and 31 at tt (wake), 4.3 and 3.6 % above the
+earlier 14.73 and 12.38 mA. The replica's foot now sits on the stage's source bar, behind the same
+return strap, and no longer about 4 mV below it. The supply sweep of Iq was not run again. READY rises 1.561 us after EN at every
 corner (whole).
 
-Other figures from the extracted runs:
+Other figures from the same runs:
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| Gate amplitude a tone (mV) | 40.1 | 42.3 | 37.5 |
-| Main drain x with two tones (V) | 0.639 | 0.541 | 0.636 |
-| Least Vds - Vdsat of the cascode with two tones (V) | 0.72 | 0.62 | 0.89 |
-| IMD3 with the auxiliary gates pulled down (dBc) | -50.2 | -47.6 | -50.5 |
-| Trim codes where the swept a3 changes sign | 17.3 | 9.7 | 2.9 and 17.1 |
-| Upper a3 null over 8 mismatch samples (code) | 14.6 to 20.4 | 7.1 to 13.1 | 15.1 to 20.0 |
-| Best code over 8 mismatch samples | 0 to 20 | 7 to 13 | 1 to 20 |
+| Gate amplitude a tone (mV) | 38.5 | 40.3 | 36.4 |
+| Main drain x with two tones (V) | 0.637 | 0.538 | 0.633 |
+| Least Vds - Vdsat of the cascode with two tones (V) | 0.73 | 0.64 | 0.90 |
+| IMD3 with the auxiliary gates pulled down (dBc) | -51.4 | -48.9 | -51.4 |
+| Trim codes where the swept a3 changes sign | 1.50 and 16.99 | 9.98 | 6.91 and 15.06 |
+| Upper a3 null over 8 mismatch samples (code) | 15.8 to 22.4 | not run | not run |
+| Best code over 8 mismatch samples | 1 to 22 | not run | not run |
 
-A second, steep a3 null lies below the auxiliary device's gm'' peak. It changes sign below code 4
-at ff_hot, in seven ff_hot samples and two tt samples, and the search picked it in five of the 24
-samples, where IMD3 is -60.6 to -61.1 dBc. No offset and step of the linear ladder keep both
-nulls inside codes 4 to 27, so this stays in signoff/pending (doc/design_review.rst, RV-8). The
-crossings of the specification's ranges are recorded in doc/crossings.rst.
+A second, steep a3 null lies below the auxiliary device's gm'' peak. In this CI run it changes
+sign at code 1.50 at tt, 6.91 at ff_hot and 0.70 to 4.55 in the eight tt samples, and the search
+picked it in six of the eight samples, where IMD3 is -64.1 to -65.0 dBc. No offset and step of the
+linear ladder keep both nulls inside codes 4 to 27, so this stays in signoff/pending
+(doc/design_review.rst, RV-8). The crossings of the specification's ranges are recorded in
+doc/crossings.rst and were not run again.
 
 ![Two-tone spectrum at tt](doc/twotone_tt.png)
 
@@ -136,6 +138,43 @@ of the specification's ranges, `make sweep` runs IMD3 against input power and co
 three corners with transistor points at tt (doc/sweep.rst), and `make datasheet` writes the
 datasheet's curves (doc/datasheet.rst).
 
+## Package
+
+The specification's rows keep the bare board. The stated package is `benches/package.spice`, a
+3 x 3 mm QFN-16 whose exposed paddle is VSS:
+
+| Side | Pins |
+|---|---|
+| left | 1 LIN_EN, 2 IBIAS, 3 RFIN, 4 TRIM0 |
+| bottom | 5 TRIM1, 6 TRIM2, 7 TRIM3, 8 TRIM4 |
+| right | 9 READY, 10 RFOUT, 11 VDD, 12 RST_N |
+| top | 13 EN, 14 CLK, 15 and 16 not connected |
+
+Every signal pin is on a 1 nH, 0.1 ohm bond with a 150 fF pad, coupled at k = 0.3 to its
+neighbours on the same side. The macro's VSS pads go to the paddle on four down-bonds of 0.2 nH,
+coupled at k = 0.5 to their neighbours, and the paddle is 50 pH from board ground. The board coils
+keep Q = 10 at 900 MHz and resonate at 5 GHz, and the input coil is 7 nH because the bond adds
+the rest. There is no decoupling on the die, since VDD carries only the bias current.
+
+Rows of the project's own hold the package: `package_k` (least K from 0.1 to 10 GHz above 1 at
+every corner) and, at tt, `package_gain`, `package_imd3` and `package_improvement` at the
+specification's limits. The figures are in the table below.
+
+| Figure | Row | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| Least K, 0.1 to 10 GHz | above 1 | 1.242 | 1.289 | 1.172 |
+| Largest down-bond inductance for K above 1 (nH) | none | 0.875 | 0.938 | 0.766 |
+| Power gain at 900 MHz (dB) | at least 10, at tt | 12.84 | 13.49 | 13.27 |
+| IMD3 at the best code (dBc) | -40 or better, at tt | -66.96 (code 17) | -65.32 (code 10) | -64.87 (code 15) |
+| IMD3 with the auxiliary gates pulled down (dBc) | none | -52.1 | -49.7 | -52.2 |
+| IMD3 improvement (dB) | at least 10, at tt | 14.82 | 15.58 | 12.70 |
+
+All are extracted. K and the down-bond limit at every corner and the two-tone figures at tt come
+from the CI run below. The two-tone figures at ss_cold and ff_hot come from `signoff sim
+signoff/wralin.toml twotone_package --corner ss_cold,ff_hot`, run once outside CI on the same
+circuits. At tt the package adds 0.09 dB of gain and costs 0.98 dB of improvement against the bare
+board.
+
 ## Verification
 
 Every figure is printed by a bench under `benches/` and held to the specification's limits by
@@ -157,7 +196,8 @@ signoff, in two configurations:
 | model | trim search and two-tone runs on the transistors at three codes worse than -45 dBc, then the Verilog-A stage with the macro's networks at the same power and codes |
 | logic_sim | self-checking Icarus testbench of the sequencer around a reference model, with its reset test |
 | logic_flow | the stock OpenROAD flow on sky130hd, then OpenSTA at the slow and fast corners with a 5 % derate |
-| division | the core alone, main and auxiliary gate divisions at 900 MHz |
+| twotone_package | the twotone bench with the macro in its package (`benches/package.spice`), at the best code and with the auxiliary gates pulled down |
+| division | the core with the macro's bias, main and auxiliary gate divisions at 900 MHz over the 32 codes |
 
 The measurements are in the `wralin` package and have their own tests under `tests/`. Four
 planted faults must be caught: `tests/faults/no_output_damping.patch` (sparam),
@@ -165,9 +205,10 @@ planted faults must be caught: `tests/faults/no_output_damping.patch` (sparam),
 `tests/faults/seq_dip_keeps_count.patch` (logic_sim) and `tests/faults/main_block_row_missing.patch`
 (LVS of the core).
 
-`.ci/run` (build, `make twotone`, `make check`) took 22 min 3 s of wall time on a clean clone
-with an empty HOME on an 8-core machine, with nothing else running. signoff's rows of
-`signoff/wralin.toml` took 10 min 46 s of that and its three faults 5 min 4 s.
+`.ci/run` (build, `make twotone`, `make check`) took 22 min 34 s of wall time on a clean clone
+with an empty HOME on an 8-core machine, at commit f41f6d4, with two packaged two-tone runs
+outside CI sharing the cores for its first 5 minutes. signoff's rows of `signoff/wralin.toml`
+took 11 min 20 s of that and its three faults 5 min 14 s.
 
 What is not met yet is listed in `signoff/pending`, which CI prints. The datasheet is
 doc/datasheet.rst. The model and its bench are described in doc/model.rst and its sweep in
