@@ -45,7 +45,7 @@ def transistor_runs(bench):
         for code in ranked:
             bench.pins(code)
             network = bench.networks()
-            result = bench.two_tone(amplitude, f"code{code}")
+            result = bench.two_tone(amplitude, f"code{code}", code)
             compression = network["gain_db"] - result["gain_db"]
             print(f"{power} dBm, code {code}: IMD3 {result['imd3_dbc']:.2f} dBc, gain {result['gain_db']:.2f} dB "
                   f"({compression:.2f} dB below small signal), cascode margin {result['vds_margin']:.3f} V",

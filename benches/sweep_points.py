@@ -20,7 +20,7 @@ def main():
             bench.pins(code)
             small_signal = bench.networks()["gain_db"]
             for power in POWERS:
-                result = bench.two_tone(source_amplitude(power), f"code{code}")
+                result = bench.two_tone(source_amplitude(power), f"code{code}", code)
                 compression = small_signal - result["gain_db"]
                 table.write(f"{power},{code},{result['imd3_dbc']:.3f},{result['gain_db']:.3f},"
                             f"{compression:.3f},{result['vds_margin']:.4f}\n")

@@ -21,13 +21,12 @@ def plot(result, path):
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
-    grid, values = spectrum.resample(result["time"], result["load"], SETTLE, SETTLE + RECORD, 8192)
-    bins = np.fft.rfft(values) * 2 / len(values)
-    frequency = np.fft.rfftfreq(len(values), grid[1] - grid[0])
-    level = 10 * np.log10(np.maximum(np.abs(bins) ** 2 / (2 * 50) / 1e-3, 1e-16))
+    # the lines of the tones' 10 MHz grid, each read as the bench reads its products
+    frequency = np.arange(860e6, 951e6, 10e6)
+    amplitudes = spectrum.tone_amplitudes(result["time"], result["load"], frequency, SETTLE, SETTLE + RECORD)
+    level = 10 * np.log10(np.maximum(amplitudes**2 / (2 * 50) / 1e-3, 1e-16))
     figure, axes = plt.subplots(figsize=(6, 3.2))
-    band = (frequency > 860e6) & (frequency < 950e6)
-    axes.stem(frequency[band] / 1e6, level[band], bottom=-140, basefmt=" ")
+    axes.stem(frequency / 1e6, level, bottom=-140, basefmt=" ")
     axes.set_xlabel("Frequency (MHz)")
     axes.set_ylabel("Output power (dBm)")
     axes.set_ylim(-140, 5)
@@ -56,8 +55,7 @@ def main(package):
                         + ",".join(f"{value:.6g}" for value in row["total"]) + f",{row['predicted']:.2f}\n")
 
     # BEST CODE
-    bench.pins(best)
-    trimmed = bench.two_tone(SOURCE_AMPLITUDE, "best") | {"code": best}
+    trimmed = bench.two_tone(SOURCE_AMPLITUDE, "best", best)
     plot(trimmed, folder / "spectrum.png")
 
     print(f"best_code = {best}")
@@ -84,15 +82,14 @@ def main(package):
     elif best == FIXED_CODE:
         fixed = trimmed
     else:
-        bench.pins(FIXED_CODE)
-        fixed = bench.two_tone(SOURCE_AMPLITUDE, "fixed")
+        fixed = bench.two_tone(SOURCE_AMPLITUDE, "fixed", FIXED_CODE)
 
     # BYPASS AT EQUAL DELIVERED POWER
     bench.pins(best)
     wanted = bench.divisions()["delivered"]
     bench.pins(best, aux=False)
     scale = math.sqrt(wanted / bench.divisions()["delivered"])
-    bypass = bench.two_tone(SOURCE_AMPLITUDE * scale, "bypass")
+    bypass = bench.two_tone(SOURCE_AMPLITUDE * scale, "bypass", best, aux=False)
 
     if fixed is not None:
         print(f"imd3_fixed_dbc = {fixed['imd3_dbc']:.4g}")

@@ -54,9 +54,9 @@ def test_imd3_from_taylor_matches_a_two_tone_simulation():
     expected = 20 * math.log10(0.75 * 0.1 * amplitude**3 / (a1 * amplitude - 2.25 * 0.1 * amplitude**3))
     assert imd3_from_taylor(a1, a3, amplitude) == pytest.approx(expected)
 
-    t = np.linspace(0, 100e-9, 20001)
+    t = np.linspace(0, 300e-9, 60001)
     x = amplitude * (np.cos(2 * np.pi * 900e6 * t) + np.cos(2 * np.pi * 910e6 * t))
-    result = two_tone(t, a1 * x + a3 * x**3, 900e6, 910e6, 0, 100e-9)
+    result = two_tone(t, a1 * x + a3 * x**3, 900e6, 910e6, 0, 300e-9)
     assert result["imd3_dbc"] == pytest.approx(expected, abs=1e-3)
 
 

@@ -6,10 +6,10 @@ import pytest
 from wralin.spectrum import available_dbm, power_dbm, resample, tone_amplitudes, two_tone
 
 F1, F2 = 900e6, 910e6
-START, STOP = 20e-9, 120e-9
+START, STOP = 20e-9, 320e-9
 
 
-def uneven_time(stop=125e-9, seed=1):
+def uneven_time(stop=325e-9, seed=1):
     rng = np.random.default_rng(seed)
     steps = rng.uniform(1e-12, 6e-12, size=int(stop / 3e-12) + 100)
     t = np.concatenate(([0.0], np.cumsum(steps)))
@@ -67,7 +67,7 @@ def test_non_coherent_record_fails():
 
 
 def test_window_outside_data_fails():
-    t = uneven_time(stop=110e-9)
+    t = uneven_time(stop=310e-9)
     v, _ = two_tone_signal(t, -40, -40)
     with pytest.raises(ValueError, match="outside"):
         two_tone(t, v, F1, F2, START, STOP)
@@ -75,12 +75,53 @@ def test_window_outside_data_fails():
         resample(t, v, -1e-9, 50e-9, 100)
 
 
-def test_resample_is_half_open_and_linear():
-    t = np.array([0.0, 1.0, 3.0, 4.0])
-    v = 2 * t + 1
+def test_resample_is_half_open_and_exact_on_a_cubic():
+    t = np.array([0.0, 1.0, 3.0, 4.0, 4.0, 6.0])
+    v = t**3 - 2 * t + 1
     grid, values = resample(t, v, 0.0, 4.0, 8)
     assert grid[-1] == pytest.approx(3.5)
-    assert np.allclose(values, 2 * grid + 1)
+    assert np.allclose(values, grid**3 - 2 * grid + 1)
+
+
+def envelope_time(step, stop=345e-9, depth=0.45):
+    """Solver-like time points whose step shrinks with the two-tone envelope."""
+    t = [0.0]
+    while t[-1] < stop:
+        envelope = abs(math.cos(math.pi * (F2 - F1) * t[-1]))
+        t.append(t[-1] + step * (1 - depth + depth * envelope))
+    return np.array(t)
+
+
+@pytest.mark.parametrize("step", [2e-12, 4e-12], ids=["2ps", "4ps"])
+def test_a_known_cubic_keeps_its_im3_near_minus_90_dbc(step):
+    # y = x + a3 x^3 on two tones of 0.1 V: the tones carry 9/4 a3 A^3 and each product 3/4 a3 A^3
+    amplitude, ratio = 0.1, 10 ** (-90 / 20)
+    a3 = ratio / (0.75 * amplitude**2 - ratio * 2.25 * amplitude**2)
+    exact = 20 * math.log10(0.75 * a3 * amplitude**3 / (amplitude + 2.25 * a3 * amplitude**3))
+    t = envelope_time(step)
+    x = amplitude * (np.cos(2 * np.pi * F1 * t) + np.cos(2 * np.pi * F2 * t + 0.3))
+    result = two_tone(t, x + a3 * x**3, F1, F2, 40e-9, 340e-9)
+    assert exact == pytest.approx(-90.0, abs=1e-6)
+    assert result["imd3_dbc"] == pytest.approx(exact, abs=0.01)
+
+
+def test_a_settling_gain_stays_out_of_the_products():
+    # A gain that settles by 0.1 % with 150 ns from the record's start reads -74 dBc products
+    # 0.5 dB off in a plain 100 ns record, and the windowed 300 ns record within 0.02 dB.
+    t = envelope_time(4e-12, stop=400e-9, depth=0.0)
+    gain = 1 + 1e-3 * np.exp(-(t - 40e-9) / 150e-9)
+    tones = 0.1 * (np.cos(2 * np.pi * F1 * t) + np.cos(2 * np.pi * F2 * t + 0.3))
+    product = 0.1 * 10 ** (-74 / 20)
+    products = product * (np.cos(2 * np.pi * (2 * F1 - F2) * t + 1.1) + np.cos(2 * np.pi * (2 * F2 - F1) * t + 0.4))
+    result = two_tone(t, gain * tones + products, F1, F2, 40e-9, 340e-9)
+    assert result["imd3_dbc"] == pytest.approx(-74.0, abs=0.02)
+
+
+def test_a_record_too_short_for_the_window_fails():
+    t = uneven_time()
+    v, _ = two_tone_signal(t, -40, -40)
+    with pytest.raises(ValueError, match="tone spacing"):
+        two_tone(t, v, F1, F2, START, START + 200e-9)
 
 
 def test_power_conversions():

@@ -13,15 +13,28 @@ OSDI = ROOT / "build" / "model" / "wralin_stage.osdi"
 
 F1, F2 = 900e6, 910e6
 SOURCE_AMPLITUDE = stagemodel.source_amplitude(-20)   # -20 dBm available a tone from 50 ohm
-SETTLE, RECORD, STEP = 60e-9, 100e-9, 4e-12
+SETTLE, RECORD, STEP = 40e-9, 300e-9, 4e-12
 IBIAS = 50e-6
 CODES = range(32)
 # Sweep-source gain for reading each gate resistor, 8 mV across 8 kohm at 10 mV of sweep
 PROBE_GAIN, PROBE_STEP = 1e-4, 0.01
 
+# TOLERANCES
+# The transients' tolerances stand in the deck's text, so that the reset after every transient
+# keeps them. The DC sweeps read a3 from microamperes on 14 mA and solve far tighter, by command.
+TRANSIENT_OPTIONS = {"reltol": 1e-5, "abstol": 1e-12, "vntol": 1e-7}
+SWEEP_OPTIONS = {"reltol": 1e-7, "abstol": 1e-13, "vntol": 1e-9}
+
+
+def option_words(options):
+    return " ".join(f"{name}={value:g}" for name, value in options.items())
+
+
 TRIM_PINS = "\n".join(f"vt{bit} t{bit}_s 0 0\nrt{bit} t{bit}_s t{bit}{{pin}} 1k" for bit in range(5))
 
 BARE = f"""
+.options {option_words(TRANSIENT_OPTIONS)}
+
 * SUPPLY AND BIAS CURRENT
 vdd vdd 0 {{vdd}}
 xibias ibias vdd wralin_ibias
@@ -51,6 +64,8 @@ rload load 0 50
 """
 
 PACKAGED = f"""
+.options {option_words(TRANSIENT_OPTIONS)}
+
 * BOARD SUPPLY AND BIAS CURRENT
 vdd supply 0 {{vdd}}
 xibias ibias_pin supply wralin_ibias
@@ -249,14 +264,13 @@ class Bench:
     @contextmanager
     def sweeping(self):
         """Tolerances for the DC sweeps, the gate resistors read once, and the macro as wired afterwards."""
-        # a3 is read from microamperes on 14 mA, so the sweeps solve far tighter than the transients.
-        self.session.command("option reltol=1e-7 abstol=1e-13 vntol=1e-9")
+        self.session.command(f"option {option_words(SWEEP_OPTIONS)}")
         if self.resistance is None:
             self.resistance = self.gate_resistances()
         yield
         self.session.command("alter gsweepm gain = 0")
         self.session.command("alter gsweepa gain = 0")
-        self.session.command("option reltol=1e-4 abstol=1e-12 vntol=1e-6")
+        self.session.command(f"option {option_words(TRANSIENT_OPTIONS)}")
 
     def search(self, amplitude, codes=CODES):
         """Coefficients referred to RFIN at each code, fitted over the two-tone envelope of a source amplitude."""
@@ -271,7 +285,9 @@ class Bench:
                 rows[code] = {"division": division, "total": total, "predicted": predicted, "span": span}
         return rows
 
-    def two_tone(self, amplitude, name):
+    def two_tone(self, amplitude, name, code, aux=True):
+        """Two tones of a source amplitude at a trim code, set here because the last run's reset drops them."""
+        self.pins(code, aux)
         self.session.command(f"alter vtone1 sin = [ 0 {amplitude:.8g} {F1:g} ]")
         self.session.command(f"alter vtone2 sin = [ 0 {amplitude:.8g} {F2:g} ]")
         node_x = self.names["x"]
@@ -291,7 +307,7 @@ class Bench:
         supply = settling.window_mean(time, -self.session.vector("vdd#branch"), start, stop)
 
         result |= {
-            "name": name,
+            "name": name, "code": code, "aux": aux,
             "gain_db": figures.gain_db(result["f1"], amplitude),
             "delivered_dbm": figures.delivered_dbm(rfin, current),
             "gate_dc": settling.window_mean(time, self.pad("xdut.xcore.gm"), start, stop),
@@ -305,7 +321,7 @@ class Bench:
 
         # ngspice keeps a transient's integration state in coupled inductors, and the next operating
         # point then lands on a false solution (the package's die supply at 1.06 V), so the circuit
-        # is reloaded. Every later run sets its own pins, tones and sweep gains again.
+        # is reloaded, which restores the deck's trim pins, tones and sweep gains.
         self.session.command("reset")
         return result
 
@@ -320,7 +336,8 @@ def model_two_tone(session, folder, file_name, title, stages, amplitude, vdd):
     keys = list(stages)
     lines = [stagemodel.stage(index, *stages[key], amplitude, (F1, F2), F1) for index, key in enumerate(keys)]
     deck = folder / file_name
-    deck.write_text(stagemodel.deck(title, without_includes(ROOT / "benches" / "board.spice"), lines, vdd))
+    deck.write_text(stagemodel.deck(title, option_words(TRANSIENT_OPTIONS),
+                                    without_includes(ROOT / "benches" / "board.spice"), lines, vdd))
     session.command(f"source {deck}")
     session.command(f"save {' '.join(f'load{index}' for index in range(len(keys)))}")
     session.command(f"tran {STEP:g} {SETTLE + RECORD:g} 0 {STEP:g}")

@@ -1,14 +1,20 @@
 import math
 
 import numpy as np
+from scipy.interpolate import CubicSpline
 
 from wralin.spicedata import trace
 
 COHERENCE_TOLERANCE = 1e-6    # cycles
 
+# Blackman window. A coherent line leaks into its two neighbouring bins on each side and no
+# further, so lines three bins apart are read exactly, while a slow drift of the bias under
+# drive, which leaks into every bin of a plain record, falls off steeply with the distance.
+WINDOW = (0.42, 0.5, 0.08)
+
 
 def resample(t, v, start, stop, points):
-    """Linear interpolation of v(t) onto `points` uniform samples over [start, stop)."""
+    """Cubic-spline interpolation of v(t) onto `points` uniform samples over [start, stop)."""
     t, v = trace(t, v)
     if not stop > start:
         raise ValueError(f"empty window [{start}, {stop})")
@@ -17,7 +23,11 @@ def resample(t, v, start, stop, points):
     if points < 2:
         raise ValueError("need at least two points")
     grid = start + (stop - start) * np.arange(points) / points
-    return grid, np.interp(grid, t, v)
+
+    # A straight line between solver points puts the tones' curvature into the IM3 bins wherever
+    # the step follows the envelope (1.6 dB at -90 dBc with 4 ps steps), where a spline adds none.
+    distinct = np.concatenate(([True], np.diff(t) > 0))
+    return grid, CubicSpline(t[distinct], v[distinct])(grid)
 
 
 def tone_phasors(t, v, freqs, start, stop, points=None):
@@ -41,8 +51,10 @@ def tone_phasors(t, v, freqs, start, stop, points=None):
         points = max(4096, 32 * int(round(cycles.max())))
     grid, values = resample(t, v, start, stop, points)
 
-    phase = np.exp(-2j * np.pi * np.outer(np.round(cycles), np.arange(points) / points))
-    return 2.0 * (phase @ values) / points
+    position = np.arange(points) / points
+    window = sum((-1) ** order * weight * np.cos(2 * np.pi * order * position) for order, weight in enumerate(WINDOW))
+    phase = np.exp(-2j * np.pi * np.outer(np.round(cycles), position))
+    return 2.0 * (phase @ (window * values)) / window.sum()
 
 
 def tone_amplitudes(t, v, freqs, start, stop, points=None):
@@ -52,6 +64,9 @@ def tone_amplitudes(t, v, freqs, start, stop, points=None):
 
 def two_tone(t, v, f1, f2, start, stop):
     """Tone and IM3 amplitudes of a two-tone record, with the worse IM3 in dBc."""
+    if abs(f2 - f1) * (stop - start) < len(WINDOW) - COHERENCE_TOLERANCE:
+        raise ValueError(f"record of {stop - start:g} s holds under {len(WINDOW)} periods of the tone spacing, "
+                         "so the window mixes the tones with their products")
     products = {"f1": f1, "f2": f2, "2f1-f2": 2 * f1 - f2, "2f2-f1": 2 * f2 - f1}
     amplitudes = tone_amplitudes(t, v, list(products.values()), start, stop)
     result = dict(zip(products, (float(amplitude) for amplitude in amplitudes)))

@@ -65,5 +65,6 @@ def stage(index, coefficients, y, amplitude, frequencies, frequency):
     ]
 
 
-def deck(title, board, stages, vdd):
-    return "\n".join([title, board, f"vdd vdd 0 {vdd:g}", *[line for lines in stages for line in lines], ".end"]) + "\n"
+def deck(title, options, board, stages, vdd):
+    return "\n".join([title, f".options {options}", board, f"vdd vdd 0 {vdd:g}",
+                      *[line for lines in stages for line in lines], ".end"]) + "\n"
