@@ -8,7 +8,7 @@
 .subckt wralin rfin rfout ibias t0 t1 t2 t3 t4 bias_en cas_en aux_en vdd vss strap=1
 xcore rfin rfout nbm nba nbc bypass core_vss wralin_core
 xsw vbm vba vbc nbm nba nbc bias_en aux_en cas_en vdd vss wralin_gatesw
-xbias ibias vbm vbc itrim bias_en cas_en source vdd vss wralin_bias
+xbias ibias vbm vbc itrim bias_en cas_en reps boosts vdd vss wralin_bias
 xtrim vbm vba itrim t0 t1 t2 t3 t4 bias_en vdd vss wralin_trim
 
 * STRAP AND STRIP ESTIMATES
@@ -16,10 +16,16 @@ xtrim vbm vba itrim t0 t1 t2 t3 t4 bias_en vdd vss wralin_trim
 * cascode gate buses through the plates on both sides to the metal 4 return plane, and 15 um from
 * the sources to the core's vss port. The route on to the macro's VSS pads is not drawn yet and
 * keeps its estimate, 100 um in all. The strap parameter scales both for the stability benches.
-* The capacitance-only extraction puts every device source on the vss port; the script prints
-* 0.26 ohm for the source strips' contacts and metal, carried here, and the replica takes the
-* same drop.
+* The capacitance-only extraction puts every device source on the vss port. The script prints
+* 0.26 ohm for the stage's source strips and 34.7 ohm for the two strips and via stack of each
+* replica in the bias, which are drawn like the stage's and end on its source bar. Both are
+* carried here until the bias is drawn.
+* stage strips, no temperature coefficient
 rstrips core_vss source 0.26
+* replica strips, no temperature coefficient
+rrepstrips reps source 34.7
+* charge-path replica strips, no temperature coefficient
+rbooststrips boosts source 34.7
 lbypass bypass bypass_r {strap*28p}
 rbypass bypass_r source 0.23
 lreturn source return_r {strap*100p}

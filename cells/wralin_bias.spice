@@ -1,7 +1,7 @@
 * Replica bias: IBIAS mirrored into a two-finger replica of the main device and cascode, its own
 * copy of IBIAS for the trim ladder, and the cascode gate bias
 
-.subckt wralin_bias ibias vbm vbc itrim bias_en cas_en kelvin vdd vss
+.subckt wralin_bias ibias vbm vbc itrim bias_en cas_en reps boosts vdd vss
 
 * ENABLE LOGIC
 xbiasp bias_enb bias_en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -55,13 +55,8 @@ xsntrim ntrims bias_en vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.1
 * main finger, so the main device carries 120 x the replica current
 xrepcas vbm vbcr repx vss sky130_fd_pr__nfet_01v8 w=7.2 l=0.15 nf=6 ad=1.044 as=1.218 pd=10.08 ps=12.18
 xrepmain repx vbm reps vss sky130_fd_pr__nfet_01v8 w=2.4 l=0.15 nf=2 ad=0.348 as=0.696 pd=3.58 ps=6.56
-* The stage's source strips hold 0.26 ohm under the main and auxiliary sources, which the
-* capacitance-only extraction leaves out, so the replica takes 34 ohm, the same drop at its
-* 100 uA. Its foot is tied to the main device's source bar, so a drop on the stage's ground
-* return enters both gate-source voltages alike.
-xrepdeg1 reps kelvin vss sky130_fd_pr__res_high_po w=5.73 l=0.51
-xrepdeg2 reps kelvin vss sky130_fd_pr__res_high_po w=5.73 l=0.51
-xrepdeg3 reps kelvin vss sky130_fd_pr__res_high_po w=5.73 l=0.51
+* The replica's source strips are drawn like the stage's, so they are left to the level above
+* with the stage's own, which carries both and ties them to the main device's source bar.
 xvbmpd vbm bias_enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * CASCODE GATES
@@ -92,9 +87,6 @@ xsboost boostd boost_b vbm vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as
 xsboostrep vbm boost_b boostrd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=0.35 ad=6.96 as=6.96 pd=48.58 ps=48.58
 xboostcas boostrd vbcr boostx vss sky130_fd_pr__nfet_01v8 w=7.2 l=0.15 nf=6 ad=1.044 as=1.218 pd=10.08 ps=12.18
 xboostmain boostx vbm boosts vss sky130_fd_pr__nfet_01v8 w=2.4 l=0.15 nf=2 ad=0.348 as=0.696 pd=3.58 ps=6.56
-xboostdeg1 boosts kelvin vss sky130_fd_pr__res_high_po w=5.73 l=0.51
-xboostdeg2 boosts kelvin vss sky130_fd_pr__res_high_po w=5.73 l=0.51
-xboostdeg3 boosts kelvin vss sky130_fd_pr__res_high_po w=5.73 l=0.51
 
 * ESTIMATED WIRE LOADS
 cwbm vbm vss 30f

@@ -520,11 +520,17 @@ source_ohm = source_strip / source_strips + cut(VIA2, vss_via2) + cut(VIA3, plat
     + sheet(MET4, VSS_BAR[0] - source_centre[1], ROW_LEN - 0.6) + cut(VIA3, bar_cuts)
 source_return = manhattan(source_centre, pins["vss"])
 
+# replica sources: two strips of the stage's own on one met2 bus, up the via2 of one vss strap
+# crossing and as many via3
+crossing_via2 = vss_via2 // (len(straps[::2]) * MAIN_ROWS)
+replica_source_ohm = source_strip / 2 + cut(VIA2, crossing_via2) + cut(VIA3, crossing_via2)
+
 bbox = top.dbbox()
 print(f"bypass_loop_um = {bypass_loop:.1f}  (each side {side_loop:.1f}, two sides in parallel)")
 print(f"bypass_loop_ohm = {bypass_ohm:.2f}  (each side {side_ohm:.2f})")
 print(f"source_strip_ohm = {source_strip:.1f}")
 print(f"source_ohm = {source_ohm:.3f}  ({source_strips} source strips)")
+print(f"replica_source_ohm = {replica_source_ohm:.1f}  (two source strips, {crossing_via2} via2 and {crossing_via2} via3)")
 print(f"source_return_um = {source_return:.1f}")
 print(f"core_area_um2 = {bbox.width() * bbox.height():.0f}  ({bbox.width():.2f} x {bbox.height():.2f} um)")
 
