@@ -21,9 +21,11 @@ leaves the board's pfet source in saturation down to 1.62 V. Copies of that diod
   ITRIM x R(code).
 - a replica of two unit fingers of M1 under six fingers of the cascode, diode-connected at VBM.
   M1 has 240 fingers, so it carries 120 times the replica current, 12 mA at 50 uA a finger.
-  The replica's source is tied to M1's source bar (a Kelvin connection, port kelvin), so a drop on
-  the stage's ground return enters both alike, and it carries 34 ohm of degeneration, the drop that
-  the stage's 0.26 ohm of source strips gives at its current.
+  The replica's fingers and source strips have the stage's geometry (1.2 um fingers, three licons
+  and the same via stack a strip, 50 uA a strip). Its sources are ports (reps, and boosts for the
+  charge path's replica), and the analog top carries their strips and ends them on M1's source bar
+  (a Kelvin connection), so a drop on the stage's ground return enters both gate-source voltages
+  alike (see Source strips below).
 - two cascode-gate stacks, each a diode at the cascode's density over a resistor. The cascode
   gates then sit at VGS3 plus the resistor's drop, and node x at about that drop, 0.64 V at tt.
   At 1.62 V the stacks' pfet feeds leave saturation and x follows VDD down (0.54 V at ss_cold).
@@ -42,7 +44,7 @@ the 0.3 mA budget.
      - Ports
      - Contents
    * - wralin_bias
-     - ibias vbm vbc itrim bias_en cas_en vdd vss
+     - ibias vbm vbc itrim bias_en cas_en reps boosts vdd vss
      - IBIAS mirrors, replica, ladder sink, cascode-gate stacks, charge path
    * - wralin_trim
      - vbm vba itrim t0 t1 t2 t3 t4 bias_en vdd vss
