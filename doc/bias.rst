@@ -190,6 +190,164 @@ the tap.
 At ss_cold, with VBM forced so that VBA is 0.85 V at code 0, the tap path is 2.29 kohm
 (build/bias_run/tap_ss_cold_0_vba085.sp).
 
+Source strips
+-------------
+
+The capacitance-only extraction of the core puts every device source on its vss port and carries
+no contact or strip resistance. The stage's source strips are therefore carried one level up, in
+the analog top, as a lumped resistor from the layout script's figure. Each replica's fingers are
+drawn like the stage's (1.2 um, three licons and three mcons a strip, two via1 onto the met2 bus),
+so its strips carry 50 uA each like a main finger's and follow the stage's strips over process and
+temperature. Until the bias is drawn, their resistance is carried in the analog top as well,
+computed by the same script from the same cut counts. The replicas carry no poly degeneration.
+
+.. list-table:: Lumped strip elements in the analog top
+   :header-rows: 1
+
+   * - Element
+     - Value
+     - Layout figure (``make layout``)
+     - Temperature coefficient
+   * - rstrips (stage, core_vss to source)
+     - 0.26 ohm
+     - ``source_ohm``, 0.264 ohm for 282 strips
+     - none
+   * - rrepstrips (replica, reps to source)
+     - 34.7 ohm
+     - ``replica_source_ohm``, two strips of 67.2 ohm in parallel with 6 via2 and 6 via3
+     - none
+   * - rbooststrips (charge-path replica, boosts to source)
+     - 34.7 ohm
+     - as above
+     - none
+
+The replica previously took three res_high_po legs (34 ohm at tt) for this drop. The strips
+replace them at 0.08 mV more drop, and Iq moved by under 0.1 % at tt:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Code
+     - Iq with the poly (mA)
+     - Iq with the strip estimate (mA)
+     - Change
+   * - 0
+     - 15.364
+     - 15.376
+     - +0.077 %
+   * - 31
+     - 12.826
+     - 12.834
+     - +0.066 %
+
+Both columns come from ``signoff sim signoff/wralin.toml wake --corner tt -j 1`` (extracted core,
+schematic bias), read to four decimals from the same 3.2 to 4.2 us window that the bench's iq_ma
+uses. The two runs show about 0.9 % of Iq a millivolt of replica drop, so a double count of
+the strips (poly and strips together, 3.4 mV more) would have shown as about 3 % more Iq.
+
+Auxiliary current in the stage's strips
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The stage's strips are shared by the main and auxiliary fingers, so they carry the auxiliary
+current as well, which the replica does not see. M1's source then sits higher than the replica
+implies, by the auxiliary current times the strip resistance. That part falls with the code as
+the auxiliary device turns off. We measured it in a copy of the wake deck at tt that also saves
+the strip nodes and both devices' drain currents, and then ran it again with rstrips scaled at
+each code so that it drops only M1's share. The difference is the auxiliary part's effect.
+
+.. list-table:: Auxiliary part of the stage's strip drop at tt (extracted core, schematic bias)
+   :header-rows: 1
+
+   * - Figure
+     - Code 0
+     - Code 31
+   * - M2 current
+     - 2.717 mA
+     - 0.037 mA
+   * - stage's strip drop (core_vss to source)
+     - 3.908 mV
+     - 3.249 mV
+   * - replica's strip drop (reps to source)
+     - 3.499 mV
+     - 3.499 mV
+   * - auxiliary part, 0.26 ohm x M2 current
+     - 0.71 mV
+     - 0.01 mV
+   * - M1 current, strips as carried / M1's share only
+     - 12.365 / 12.426 mA
+     - 12.504 / 12.505 mA
+   * - Iq, strips as carried / M1's share only
+     - 15.376 / 15.463 mA
+     - 12.834 / 12.835 mA
+
+The runs are the wake deck of ``signoff sim signoff/wralin.toml wake --corner tt`` run with
+``ngspice -b``, with ``meas`` over the bench's 3.2 to 4.2 us window added. rstrips was 0.26 ohm, then
+0.2132 ohm at code 0 and 0.2592 ohm at code 31 for M1's share only. The first run's Iq equals the
+bench's to four decimals.
+
+At code 0 the auxiliary part costs M1 0.49 % of its current and Iq 0.57 %. At code 31 it is
+under 0.01 %. This is part of the spread of Iq over the codes, and the replica cannot remove it
+because the auxiliary current depends on the code.
+
+At code 31, where M2 is off, the replica's strips still drop 0.25 mV more than the stage's. M1's
+current spreads over 282 strips that it shares with the auxiliary fingers, about 44 uA a strip
+against the replica's 50 uA. At about 0.9 % a millivolt this raises Iq by about 0.2 % at every
+code.
+
+RC extraction of the replica's strips
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Outside CI, we compared the replica's estimate once with a Magic extraction with resistance. Two
+fingers were drawn with the layout script's own row and via primitives (sources on a main row's
+double via1 bus), and the source bus was taken up a 1.0 by 1.2 um stack of 6 via2 and 6 via3 to a
+metal 4 pad, the Kelvin end. A body tap was added on its own net. Magic 8.3.629 with the kit's
+sky130A technology extracted it with ``extract do resistance``, ``extresist all`` (tolerance 1)
+and ``ext2spice extresist on``, and once more without resistance. The stage's source network was
+not extracted.
+
+- Each source strip extracts to 84.0 ohm, and the stack to 1.17 ohm, so 43.1 ohm from the
+  fingers' sources to the Kelvin end against the estimate's 34.7 ohm.
+- The cut counts agree. The drain strip extracts to 69.8 ohm of licons, mcons, via1 and metal in
+  common, which is the script's arithmetic for one via1, and to 16.5 ohm for each finger side. That
+  16.5 ohm is the diffusion from the gate edge to the licons, which the script leaves out of both
+  figures.
+- The diffusion is a term of each finger, not of each strip. A main finger and a replica finger
+  at 50 uA each see 0.83 mV of it, so it moves both gate-source voltages alike and does not
+  change Iq to first order.
+- The kit's nfet_01v8 already puts nrs x rsh in series with the source, 60.4 ohm a finger for
+  the stage's merged devices and the replica alike.
+
+The extracted cell and the capacitance-only cell on the lumped 34.7 ohm were each run
+diode-connected at 100 uA (tt, ``ngspice -b``, ``op`` at each temperature). For comparison, the
+capacitance-only cell was also run on the previous bias's three poly legs.
+
+.. list-table:: Drop from the replica's sources to the Kelvin end at 100 uA (mV)
+   :header-rows: 1
+
+   * - Temperature
+     - RC extraction
+     - Lumped 34.7 ohm
+     - Poly, three legs
+   * - -40 C
+     - 4.314
+     - 3.470
+     - 3.347
+   * - 27 C
+     - 4.314
+     - 3.470
+     - 3.388
+   * - 85 C
+     - 4.314
+     - 3.470
+     - 3.436
+
+The gate-source voltage at the Kelvin end is 1.41 to 1.42 mV higher with the RC extraction than
+with the lumped estimate at all three temperatures. Magic writes its resistors as plain values,
+and ngspice gives them no temperature coefficient, so the extracted drop does not move with
+temperature. Only the poly moved, with the kit's coefficient of about 210 ppm/K. No simulation
+here shows how the contacts change over temperature. The replica's strips and the stage's are the
+same contacts in the same geometry, so on silicon they follow each other.
+
 Power-down
 ----------
 

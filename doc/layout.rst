@@ -182,6 +182,9 @@ and via3 3.41 ohm a cut, metal 1 and 2 0.125 ohm/sq, metal 3 and 4 0.047 ohm/sq)
   source strips in parallel, the via2 under the VSS straps, the via3 into the VSS plate, and the
   plate and the via3 over the VSS bar up to the vss port. The two figures share only the via3
   between the straps and the VSS plate, which is 4 mohm.
+- ``replica_source_ohm`` is the source resistance of a two-finger replica drawn with these strips:
+  two source strips in parallel on one met2 bus, then the 6 via2 of one VSS strap crossing and as
+  many via3. The bias is not drawn yet, so the analog top carries this figure for both replicas.
 - The source return runs from the centroid of the sources to the vss port on the VSS bar.
 
 .. list-table::
@@ -197,6 +200,8 @@ and via3 3.41 ohm a cut, metal 1 and 2 0.125 ohm/sq, metal 3 and 4 0.047 ohm/sq)
      - 67.2 ohm
    * - ``source_ohm``
      - 0.264 ohm
+   * - ``replica_source_ohm``
+     - 34.7 ohm
    * - ``source_return_um``
      - 15.1 um
 

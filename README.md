@@ -35,9 +35,9 @@ power-down, and a SystemVerilog sequencer wakes the stage in order.
 | wralin_gaterc | cells/wralin_gaterc.spice | 8.5 ohm input series resistor, 100 ohm input load, 16.9 and 18.9 pF DC blocks, 4 kohm gate resistors, 3.9 pF cascode bypass in four cells beside the cascode rows |
 | wralin_core | cells/wralin_core.spice, layout/wralin_core.py | the two blocks above, drawn; ports rfin, rfout, nbm, nba, nbc, bypass, vss |
 | wralin_gatesw | cells/wralin_gatesw.spice | transmission-gate series switches to the gate resistors, their pull-downs and enable inverters |
-| wralin_bias | cells/wralin_bias.spice | IBIAS mirrors (pin near 1.05 V), two-finger replica of M1 under six cascode fingers, degenerated like the stage's source strips and Kelvin-tied to its source bar, ITRIM copy, cascode-gate stacks, charge path for the bias step |
+| wralin_bias | cells/wralin_bias.spice | IBIAS mirrors (pin near 1.05 V), two-finger replica of M1 under six cascode fingers with the stage's source strip geometry, its sources as ports, ITRIM copy, cascode-gate stacks, charge path for the bias step |
 | wralin_trim | cells/wralin_trim.spice | 3.4 kohm offset and 31 steps of 143 ohm (tt), 32-way transmission-gate tap tree |
-| wralin | cells/wralin.spice | analog top, with the strap and source-strip estimates from the drawn core |
+| wralin | cells/wralin.spice | analog top, with the strap estimates and the source-strip estimates of the stage and both replicas, the replicas' strips Kelvin-tied to the stage's source bar |
 | wralin_seq | rtl/wralin_seq.sv, flow/wralin_seq | wake-up sequencer, and its stock OpenROAD flow on sky130hd |
 | wralin_stage | model/wralin_stage.va | Verilog-A model of the stage, a1 v + a2 v^2 + a3 v^3 referred to RFIN |
 
@@ -51,8 +51,8 @@ ends, the two DC blocks are mirrored about the stage, and the cascode bypass sit
 beside the cascode rows. `signoff run signoff/wralin_core.toml` passes KLayout and Magic DRC, LVS,
 and the core's own row: main and auxiliary gate divisions within 0.5 % at 900 MHz over the 32
 codes of the macro's own bias, worst 0.212, 0.282 and 0.273 % at tt, ss_cold and ff_hot (extracted, the CI run below). The script prints a
-bypass loop of 28.2 um and 0.23 ohm and 0.264 ohm for the source strips, which `cells/wralin.spice`
-carries. The notes are in doc/layout.rst.
+bypass loop of 28.2 um and 0.23 ohm, 0.264 ohm for the source strips and 34.7 ohm for the two strips
+of each replica in the bias, which `cells/wralin.spice` carries. The notes are in doc/layout.rst.
 
 ## Results
 
@@ -82,8 +82,13 @@ source-strip estimate and Kelvin-tied replica), and the mismatch samples ran at 
 
 Iq after wake-up is 15.36 and 12.83 mA at codes 0 and 31 at tt (wake), 4.3 and 3.6 % above the
 earlier 14.73 and 12.38 mA. The replica's foot now sits on the stage's source bar, behind the same
-return strap, and no longer about 4 mV below it. The supply sweep of Iq was not run again. READY rises 1.561 us after EN at every
-corner (whole).
+return strap, and no longer about 4 mV below it. READY rises 1.561 us after EN at every corner
+(whole).
+
+Since that run, the replica's 34 ohm of poly has given way to its own source strips, carried as
+estimates in the analog top (Bias side of the macro, section Source strips). The wake bench at tt
+then gave 15.38 and 12.83 mA, under 0.1 % from the figures above. SUPPLY_LINE The other rows were not
+run again with this change.
 
 Other figures from the same runs:
 
