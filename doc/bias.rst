@@ -302,8 +302,8 @@ fingers were drawn with the layout script's own row and via primitives (sources 
 double via1 bus), and the source bus was taken up a 1.0 by 1.2 um stack of 6 via2 and 6 via3 to a
 metal 4 pad, the Kelvin end. A body tap was added on its own net. Magic 8.3.629 with the kit's
 sky130A technology extracted it with ``extract do resistance``, ``extresist all`` (tolerance 1)
-and ``ext2spice extresist on``, and once more without resistance. The stage's source network was
-not extracted.
+and ``ext2spice extresist on``, and once more without resistance. The test cell's script and
+decks were run once and are not kept in the project. The stage's source network was not extracted.
 
 - Each source strip extracts to 84.0 ohm, and the stack to 1.17 ohm, so 43.1 ohm from the
   fingers' sources to the Kelvin end against the estimate's 34.7 ohm.
