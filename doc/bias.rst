@@ -94,7 +94,8 @@ than 0.5% of Iq in the last microsecond before EN falls.
 Figures
 -------
 
-The wake figures come from the final bias with the extracted core. The operating points come from
+The wake figures come from the final bias with the extracted core. The tt rows were run again
+with the replica's source strips, and the other rows come from the poly-degenerated replica. The operating points come from
 the tt, ss_cold and ff_hot two-tone decks of the same runs, read with ``op`` at code 0 under
 ``ngspice -b`` with the kit's ``ngbehavior=hsa``.
 
@@ -107,16 +108,17 @@ the tt, ss_cold and ff_hot two-tone decks of the same runs, read with ``op`` at 
      - Run
    * - iq_ma at 1.62, 1.80, 1.98 V, code 0
      - tt
-     - 14.38, 14.73, 15.02 mA (-2.4%, +2.0%)
-     - ``signoff sim signoff/wralin.toml wake --corner tt --at vdd=1.62,1.8,1.98``
+     - 15.01, 15.38, 15.69 mA (-2.4%, +2.1%)
+     - ``signoff sim signoff/wralin.toml wake --corner tt --at vdd=1.62,1.98`` and
+       ``signoff sim signoff/wralin.toml wake --corner tt``, with the replica's source strips
    * - iq_ma at 1.62, 1.80, 1.98 V, code 31
      - tt
-     - 12.09, 12.38, 12.63 mA (-2.3%, +2.0%)
-     - same run
+     - 12.52, 12.83, 13.10 mA (-2.4%, +2.1%)
+     - same runs
    * - settle_us, code 0 and code 31
      - tt
-     - 1.048 us, 1.041 us
-     - same run, 1.8 V
+     - 1.196 us, 1.174 us
+     - same runs, 1.8 V
    * - settle_us, code 0 and code 31
      - ss_cold
      - 1.117 us, 1.048 us

@@ -85,11 +85,6 @@ earlier 14.73 and 12.38 mA. The replica's foot now sits on the stage's source ba
 return strap, and no longer about 4 mV below it. READY rises 1.561 us after EN at every corner
 (whole).
 
-Since that run, the replica's 34 ohm of poly has given way to its own source strips, carried as
-estimates in the analog top (Bias side of the macro, section Source strips). The wake bench at tt
-then gave 15.38 and 12.83 mA, under 0.1 % from the figures above. SUPPLY_LINE The other rows were not
-run again with this change.
-
 Other figures from the same runs:
 
 | Figure | tt | ss_cold | ff_hot |
@@ -108,6 +103,13 @@ picked it in six of the eight samples, where IMD3 is -64.1 to -65.0 dBc. No offs
 linear ladder keep both nulls inside codes 4 to 27, so this stays in signoff/pending
 (doc/design_review.rst, RV-8). The crossings of the specification's ranges are recorded in
 doc/crossings.rst and were not run again.
+
+Since the CI run, the replica's 34 ohm of poly has given way to its own source strips, carried as
+estimates in the analog top (Bias side of the macro, section Source strips). The wake bench at tt
+then gave 15.38 and 12.83 mA at codes 0 and 31, under 0.1 % from the figures above. At 1.62 and
+1.98 V it gave 15.01
+and 15.69 mA at code 0 and 12.52 and 13.10 mA at code 31, within -2.4 and +2.1 % of the 1.8 V
+figures. The other rows were not run again with this change.
 
 ![Two-tone spectrum at tt](doc/twotone_tt.png)
 
