@@ -107,9 +107,8 @@ doc/crossings.rst and were not run again.
 Since the CI run, the replica's 34 ohm of poly has given way to its own source strips, carried as
 estimates in the analog top (Bias side of the macro, section Source strips). The wake bench at tt
 then gave 15.38 and 12.83 mA at codes 0 and 31, under 0.1 % from the figures above. At 1.62 and
-1.98 V it gave 15.01
-and 15.69 mA at code 0 and 12.52 and 13.10 mA at code 31, within -2.4 and +2.1 % of the 1.8 V
-figures. The other rows were not run again with this change.
+1.98 V it gave 15.01 and 15.69 mA at code 0 and 12.52 and 13.10 mA at code 31, within -2.4 and
++2.1 % of the 1.8 V figures. The other rows were not run again with this change.
 
 ![Two-tone spectrum at tt](doc/twotone_tt.png)
 
