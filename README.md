@@ -108,7 +108,9 @@ Since the CI run, the replica's 34 ohm of poly has given way to its own source s
 estimates in the analog top (Bias side of the macro, section Source strips). The wake bench at tt
 then gave 15.38 and 12.83 mA at codes 0 and 31, under 0.1 % from the figures above. At 1.62 and
 1.98 V it gave 15.01 and 15.69 mA at code 0 and 12.52 and 13.10 mA at code 31, within -2.4 and
-+2.1 % of the 1.8 V figures. The other rows were not run again with this change.
++2.1 % of the 1.8 V figures. The two-tone bench at tt without the mismatch samples gave 12.75 dB of
+gain, -67.18 dBc at code 17, 15.82 dB of improvement over bypass, 23.96 mW and -70.11 dBc at
+code 12. The other rows and corners were not run again with this change.
 
 ![Two-tone spectrum at tt](doc/twotone_tt.png)
 
