@@ -309,10 +309,10 @@ decks were run once and are not kept in the project. The stage's source network 
 
 - Each source strip extracts to 84.0 ohm, and the stack to 1.17 ohm, so 43.1 ohm from the
   fingers' sources to the Kelvin end against the estimate's 34.7 ohm.
-- The cut counts agree. The drain strip extracts to 69.8 ohm of licons, mcons, via1 and metal in
-  common, which is the script's arithmetic for one via1, and to 16.5 ohm for each finger side. That
-  16.5 ohm is the diffusion from the gate edge to the licons, which the script leaves out of both
-  figures.
+- The contacts agree. The drain strip extracts to 69.8 ohm of licons, mcons, via1 and metal in
+  common, where the script's arithmetic for a strip with one via1 gives 69.6 ohm, and to 16.5 ohm
+  for each finger side. That 16.5 ohm is the diffusion from the gate edge to the licons, which the
+  script leaves out of both figures.
 - The diffusion is a term of each finger, not of each strip. A main finger and a replica finger
   at 50 uA each see 0.83 mV of it, so it moves both gate-source voltages alike and does not
   change Iq to first order.
