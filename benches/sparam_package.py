@@ -1,3 +1,4 @@
+import math
 import os
 import re
 import sys
@@ -9,11 +10,14 @@ from wralin import stability  # noqa: E402
 from wralin.macrobench import ROOT, write_deck  # noqa: E402
 from wralin.ngspice import NgspiceError, Session  # noqa: E402
 
-FSTART, FSTOP, POINTS = 0.1e9, 10e9, 991
+# The sweep must reach where every case is passive, since U above 1 at its top is refused.
+FSTART, FSTOP, PER_DECADE = 0.1e9, 30e9, 200
+POINTS = round(PER_DECADE * math.log10(FSTOP / FSTART)) + 1
 # trim code and LIN_EN of each case; bypass keeps code 31, as in the sparam bench
 CASES = {"code0": (0, 1), "code16": (16, 1), "code31": (31, 1), "bypass": (31, 0)}
-# Down-bond bracket in nH, halved seven times to 16 pH
-GROUND_LOW, GROUND_HIGH, GROUND_STEPS = 0.0, 2.0, 7
+COIL_QS = (10, 40)
+# Paddle-to-board bracket in nH, halved six times to 25 pH
+BOARD_LOW, BOARD_HIGH, BOARD_STEPS = 0.0, 1.6, 6
 
 BENCH = """
 .param bit0=0 bit1=0 bit2=0 bit3=0 bit4=0 lin=1
@@ -60,60 +64,81 @@ class Package:
         self.session.command("set num_threads=1")
         self.session.command(f"source {deck}")
 
-    def network(self, case, ground_nh, path):
+    def network(self, case, coil_q, board_nh, path):
         code, lin = CASES[case]
         for bit in range(5):
             self.session.command(f"alterparam bit{bit}={code >> bit & 1}")
         self.session.command(f"alterparam lin={lin}")
-        self.session.command(f"alterparam wralin_package lground={ground_nh * 1e-9:.6g}")
+        self.session.command(f"alterparam wralin_package coil_q={coil_q}")
+        self.session.command(f"alterparam wralin_package lpaddle={board_nh * 1e-9:.6g}")
         self.session.command("reset")
 
         # A file left from an earlier run must never be read as this one.
         path.unlink(missing_ok=True)
-        self.session.command(f"sp lin {POINTS} {FSTART:g} {FSTOP:g}")
+        self.session.command(f"sp dec {PER_DECADE} {FSTART:g} {FSTOP:g}")
         self.session.command("let Rbase = 50")
         self.session.command(f"wrs2p {path}")
         self.session.command("destroy all")
-        return stability.read_two_port(path, POINTS)
+        network = stability.read_two_port(path, POINTS)
+        network.name = f"{case} at coil Q {coil_q}"
+        return network
 
-    def least(self, ground_nh, keep=False):
-        """Least K over the four cases with the down-bonds at ground_nh, and the case and frequency."""
+    def margins(self, board_nh, keep=False):
+        """Least K and mu over every case and coil Q with the paddle at board_nh, where U exceeds 1."""
         networks = {}
-        for case in CASES:
-            path = self.folder / (f"{case}.s2p" if keep else "ground.s2p")
-            networks[case] = self.network(case, ground_nh, path)
-        return stability.least_case(networks, FSTART, FSTOP)
+        for coil_q in COIL_QS:
+            for case in CASES:
+                path = self.folder / (f"{case}_q{coil_q}.s2p" if keep else "board.s2p")
+                networks[(case, coil_q)] = self.network(case, coil_q, board_nh, path)
+        return stability.active_margins(networks)
+
+
+def describe(least):
+    case, coil_q = least.case
+    return f"{case} at coil Q {coil_q}, {least.frequency / 1e9:.3f} GHz"
 
 
 def main():
     package = Package(Path(os.environ["SIGNOFF_DIR"]))
 
-    # STATED PACKAGE
-    stated_nh = stated_ground_nh()
-    stated = package.least(stated_nh, keep=True)
-    print(f"k_min = {stated.k:.4g}")
-    print(f"least K in {stated.case} at {stated.frequency / 1e9:.3f} GHz, down-bonds at {stated_nh:g} nH",
+    # TWICE THE STATED BOARD
+    held_nh = 2 * stated_board_nh()
+    held = package.margins(held_nh, keep=True)
+    print(f"k_min = {held.k.k:.4g}")
+    print(f"mu_min = {held.mu.k:.4g}")
+    print(f"f_passive_ghz = {held.passive / 1e9:.4g}")
+    print(f"least K in {describe(held.k)}, least mu in {describe(held.mu)}, paddle at {held_nh:g} nH",
           file=sys.stderr)
+    if math.isclose(held.mu.frequency, FSTART):
+        print("least mu at the low end of the sweep, where the output block leaves port 2 nearly open",
+              file=sys.stderr)
 
-    # DOWN-BOND LIMIT
-    def least_k(ground_nh):
-        least = package.least(ground_nh)
-        print(f"down-bonds at {ground_nh:.4f} nH: least K {least.k:.4f} in {least.case} at "
-              f"{least.frequency / 1e9:.3f} GHz", file=sys.stderr)
-        return least.k
+    # PADDLE-TO-BOARD LIMIT
+    failing = {}
 
-    limit = stability.largest_stable(least_k, GROUND_LOW, GROUND_HIGH, GROUND_STEPS)
-    for line in stability.limit_lines(limit, "ground_nh_max", "nH", (stated_nh, stated.k)):
+    def least_factor(board_nh):
+        margins = package.margins(board_nh)
+        worst = min(margins.k, margins.mu, key=lambda least: least.k)
+        name = "K" if worst is margins.k else "mu"
+        print(f"paddle at {board_nh:.4f} nH: least {name} {worst.k:.4f} in {describe(worst)}", file=sys.stderr)
+        failing[board_nh] = worst.case[1]
+        return worst.k
+
+    limit = stability.largest_stable(least_factor, BOARD_LOW, BOARD_HIGH, BOARD_STEPS)
+    held_least = min(held.k.k, held.mu.k)
+    for line in stability.limit_lines(limit, "board_ground_nh_max", "nH", (held_nh, held_least)):
         print(line)
     if limit.status == "crossing":
-        print(f"least K crosses 1 between {limit.stable:.4f} and {limit.unstable:.4f} nH", file=sys.stderr)
+        print(f"board_ground_coil_q = {failing[limit.unstable]}")
+        print(f"least K or mu crosses 1 between {limit.stable:.4f} and {limit.unstable:.4f} nH of paddle, "
+              f"set at coil Q {failing[limit.unstable]}", file=sys.stderr)
 
 
-def stated_ground_nh():
+def stated_board_nh():
     text = (ROOT / "benches" / "package.spice").read_text()
-    match = re.search(r"^\s*\.subckt\s+wralin_package\s.*?\blground=([0-9.]+)n\s*$", text, re.I | re.M | re.S)
+    match = re.search(r"^\s*\.subckt\s+wralin_package\s.*?\blpaddle=([0-9.]+)n\b", text, re.I | re.M | re.S)
     if match is None:
-        raise ValueError("package.spice gives wralin_package no lground in nH")
+        raise ValueError("package.spice gives wralin_package no lpaddle in nH")
     return float(match.group(1))
 
 

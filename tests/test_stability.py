@@ -5,6 +5,7 @@ import numpy as np
 import pytest
 import skrf
 
+from wralin import stability
 from wralin.stability import (edwards_sinsky_mu, k_min, largest_stable, least_case, limit_lines, mu_min,
                               read_two_port, rollett_k)
 
@@ -228,3 +229,154 @@ def test_read_two_port_refuses_a_garbled_file(tmp_path, text):
     path.write_text(text)
     with pytest.raises(ValueError):
         read_two_port(path)
+
+
+# MASON'S U AND PASSIVITY
+def from_y(y11, y12, y21, y22, frequencies=FREQUENCIES, name="two-port"):
+    y = np.zeros((len(frequencies), 2, 2), dtype=complex)
+    y[:, 0, 0], y[:, 0, 1], y[:, 1, 0], y[:, 1, 1] = y11, y12, y21, y22
+    s = skrf.network.y2s(y, z0=50)
+    return skrf.Network(frequency=skrf.Frequency.from_f(frequencies, unit="hz"), s=s, name=name)
+
+
+@pytest.mark.parametrize("y12, u", [(-0.01, 0.0121 / (4 * 1.4e-3)), (-0.001, 0.101**2 / (4 * 5e-4))],
+                         ids=["strong-feedback", "weak-feedback"])
+def test_mason_u_of_a_transconductance(y12, u):
+    # U = |y21 - y12|^2 / (4 (g11 g22 - g12 g21)), 20 mS at each port and 100 mS forward
+    network = from_y(0.02, y12, 0.1, 0.02)
+    assert np.allclose(stability.mason_u(network), u, rtol=1e-6)
+    assert stability.active(network).all()
+
+
+def test_mason_u_of_a_lossy_reciprocal_network_is_zero():
+    network = pad(FREQUENCIES, np.full(11, 0.5))
+    assert np.allclose(stability.mason_u(network), 0, atol=1e-12)
+    assert not stability.active(network).any()
+
+
+def test_mason_u_below_one_is_passive():
+    # 0.0101^2 / (4 (4e-4 + 1e-6)) = 0.0636
+    network = from_y(0.02, -1e-4, 0.01, 0.02)
+    assert np.allclose(stability.mason_u(network), 0.0101**2 / (4 * 4.01e-4), rtol=1e-6)
+    assert not stability.active(network).any()
+
+
+def test_a_negative_u_counts_as_active():
+    # positive feedback: g11 g22 - g12 g21 = 4e-4 - 1e-3 < 0
+    network = from_y(0.02, 0.01, 0.1, 0.02)
+    assert np.allclose(stability.mason_u(network), 0.0081 / (4 * -6e-4), rtol=1e-6)
+    assert stability.active(network).all()
+
+
+@pytest.mark.parametrize("y11, y22", [(-0.01, 0.05), (0.05, -0.01)], ids=["port-1", "port-2"])
+def test_a_negative_port_conductance_counts_as_active(y11, y22):
+    network = from_y(y11, 0.001, 0.001, y22)
+    assert np.allclose(stability.mason_u(network), 0, atol=1e-12)
+    assert stability.active(network).all()
+
+
+def test_mason_u_refuses_bad_input():
+    with pytest.raises(ValueError, match="S12"):
+        stability.mason_u(pad(FREQUENCIES, np.zeros(11)))
+    transmission = np.full(11, 0.5, dtype=complex)
+    transmission[3] = np.nan
+    with pytest.raises(ValueError, match="non-finite"):
+        stability.mason_u(pad(FREQUENCIES, transmission))
+
+
+def test_mason_u_of_the_hfet102_agrees_with_its_admittances():
+    network = skrf.Network(str(HERE / "fixtures" / "pozar_hfet102.s2p"))
+    y = network.y[0]
+    u = abs(y[1, 0] - y[0, 1]) ** 2 / (4 * (y[0, 0].real * y[1, 1].real - y[0, 1].real * y[1, 0].real))
+    assert stability.mason_u(network)[0] == pytest.approx(u, rel=1e-9)
+
+
+BAND = np.linspace(1e9, 11e9, 11)
+
+
+def points(kinds, name="two-port"):
+    """One point a frequency of BAND: ("amp", g) is 20 mS ports, y12 = -1 mS and y21 = g mS,
+    active above 41 mS with K = 800 / g + 1; ("pad", a) is a matched pad, passive, K = (1 + a^4) / 2a^2."""
+    s = np.zeros((len(kinds), 2, 2), dtype=complex)
+    for index, (kind, value) in enumerate(kinds):
+        if kind == "amp":
+            y = np.array([[[0.02, -0.001], [value * 1e-3, 0.02]]], dtype=complex)
+            s[index] = skrf.network.y2s(y, z0=50)[0]
+        else:
+            s[index, 0, 1] = s[index, 1, 0] = value
+    return skrf.Network(frequency=skrf.Frequency.from_f(BAND[:len(kinds)], unit="hz"), s=s, name=name)
+
+
+AMP, PAD = "amp", "pad"
+
+
+def test_the_point_kinds_have_their_stated_u():
+    network = points([(AMP, 60), (AMP, 30), (PAD, 0.95)])
+    u = stability.mason_u(network)
+    assert u[0] == pytest.approx(0.061**2 / (4 * 4.6e-4))
+    assert u[1] == pytest.approx(0.031**2 / (4 * 4.3e-4))
+    assert list(stability.active(network)) == [True, False, False]
+    assert stability.rollett_k(network)[0] == pytest.approx(800 / 60 + 1, rel=1e-6)
+    assert stability.rollett_k(network)[2] == pytest.approx((1 + 0.95**4) / (2 * 0.95**2), rel=1e-6)
+
+
+@pytest.mark.parametrize("order", [0, 1], ids=["first-later", "second-later"])
+def test_passive_above_names_the_point_after_the_last_active_one(order):
+    early = points([(AMP, 60), (AMP, 60), (PAD, 0.5), (AMP, 60)] + [(PAD, 0.5)] * 7, "early")
+    late = points([(AMP, 60)] * 6 + [(PAD, 0.5)] * 5, "late")
+    networks = [early, late] if order == 0 else [late, early]
+    passive = stability.passive_above(networks)
+    assert passive.last_active == pytest.approx(6e9)
+    assert passive.frequency == pytest.approx(7e9)
+
+
+def test_passive_above_refuses_u_above_one_at_the_top():
+    with pytest.raises(ValueError, match="top of the sweep"):
+        stability.passive_above([points([(PAD, 0.5)] * 10 + [(AMP, 60)])])
+
+
+def test_least_active_skips_passive_points():
+    # the pads' K of 1.005 lies below every active point's and must not be judged
+    network = points([(PAD, 0.95), (AMP, 60), (AMP, 80), (AMP, 60), (PAD, 0.95)])
+    value, frequency, index = stability.least_active([network], stability.rollett_k)
+    assert frequency == pytest.approx(3e9)
+    assert value == pytest.approx(800 / 80 + 1)
+    assert index == 0
+
+
+@pytest.mark.parametrize("kinds", [[(AMP, 60)] * 4 + [(AMP, 80)], [(AMP, 80)] + [(AMP, 60)] * 4],
+                         ids=["top", "bottom"])
+def test_least_active_refuses_a_least_on_an_active_edge(kinds):
+    with pytest.raises(ValueError, match="edge"):
+        stability.least_active([points(kinds)], stability.rollett_k)
+
+
+def test_least_active_keeps_a_least_on_a_passive_edge():
+    # the pad on the top edge has the least K of all, and is passive
+    network = points([(AMP, 60), (AMP, 80), (AMP, 60), (PAD, 0.95)])
+    assert stability.least_active([network], stability.rollett_k)[1] == pytest.approx(2e9)
+
+
+def test_least_active_keeps_a_least_on_the_low_edge_when_told():
+    network = points([(AMP, 80)] + [(AMP, 60)] * 3 + [(PAD, 0.5)])
+    value, frequency, _ = stability.least_active([network], stability.rollett_k, low_edge=True)
+    assert frequency == pytest.approx(1e9)
+    assert value == pytest.approx(800 / 80 + 1)
+    with pytest.raises(ValueError, match="edge"):
+        stability.least_active([points([(AMP, 60)] * 3 + [(AMP, 80)])], stability.rollett_k, low_edge=True)
+
+
+def test_least_active_refuses_networks_without_an_active_point():
+    with pytest.raises(ValueError, match="nothing was judged"):
+        stability.least_active([points([(PAD, 0.5)] * 5)], stability.rollett_k)
+
+
+@pytest.mark.parametrize("order", [(60, 80), (80, 60)], ids=["second-worse", "first-worse"])
+def test_active_margins_name_the_worst_case(order):
+    cases = {f"case{g}": points([(AMP, 45), (AMP, g), (AMP, 45), (PAD, 0.5)]) for g in order}
+    margins = stability.active_margins(cases)
+    assert margins.k.case == margins.mu.case == "case80"
+    assert margins.k.frequency == margins.mu.frequency == pytest.approx(2e9)
+    assert margins.k.k == pytest.approx(800 / 80 + 1)
+    assert margins.mu.k == pytest.approx(edwards_sinsky_mu(cases["case80"])[1])
+    assert margins.passive == pytest.approx(4e9)

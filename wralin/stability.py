@@ -44,6 +44,95 @@ def edwards_sinsky_mu(network):
     return mu
 
 
+def mason_u(network):
+    """Mason's unilateral gain U at each frequency of a 2-port skrf.Network."""
+    _, s12, s21, _ = _parameters(network)
+    if np.any(s12 == 0):
+        raise ValueError(f"{network.name}: S12 is zero, U is undefined")
+    ratio = s21 / s12
+    denominator = 2 * (rollett_k(network) * np.abs(ratio) - ratio.real)
+    if np.any(denominator == 0):
+        raise ValueError(f"{network.name}: U is undefined where K |S21/S12| equals Re(S21/S12)")
+    u = np.abs(ratio - 1) ** 2 / denominator
+    if not np.all(np.isfinite(u)):
+        raise ValueError(f"{network.name}: non-finite U")
+    return u
+
+
+def active(network):
+    """Where a 2-port can deliver power gain, so where it could oscillate.
+
+    0 <= U <= 1 with a non-negative real part at both ports' short-circuit admittances is exactly
+    the passive case. A negative U means that the Hermitian part of Y is indefinite, so it counts
+    as active, as does a port that is already negative in its real part.
+    """
+    u = mason_u(network)
+    y = network.y
+    negative_port = (y[:, 0, 0].real < 0) | (y[:, 1, 1].real < 0)
+    return (u > 1) | (u < 0) | negative_port
+
+
+class Passive(NamedTuple):
+    frequency: float    # first point above the last active one
+    last_active: float  # last point where U exceeds 1, None when there is none
+
+
+def passive_above(networks):
+    """Frequency from which every network stays passive to the top of its sweep.
+
+    A sweep whose top point is still active never showed where U falls to 1, so it is refused.
+    """
+    if isinstance(networks, skrf.Network):
+        networks = [networks]
+    networks = list(networks)
+    if not networks:
+        raise ValueError("no networks given")
+
+    last = None
+    frequency = None
+    for network in networks:
+        mask = active(network)
+        if mask[-1]:
+            raise ValueError(f"{network.name}: U still exceeds 1 at the top of the sweep, "
+                             f"{network.f[-1] / 1e9:.3f} GHz")
+        if mask.any():
+            position = int(np.flatnonzero(mask)[-1])
+            if last is None or network.f[position] > last:
+                last, frequency = float(network.f[position]), float(network.f[position + 1])
+    if last is None:
+        frequency = float(min(network.f[0] for network in networks))
+    return Passive(frequency, last)
+
+
+def least_active(networks, factor, low_edge=False):
+    """Least factor over the points of every network where U exceeds 1: (value, frequency, index).
+
+    A least value on the first or last point of a sweep is no minimum, so it is refused there. With
+    low_edge, the first point is the lower end of the band, and a least value there is kept.
+    """
+    if isinstance(networks, skrf.Network):
+        networks = [networks]
+    networks = list(networks)
+    if not networks:
+        raise ValueError("no networks given")
+
+    best = None
+    for index, network in enumerate(networks):
+        mask = active(network)
+        if not mask.any():
+            continue
+        values = factor(network)
+        position = int(np.flatnonzero(mask)[np.argmin(values[mask])])
+        if position == len(values) - 1 or (position == 0 and not low_edge):
+            raise ValueError(f"{network.name}: least {factor.__name__} lies on the edge of the sweep, "
+                             f"{network.f[position] / 1e9:.3f} GHz, where U still exceeds 1")
+        if best is None or values[position] < best[0]:
+            best = (float(values[position]), float(network.f[position]), index)
+    if best is None:
+        raise ValueError("no network has a point where U exceeds 1, so nothing was judged")
+    return best
+
+
 def least(networks, fmin, fmax, factor):
     """Least factor over every network within [fmin, fmax]: (value, frequency, network index)."""
     if isinstance(networks, skrf.Network):
@@ -109,6 +198,27 @@ def least_case(cases, fmin, fmax):
     names = list(cases)
     k, frequency, index = k_min([cases[name] for name in names], fmin, fmax)
     return Least(k, frequency, names[index])
+
+
+class Margins(NamedTuple):
+    k: Least
+    mu: Least
+    passive: float      # f_passive over all cases
+
+
+def active_margins(cases):
+    """Least K and least mu over named networks where U exceeds 1, and where they all turn passive.
+
+    mu tends to 1 from above as the frequency falls wherever a series block leaves port 2 nearly
+    open, while K grows without bound, so mu alone may keep its least at the sweep's lower end.
+    """
+    names = list(cases)
+    networks = [cases[name] for name in names]
+    passive = passive_above(networks)
+    k, k_frequency, k_index = least_active(networks, rollett_k)
+    mu, mu_frequency, mu_index = least_active(networks, edwards_sinsky_mu, low_edge=True)
+    return Margins(Least(k, k_frequency, names[k_index]), Least(mu, mu_frequency, names[mu_index]),
+                   passive.frequency)
 
 
 class Limit(NamedTuple):
