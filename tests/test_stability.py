@@ -129,7 +129,7 @@ def test_mu_refuses_an_open_loop_with_a_matched_output():
         edwards_sinsky_mu(pad(FREQUENCIES, np.zeros(11)))
 
 
-# DOWN-BOND LIMIT BY BISECTION
+# PADDLE-TO-BOARD LIMIT BY BISECTION
 LOW, HIGH, STEPS = 0.0, 2.0, 7
 RESOLUTION = (HIGH - LOW) / 2**STEPS
 FIGURE = re.compile(r"^\s*\w+\s*=\s*[-+0-9.]")
@@ -146,7 +146,7 @@ def test_bisection_finds_a_known_crossing(crossing):
     assert limit.stable < crossing <= limit.unstable
     assert limit.unstable - limit.stable == pytest.approx(RESOLUTION)
     assert len(limit.points) == 2 + STEPS
-    assert limit_lines(limit, "ground_nh_max", "nH") == [f"ground_nh_max = {limit.stable:.10g}"]
+    assert limit_lines(limit, "board_ground_nh_max", "nH") == [f"board_ground_nh_max = {limit.stable:.10g}"]
 
 
 def test_bisection_counts_k_of_exactly_one_as_unstable():
@@ -161,7 +161,7 @@ def test_bisection_counts_k_of_exactly_one_as_unstable():
 def test_bisection_with_no_crossing_gives_no_figure(k, status, stable, unstable, least):
     limit = largest_stable(k, LOW, HIGH, STEPS)
     assert (limit.status, limit.stable, limit.unstable) == (status, stable, unstable)
-    lines = limit_lines(limit, "ground_nh_max", "nH")
+    lines = limit_lines(limit, "board_ground_nh_max", "nH")
     assert not any(FIGURE.match(line) for line in lines)
     assert "not found" in lines[0] and least in lines[0]
 
@@ -169,14 +169,14 @@ def test_bisection_with_no_crossing_gives_no_figure(k, status, stable, unstable,
 @pytest.mark.parametrize("known", [(0.3, 0.9), (1.5, 1.1)], ids=["unstable-below", "stable-above"])
 def test_a_contradicting_point_withholds_the_figure(known):
     limit = largest_stable(falling(0.8), LOW, HIGH, STEPS)
-    lines = limit_lines(limit, "ground_nh_max", "nH", known)
+    lines = limit_lines(limit, "board_ground_nh_max", "nH", known)
     assert not any(FIGURE.match(line) for line in lines)
     assert "not fall steadily" in lines[0]
 
 
 def test_an_agreeing_point_keeps_the_figure():
     limit = largest_stable(falling(0.8), LOW, HIGH, STEPS)
-    assert FIGURE.match(limit_lines(limit, "ground_nh_max", "nH", (0.2, 1.3))[0])
+    assert FIGURE.match(limit_lines(limit, "board_ground_nh_max", "nH", (0.2, 1.3))[0])
 
 
 @pytest.mark.parametrize("value", [np.nan, np.inf, None, "1.2", True], ids=["nan", "inf", "none", "text", "bool"])

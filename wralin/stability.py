@@ -225,11 +225,11 @@ class Limit(NamedTuple):
     status: str         # "crossing", "below" (unstable at low) or "above" (stable at high)
     stable: float       # largest value found stable, None when low is not
     unstable: float     # least value found unstable, None when high is stable
-    points: dict        # every value tried and its least K
+    points: dict        # every value tried and its least factor
 
 
 def largest_stable(least_k, low, high, steps):
-    """Largest value in [low, high] whose least K stays above 1, for a K that falls as the value rises.
+    """Largest value in [low, high] whose least K (or mu) stays above 1, for one that falls as the value rises.
 
     The ends are tried first. Only when low is stable and high is not does a bisection of a fixed
     number of steps narrow the crossing, and the figure is then the upper end of what was shown stable.
@@ -265,21 +265,21 @@ def largest_stable(least_k, low, high, steps):
 def limit_lines(limit, name, unit, known=None):
     """Lines that a bench prints for a limit: its figure at a crossing alone, otherwise a sentence.
 
-    known is a (value, least K) pair from outside the bisection. A pair that contradicts it shows
-    that K does not fall steadily with the value, and then no figure is printed either.
+    known is a (value, least K or mu) pair from outside the bisection. A pair that contradicts it
+    shows that the factor does not fall steadily with the value, and then no figure is printed either.
     """
     if known is not None:
         value, k = known
         if (k > 1 and limit.unstable is not None and value >= limit.unstable) or \
                 (k <= 1 and limit.stable is not None and value <= limit.stable):
-            return [f"{name} not found: least K is {k:.4g} at {value:g} {unit}, against the bisection, "
-                    "so K does not fall steadily as the value rises"]
+            return [f"{name} not found: least K or mu is {k:.4g} at {value:g} {unit}, against the bisection, "
+                    "so it does not fall steadily as the value rises"]
 
     if limit.status == "below":
-        return [f"{name} not found: least K is {limit.points[limit.unstable]:.4g} already at {limit.unstable:g} "
+        return [f"{name} not found: least K or mu is {limit.points[limit.unstable]:.4g} already at {limit.unstable:g} "
                 f"{unit}, the low end of the bracket, so there is no crossing to bisect"]
     if limit.status == "above":
-        return [f"{name} not found: least K is {limit.points[limit.stable]:.4g} still at {limit.stable:g} {unit}, "
+        return [f"{name} not found: least K or mu is {limit.points[limit.stable]:.4g} still at {limit.stable:g} {unit}, "
                 "the high end of the bracket, so the limit lies above it"]
     # Enough digits that rounding never lifts the figure above what was shown stable
     return [f"{name} = {limit.stable:.10g}"]
