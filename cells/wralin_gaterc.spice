@@ -4,8 +4,8 @@
 
 * INPUT SERIES RESISTOR
 * 8.5 ohm between the pad and the input node keeps the input lossy where the package's bond
-* wires would leave Rollett K below 1. With the package, K at 10 GHz rises from 0.85 to 1.12 for
-* 0.5 dB of gain. A 0.51 um leg is 102 ohm, mostly its heads, so twelve legs in parallel make
+* wires would leave Rollett K below 1. Without it, K in the package fell to 0.85 near 10 GHz; it
+* costs 0.5 dB of gain. A 0.51 um leg is 102 ohm, mostly its heads, so twelve legs in parallel make
 * the 8.5 ohm. Legs of 0.51 um, as in the output damping, because Magic rejects a 0.5 um body.
 xrser1 rfin rfin_inner vss sky130_fd_pr__res_high_po w=5.73 l=0.51
 xrser2 rfin rfin_inner vss sky130_fd_pr__res_high_po w=5.73 l=0.51

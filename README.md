@@ -145,35 +145,40 @@ The specification's rows keep the bare board. The stated package is `benches/pac
 
 | Side | Pins |
 |---|---|
-| left | 1 LIN_EN, 2 IBIAS, 3 RFIN, 4 TRIM0 |
-| bottom | 5 TRIM1, 6 TRIM2, 7 TRIM3, 8 TRIM4 |
-| right | 9 READY, 10 RFOUT, 11 VDD, 12 RST_N |
-| top | 13 EN, 14 CLK, 15 and 16 not connected |
+| left | 1 LIN_EN, 2 IBIAS, 3 RFIN, 4 VSS |
+| bottom | 5 TRIM0, 6 TRIM1, 7 TRIM2, 8 TRIM3 |
+| right | 9 VSS, 10 RFOUT, 11 VDD, 12 TRIM4 |
+| top | 13 READY, 14 RST_N, 15 EN, 16 CLK |
 
 Every signal pin is on a 1 nH, 0.1 ohm bond with a 150 fF pad, coupled at k = 0.3 to its
 neighbours on the same side. The macro's VSS pads go to the paddle on four down-bonds of 0.2 nH,
-coupled at k = 0.5 to their neighbours, and the paddle is 50 pH from board ground. The board coils
-keep Q = 10 at 900 MHz and resonate at 5 GHz, and the input coil is 7 nH because the bond adds
-the rest. There is no decoupling on the die, since VDD carries only the bias current.
+coupled at k = 0.5 to their neighbours, and to pins 4 and 9 on bonds like the signal bonds. The
+stated board has four layers, with a via array of 0.1 nH from the paddle to the ground plane and
+a via of its own at each VSS pin. The board coils resonate at 5 GHz, and their Q at 900 MHz is a
+parameter of the package, 10 as the specification states it. The input coil is 7 nH because the
+bond adds the rest. There is no decoupling on the die, since VDD carries only the bias current.
+The board's requirements and the study behind the pin order are in doc/stability.rst.
 
-Rows of the project's own hold the package: `package_k` (least K from 0.1 to 10 GHz above 1 at
-every corner) and, at tt, `package_gain`, `package_imd3` and `package_improvement` at the
-specification's limits. The figures are in the table below.
+Rows of the project's own hold the package: `package_k` and `package_mu` (least K and mu above 1 at
+every corner, where Mason's U exceeds 1, from 0.1 GHz to past the frequency where U falls to 1,
+with coils of Q = 10 and 40 and twice the stated paddle inductance) and, at tt, `package_gain`,
+`package_imd3` and `package_improvement` at the specification's limits.
 
 | Figure | Row | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| Least K, 0.1 to 10 GHz | above 1 | 1.242 | 1.289 | 1.172 |
-| Largest down-bond inductance for K above 1 (nH) | none | 0.875 | 0.938 | 0.766 |
-| Power gain at 900 MHz (dB) | at least 10, at tt | 12.84 | 13.49 | 13.27 |
-| IMD3 at the best code (dBc) | -40 or better, at tt | -66.96 (code 17) | -65.32 (code 10) | -64.87 (code 15) |
-| IMD3 with the auxiliary gates pulled down (dBc) | none | -52.1 | -49.7 | -52.2 |
-| IMD3 improvement (dB) | at least 10, at tt | 14.82 | 15.58 | 12.70 |
+| Least K where U exceeds 1 | above 1 | 1.014 | 1.009 | 1.014 |
+| Least mu where U exceeds 1 | above 1 | 1.005 | 1.003 | 1.006 |
+| U at most 1 above (GHz) | none | 21.38 | 21.13 | 21.63 |
+| Largest paddle-to-board inductance for K and mu above 1, set at coil Q = 40 (nH) | none | 0.35 | 0.375 | 0.325 |
+| Power gain at 900 MHz (dB) | at least 10, at tt | 12.92 | | |
+| IMD3 at the best code (dBc) | -40 or better, at tt | -66.69 (code 17) | | |
+| IMD3 with the auxiliary gates pulled down (dBc) | none | -51.76 | | |
+| IMD3 improvement (dB) | at least 10, at tt | 14.93 | | |
 
-All are extracted. K and the down-bond limit at every corner and the two-tone figures at tt come
-from the CI run below. The two-tone figures at ss_cold and ff_hot come from `signoff sim
-signoff/wralin.toml twotone_package --corner ss_cold,ff_hot`, run once outside CI on the same
-circuits. At tt the package adds 0.09 dB of gain and costs 0.98 dB of improvement against the bare
-board.
+All are extracted, from `signoff sim signoff/wralin.toml BENCH --corner CORNER -j 1` on this
+version, outside CI. With Q = 40 coils the packaged two-tone run at tt gives 13.58 dB of gain,
+-66.62 dBc at code 17 and 15.31 dB of improvement. The packaged two-tone run was not repeated at
+ss_cold and ff_hot with the new pin order.
 
 ## Verification
 
@@ -190,7 +195,7 @@ signoff, in two configurations:
 |---|---|
 | twotone | trim search by DC sweeps of the whole stage, then 900 and 910 MHz at -20 dBm a tone on the macro as `cells/wralin.spice` wires it, at the best code, at the fixed code and with the auxiliary gates pulled down |
 | sparam | S-parameters from 0.1 to 5 GHz at codes 0, 16 and 31 and in bypass, straps at twice their estimate |
-| sparam_package | the same four cases from 0.1 to 10 GHz with the macro in its QFN-16 package on the board (`benches/package.spice`), then the largest ground down-bond inductance that keeps K above 1, by seven halvings of 0 to 2 nH, printed only where K crosses 1 inside that range |
+| sparam_package | the same four cases with board coils of Q = 10 and 40, from 0.1 to 30 GHz with the macro in its QFN-16 package on the board (`benches/package.spice`), K and mu where Mason's U exceeds 1, then the largest paddle-to-board inductance that keeps both above 1, by six halvings of 0 to 1.6 nH, printed only where they cross 1 inside that range |
 | wake | enable toggled with CLK running at codes 0 and 31, the sequencer as the stock flow routes it, in sky130_fd_sc_hd cells at transistor level with its SPEF wire loads |
 | whole | the macro with its sequencer RTL in d_cosim, 900 MHz gain after READY |
 | model | trim search and two-tone runs on the transistors at three codes worse than -45 dBc, then the Verilog-A stage with the macro's networks at the same power and codes |
