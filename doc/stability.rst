@@ -129,7 +129,8 @@ Packaged two-tone runs at tt, 900 and 910 MHz at -20 dBm a tone, ``benches/twoto
 
 The Q = 10 column is ``signoff sim signoff/wralin.toml twotone_package --corner tt -j 1``. The
 Q = 40 column is the same command on a copy of the project in which only the package's default
-coil Q was set to 40.
+coil Q was set to 40. With Q = 10 coils the same bench gives 13.58 dB, -65.03 dBc (code 10) and
+15.68 dB at ss_cold, and 13.36 dB, -64.71 dBc (code 15) and 12.92 dB at ff_hot.
 
 Study of the dip
 ----------------
@@ -197,7 +198,6 @@ near 20 GHz. It needs the core to be drawn again and was not made.
 Not run
 -------
 
-- ``twotone_package`` at ss_cold and ff_hot with the new pin order, and any packaged run at the
-  crossings of the specification's ranges.
+- Any packaged run at the crossings of the specification's ranges.
 - The Q = 40 two-tone run at ss_cold and ff_hot.
 - More than four down-bonds, and the input load on its own bond to a second ground pin.

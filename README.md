@@ -170,15 +170,15 @@ with coils of Q = 10 and 40 and twice the stated paddle inductance) and, at tt, 
 | Least mu where U exceeds 1 | above 1 | 1.005 | 1.003 | 1.006 |
 | U at most 1 above (GHz) | none | 21.38 | 21.13 | 21.63 |
 | Largest paddle-to-board inductance for K and mu above 1, set at coil Q = 40 (nH) | none | 0.35 | 0.375 | 0.325 |
-| Power gain at 900 MHz (dB) | at least 10, at tt | 12.92 | | |
-| IMD3 at the best code (dBc) | -40 or better, at tt | -66.69 (code 17) | | |
-| IMD3 with the auxiliary gates pulled down (dBc) | none | -51.76 | | |
-| IMD3 improvement (dB) | at least 10, at tt | 14.93 | | |
+| Power gain at 900 MHz (dB) | at least 10, at tt | 12.92 | 13.58 | 13.36 |
+| IMD3 at the best code (dBc) | -40 or better, at tt | -66.69 (code 17) | -65.03 (code 10) | -64.71 (code 15) |
+| IMD3 with the auxiliary gates pulled down (dBc) | none | -51.8 | -49.4 | -51.8 |
+| IMD3 improvement (dB) | at least 10, at tt | 14.93 | 15.68 | 12.92 |
 
 All are extracted, from `signoff sim signoff/wralin.toml BENCH --corner CORNER -j 1` on this
 version, outside CI. With Q = 40 coils the packaged two-tone run at tt gives 13.58 dB of gain,
--66.62 dBc at code 17 and 15.31 dB of improvement. The packaged two-tone run was not repeated at
-ss_cold and ff_hot with the new pin order.
+-66.62 dBc at code 17 and 15.31 dB of improvement, in a copy of the project whose package
+default was set to Q = 40.
 
 ## Verification
 
