@@ -28,8 +28,8 @@ Board requirements
      - any Q from 10 to 40 at 900 MHz, self-resonance near 5 GHz
 
 The margin was held with twice the stated paddle inductance (0.2 nH, and 0.4 nH for each pin's
-via), so a board with a two-layer paddle of 0.2 nH still meets it. Coil loss only adds damping,
-so the Q = 40 coils are the case that sets the limit.
+via), so a board whose paddle vias come to 0.2 nH still meets it while each VSS pin's via stays
+within 0.4 nH. Coil loss only adds damping, so the Q = 40 coils are the case that sets the limit.
 
 How the bench judges
 --------------------
@@ -78,9 +78,9 @@ signoff/wralin.toml sparam_package --corner CORNER -j 1``, which took the time s
      - 1.003
      - 1.006
    * - Both set by
-     - code 0, Q = 40, 20.4 to 20.9 GHz
-     - code 0, Q = 40, 20.4 GHz
      - code 0, Q = 40, 20.4 to 20.7 GHz
+     - code 0, Q = 40, 20.4 GHz
+     - code 0, Q = 40, 20.7 to 20.9 GHz
    * - ``f_passive_ghz``
      - 21.38
      - 21.13
@@ -94,16 +94,16 @@ signoff/wralin.toml sparam_package --corner CORNER -j 1``, which took the time s
      - 40
      - 40
    * - Run time
-     - 45 s
+     - 41 s
+     - 42 s
      - 38 s
-     - 35 s
 
 Two regions carry the least values. Near 3.5 GHz the common-ground loop through the paddle sets
 the paddle limit, at Q = 40 in every corner. Near 20 GHz a narrow band where U just exceeds 1 sets
 ``k_min`` and ``mu_min`` with the paddle at 0.2 nH. That band comes from the cascode bypass loop
-(56 pH at twice its estimate), and it appeared only with the VSS pins, which lower the ground
-impedance that damped it before. The losses that the models leave out there (skin effect in the
-bonds, gate resistance) would all add damping.
+(56 pH at twice its estimate). It appeared with the VSS pins, and with the earlier pin order U
+stayed below 0.6 there. The losses that the models leave out there (skin effect in the bonds,
+gate resistance) would all add damping.
 
 Packaged two-tone runs at tt, 900 and 910 MHz at -20 dBm a tone, ``benches/twotone.py
 --package``:
@@ -135,8 +135,8 @@ coil Q was set to 40. With Q = 10 coils the same bench gives 13.58 dB, -65.03 dB
 Study of the dip
 ----------------
 
-We found the term that sets the dip on copies of the packaged bench's deck at tt, code 0 to 31 and
-bypass, Q = 40 coils, the paddle at 0.2 nH and straps at twice their estimate, changing one term
+We found the term that sets the dip on copies of the packaged bench's deck at tt, codes 0, 16 and
+31 and bypass, Q = 40 coils, the paddle at 0.2 nH and straps at twice their estimate, changing one term
 at a time. The first rows keep the earlier pin order, with no VSS pin. K is the least where U
 exceeds 1 between 1 and 6 GHz, which was code 0 in every row.
 
@@ -189,11 +189,12 @@ exceeds 1 between 1 and 6 GHz, which was code 0 in every row.
      - 1.234 at 3.47 GHz
      - no band with U above 1 near 20 GHz, ``f_passive`` 8.51 GHz
 
-Of the levers on the die, none moves the dip. The on-die return and the bypass loop carry too
-little of the shared inductance, and the input load needs the shared return, which makes the
-stage's input see the same ground as its output. The two VSS pins act on the paddle's share
-directly. A resistor of about 2 ohm in series with the bypass capacitors would remove the band
-near 20 GHz. It needs the core to be drawn again and was not made.
+With the earlier pin order, none of the levers on the die moved the dip, and returning the input
+load apart from the stage made it worse, so the input load stays on the shared return. The two VSS
+pins act on the paddle's share directly. Once they are in, the on-die return does move the dip
+(1.250 to 1.490 with it ideal), but its resistance also damps the band near 20 GHz, so a shorter
+drawn route alone would not help. A resistor of about 2 ohm in series with the bypass capacitors
+would remove that band. It needs the core to be drawn again and was not made.
 
 Not run
 -------
