@@ -192,8 +192,8 @@ exceeds 1 between 1 and 6 GHz, which was code 0 in every row.
 With the earlier pin order, none of the levers on the die moved the dip, and returning the input
 load apart from the stage made it worse, so the input load stays on the shared return. The two VSS
 pins act on the paddle's share directly. Once they are in, the on-die return does move the dip
-(1.250 to 1.490 with it ideal), but its resistance also damps the band near 20 GHz, so a shorter
-drawn route alone would not help. A resistor of about 2 ohm in series with the bypass capacitors
+(1.250 to 1.490 with its inductance at zero), but K in the band near 20 GHz then falls to 0.835,
+so a shorter drawn route alone would not help. A resistor of about 2 ohm in series with the bypass capacitors
 would remove that band. It needs the core to be drawn again and was not made.
 
 Not run
