@@ -26,8 +26,12 @@ rstrips core_vss source 0.26
 rrepstrips reps source 34.7
 * charge-path replica strips, no temperature coefficient
 rbooststrips boosts source 34.7
-lbypass bypass bypass_r {strap*28p}
-rbypass bypass_r source 0.23
+* The seam between the bypass plane and the vss plate is closed by a metal 4 resistor of 1 ohm,
+* which damps the bypass loop. Without it the packaged stage keeps a band near 20 GHz where it can
+* still give power gain, with K only 0.009 above 1. Its 6.4 um add to the loop's 28 um.
+lbypass bypass bypass_r {strap*34p}
+rbypass bypass_r bypass_seam 0.23
+rseam bypass_seam source sky130_fd_pr__res_generic_m4 w=0.3 l=6.38
 lreturn source return_r {strap*100p}
 rreturn return_r vss 0.3
 .ends wralin
