@@ -18,6 +18,14 @@ def _parameters(network):
     return s[:, 0, 0], s[:, 0, 1], s[:, 1, 0], s[:, 1, 1]
 
 
+def network_list(networks):
+    """One network or many, as a list that must not be empty."""
+    networks = [networks] if isinstance(networks, skrf.Network) else list(networks)
+    if not networks:
+        raise ValueError("no networks given")
+    return networks
+
+
 def rollett_k(network):
     """Rollett stability factor K at each frequency of a 2-port skrf.Network."""
     _, s12, s21, _ = _parameters(network)
@@ -82,11 +90,7 @@ def passive_above(networks):
 
     A sweep whose top point is still active never showed where U falls to 1, so it is refused.
     """
-    if isinstance(networks, skrf.Network):
-        networks = [networks]
-    networks = list(networks)
-    if not networks:
-        raise ValueError("no networks given")
+    networks = network_list(networks)
 
     last = None
     frequency = None
@@ -110,11 +114,7 @@ def least_active(networks, factor, low_edge=False):
     A least value on the first or last point of a sweep is no minimum, so it is refused there. With
     low_edge, the first point is the lower end of the band, and a least value there is kept.
     """
-    if isinstance(networks, skrf.Network):
-        networks = [networks]
-    networks = list(networks)
-    if not networks:
-        raise ValueError("no networks given")
+    networks = network_list(networks)
 
     best = None
     for index, network in enumerate(networks):
@@ -135,11 +135,7 @@ def least_active(networks, factor, low_edge=False):
 
 def least(networks, fmin, fmax, factor):
     """Least factor over every network within [fmin, fmax]: (value, frequency, network index)."""
-    if isinstance(networks, skrf.Network):
-        networks = [networks]
-    networks = list(networks)
-    if not networks:
-        raise ValueError("no networks given")
+    networks = network_list(networks)
     if not fmax >= fmin:
         raise ValueError(f"empty band [{fmin}, {fmax}]")
 
