@@ -3,9 +3,10 @@ Design review
 
 The plan was reviewed before any design work by reviewers who had no part in it, and the first
 cut was reviewed again once every row was met on the schematic. The table keeps each finding
-(DR for the plan, RV for the first cut) with its fix and the bench or test that covers it. Unless a
-row says otherwise, its figures come from ``signoff sim signoff/wralin.toml BENCH --corner CORNER``,
-on the schematic for DR rows and on the extracted core for RV rows.
+(DR for the plan, RV for the first cut, SR for the signed-off design and PR for the stage in its
+package) with its fix and the bench or test that covers it. Unless a row says otherwise, its
+figures come from ``signoff sim signoff/wralin.toml BENCH --corner CORNER``, on the schematic for
+DR rows and on the extracted core for the others.
 
 .. list-table::
    :header-rows: 1

@@ -2,12 +2,15 @@ Stability in the package
 ========================
 
 The stage must stay unconditionally stable in its QFN-16 package on any board that meets the
-requirements below, and not only on the board of the specification. Two VSS pins hold the margin.
-Pin 4 sits beside RFIN and pin 9 beside RFOUT, and each is bonded to the macro's VSS pads. Each
+requirements below, and not only on the board of the specification. Two VSS pins and a damped
+bypass loop hold the margin. Pin 4 sits beside RFIN and pin 9 beside RFOUT, and each is bonded to the macro's VSS pads. Each
 bond carries the RF return next to its signal bond, so their coupling (k = 0.3) cancels part of
 the loop inductance, and each pin reaches board ground through its own via rather than through
-the paddle. The four down-bonds to the exposed paddle are kept. The macro, its ports and its
-layout are unchanged.
+the paddle. The four down-bonds to the exposed paddle are kept. The seam between the cascode
+bypass plane and the vss plate, which the level above the core closes, is closed by a metal 4
+resistor of 1 ohm (``rseam`` in ``cells/wralin.spice``), so the bypass loop no longer leaves a band
+near 20 GHz where the stage can give power gain. The macro's ports and the core's layout are
+unchanged.
 
 Board requirements
 ------------------
@@ -59,10 +62,48 @@ above it.
 Results
 -------
 
-Extracted core, schematic gate switches, bias and trim. Each corner is one run of ``signoff sim
-signoff/wralin.toml sparam_package --corner CORNER -j 1``, which took the time shown.
+Extracted core, schematic gate switches, bias and trim, from ``signoff run signoff/wralin.toml``
+in the CI run at commit ea87a28 on a clean clone. The first columns of the second table are
+``signoff sim signoff/wralin.toml sparam_package --corner CORNER -j 1`` with the VSS pins but
+before the seam resistor, outside CI.
 
 .. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - ``k_min``
+     - 1.232
+     - 1.298
+     - 1.132
+   * - Set by
+     - code 0, Q = 40, 8.51 GHz
+     - code 0, Q = 40, 3.43 GHz
+     - code 0, Q = 40, 9.44 GHz
+   * - ``mu_min``
+     - 1.010
+     - 1.010
+     - 1.010
+   * - Set by
+     - bypass, Q = 40, 0.1 GHz
+     - bypass, Q = 40, 0.1 GHz
+     - bypass, Q = 40, 0.1 GHz
+   * - ``f_passive_ghz``
+     - 8.61
+     - 8.22
+     - 9.55
+   * - ``board_ground_nh_max`` (nH)
+     - 0.35
+     - 0.375
+     - 0.30
+   * - ``board_ground_coil_q``
+     - 40
+     - 40
+     - 40
+
+.. list-table:: Without the seam resistor
    :header-rows: 1
 
    * - Figure
@@ -89,48 +130,51 @@ signoff/wralin.toml sparam_package --corner CORNER -j 1``, which took the time s
      - 0.35
      - 0.375
      - 0.325
-   * - ``board_ground_coil_q``
-     - 40
-     - 40
-     - 40
-   * - Run time
-     - 41 s
-     - 42 s
-     - 38 s
 
-Two regions carry the least values. Near 3.5 GHz the common-ground loop through the paddle sets
-the paddle limit, at Q = 40 in every corner. Near 20 GHz a narrow band where U just exceeds 1 sets
-``k_min`` and ``mu_min`` with the paddle at 0.2 nH. That band comes from the cascode bypass loop
-(56 pH at twice its estimate). It appeared with the VSS pins, and with the earlier pin order U
-stayed below 0.6 there. The losses that the models leave out there (skin effect in the bonds,
-gate resistance) would all add damping.
+Near 3.5 GHz the common-ground loop through the paddle sets the paddle limit, at Q = 40 in every
+corner. Without the seam resistor a narrow band near 20 GHz, where U just exceeded 1, set
+``k_min`` and ``mu_min`` with the paddle at 0.2 nH. It came from the cascode bypass loop (56 pH at
+twice its estimate), appeared with the VSS pins, and left K only 0.009 above 1 at ss_cold, a
+margin decided by losses the models leave out. With the loop damped the stage is passive above
+8.2 to 9.6 GHz, and the least K lies below that. The least mu now sits on the sweep's low end,
+where the output block leaves port 2 nearly open. One corner took about 40 s.
 
-Packaged two-tone runs at tt, 900 and 910 MHz at -20 dBm a tone, ``benches/twotone.py
---package``:
+Packaged two-tone runs, 900 and 910 MHz at -20 dBm a tone, ``benches/twotone.py --package``, with
+the two-tone bench's converged settings and the seam resistor:
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
-     - Q = 10 coils
-     - Q = 40 coils
+     - tt, Q = 10
+     - tt, Q = 40
+     - ss_cold, Q = 10
+     - ff_hot, Q = 10
    * - Power gain at 900 MHz (dB)
      - 12.92
      - 13.58
+     - 13.57
+     - 14.27
    * - IMD3 at the best code (dBc)
-     - -66.69 (code 17)
-     - -66.62 (code 17)
+     - -66.71 (code 17)
+     - -66.54 (code 17)
+     - -64.62 (code 10)
+     - -63.21 (code 7)
    * - IMD3 with the auxiliary gates pulled down (dBc)
-     - -51.76
-     - -51.32
+     - -51.74
+     - -51.30
+     - -49.31
+     - -51.79
    * - IMD3 improvement (dB)
-     - 14.93
-     - 15.31
+     - 14.96
+     - 15.23
+     - 15.32
+     - 11.42
 
-The Q = 10 column is ``signoff sim signoff/wralin.toml twotone_package --corner tt -j 1``. The
-Q = 40 column is the same command on a copy of the project in which only the package's default
-coil Q was set to 40. With Q = 10 coils the same bench gives 13.58 dB, -65.03 dBc (code 10) and
-15.68 dB at ss_cold, and 13.36 dB, -64.71 dBc (code 15) and 12.92 dB at ff_hot.
+The tt, Q = 10 column is the CI run at ea87a28. The others are ``signoff sim signoff/wralin.toml
+twotone_package --corner CORNER`` outside CI, the Q = 40 column on a copy of the project in which
+only the package's default coil Q was set to 40. At ff_hot the least swept a3 picks the steep null
+at code 7 (listed in signoff/pending).
 
 Study of the dip
 ----------------
@@ -188,17 +232,32 @@ exceeds 1 between 1 and 6 GHz, which was code 0 in every row.
    * - as now, 2 ohm in the bypass loop
      - 1.234 at 3.47 GHz
      - no band with U above 1 near 20 GHz, ``f_passive`` 8.51 GHz
+   * - as now, seam closed by a metal 4 resistor of 0.5 ohm (3.2 um)
+     - ``k_min`` 1.244
+     - ``f_passive`` 8.61 GHz
+   * - as now, seam resistor of 1 ohm (6.4 um), the design
+     - ``k_min`` 1.232
+     - ``f_passive`` 8.61 GHz
+   * - as now, seam resistor of 2 ohm (12.8 um)
+     - ``k_min`` 1.193
+     - ``f_passive`` 8.81 GHz
 
 With the earlier pin order, none of the levers on the die moved the dip, and returning the input
 load apart from the stage made it worse, so the input load stays on the shared return. The two VSS
 pins act on the paddle's share directly. Once they are in, the on-die return does move the dip
 (1.250 to 1.490 with its inductance at zero), but K in the band near 20 GHz then falls to 0.835,
-so a shorter drawn route alone would not help. A resistor of about 2 ohm in series with the bypass capacitors
-would remove that band. It needs the core to be drawn again and was not made.
+so a shorter drawn route alone would not help. Resistance in the bypass loop removes that band.
+The loop leaves the core on its bypass port and closes at the level above, so the damping is the
+resistor that closes the seam, a metal 4 strip of the kit's res_generic_m4 (0.3 by 6.4 um), with
+its length added to the loop's inductance estimate. We took 1 ohm rather than 0.5 ohm, because the
+strip's temperature coefficient (3.4e-3/K) takes it to 0.76 ohm at -40 C. The seam-resistor rows
+are full ``sparam_package`` runs at tt (all cases, both coil Qs, the paddle at 0.2 nH).
 
 Not run
 -------
 
 - Any packaged run at the crossings of the specification's ranges.
 - The Q = 40 two-tone run at ss_cold and ff_hot.
+- An RC extraction of the bypass loop with its seam resistor, and the resistor drawn (the level
+  above the core is not drawn yet).
 - More than four down-bonds, and the input load on its own bond to a second ground pin.

@@ -57,60 +57,61 @@ of each replica in the bias, which `cells/wralin.spice` carries. The notes are i
 ## Results
 
 The figures come from `signoff run signoff/wralin.toml` in the CI run below, which uses the merged
-extraction of the drawn core. The gate switches, bias and trim are schematics, and the wake bench
-runs the sequencer as the stock flow routes it. Rows marked at tt are held at tt only; the other
-corners' figures come from the same runs. The schematic core was not run again after the changes
-of the package work (input series resistor, bypass cells, larger DC blocks, 4 kohm gate resistors,
-source-strip estimate and Kelvin-tied replica), and the mismatch samples ran at tt only.
+extraction of the drawn core. The gate switches, bias and trim are schematics with estimated wire
+loads, and the wake bench runs the sequencer as the stock flow routes it. Rows marked at tt are
+held at tt only; the other corners' figures come from the same runs. The mismatch samples ran at
+tt only, and the schematic core was not run again.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
-| Power gain at 900 MHz (dB) | at least 10 | 12.75 | 13.45 | 13.19 | twotone |
-| IMD3 at the best code (dBc) | -40 or better | -67.15 (code 17) | -65.61 (code 10) | -65.55 (code 15) | twotone |
-| IMD3 improvement over bypass (dB) | at least 10, at tt | 15.80 | 16.68 | 14.18 | twotone |
-| Least Rollett K, 0.1 to 5 GHz | above 1 | 1.908 | 2.081 | 1.682 | sparam |
-| Iq within 2 % after EN, codes 0 and 31 (us) | at most 2 | 1.196, 1.173 | 1.460, 1.347 | 1.057, 1.070 | wake |
+| Power gain at 900 MHz (dB) | at least 10 | 12.75 | 13.44 | 14.13 | twotone |
+| IMD3 at the best code (dBc) | -40 or better | -67.34 (code 17) | -65.19 (code 10) | -64.08 (code 7) | twotone |
+| IMD3 improvement over bypass (dB) | at least 10, at tt | 15.99 | 16.31 | 12.74 | twotone |
+| Least Rollett K, 0.1 to 5 GHz | above 1 | 1.878 | 2.048 | 1.657 | sparam |
+| Iq within 2 % after EN, codes 0 and 31 (us) | at most 2 | 1.196, 1.174 | 1.459, 1.346 | 1.058, 1.071 | wake |
 | Power-down current, codes 0 and 31 (uA) | at most 5, at ff_hot | 1.47, 1.47 | 1.24, 1.23 | 2.47, 2.73 | wake |
-| Active power with two tones (mW) | at most 45, at tt | 23.94 | | | twotone |
-| IMD3 over 8 mismatch samples, worst (dBc) | -40 or better | -64.14 | not run | not run | twotone |
-| Whole circuit, gain after READY at code 19 (dB) | at least 10 | 12.60 | 12.94 | 12.84 | whole |
-| Model against transistors (dB) | at most 3, at tt | 0.65 (-14 dBm, codes 29 to 31) | | | model |
+| Active power with two tones (mW) | at most 45, at tt | 23.95 | 21.12 | 30.52 | twotone |
+| IMD3 over 8 mismatch samples, worst (dBc) | -40 or better | -64.52 | not run | not run | twotone |
+| Whole circuit, gain after READY at code 19 (dB) | at least 10 | 12.61 | 12.94 | 12.87 | whole |
+| Model against transistors (dB) | at most 3, at tt | 0.59 (-14 dBm, codes 29 to 31) | | | model |
 | Sequencer bench, reset test (RTL in Icarus) | zero failures, zero unknown bits | 0, 0 | | | logic_sim |
 | Sequencer routed by the stock flow, slack slow and fast (ns) | no violation, no negative slack | 0, 0.716, 0.228 | | | logic_flow |
-| Stretch: IMD3 at tt (dBc) | -50 or better | -67.15 | | | twotone |
-| Stretch: IMD3 at fixed code 12 (dBc) | -40 or better | -70.12 | -59.72 | -66.02 | twotone |
+| Stretch: IMD3 at tt (dBc) | -50 or better | -67.34 | | | twotone |
+| Stretch: IMD3 at fixed code 12 (dBc) | -40 or better | -73.50 | -59.80 | -66.61 | twotone |
 
-Iq after wake-up is 15.36 and 12.83 mA at codes 0 and 31 at tt (wake), 4.3 and 3.6 % above the
-earlier 14.73 and 12.38 mA. The replica's foot now sits on the stage's source bar, behind the same
-return strap, and no longer about 4 mV below it. READY rises 1.561 us after EN at every corner
-(whole).
+Every two-tone figure now comes from a 300 ns record after 40 ns of settling, read through a
+Blackman window, at a 4 ps step and reltol 1e-5 held in the deck's own text. The plain 100 ns
+record of the earlier runs read the bias networks' settling into the IM3 bins, and the runs after
+the first solved at reltol 1e-3. At tt the fixed-code figure moved from -70.12 to -73.50 dBc, the
+best-code figure from -67.15 to -67.34 dBc and the improvement from 15.80 to 15.99 dB, with the
+replica's own strips and the bypass damping in the same step. The convergence study behind the
+settings and its residual error of 0.05 dB are in doc/twotone.rst.
+
+Iq after wake-up is 15.38 and 12.83 mA at codes 0 and 31 at tt (wake), with the replica on its own
+source strips (Bias side of the macro, section Source strips). READY rises 1.561 us after EN at
+every corner (whole).
 
 Other figures from the same runs:
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| Gate amplitude a tone (mV) | 38.5 | 40.3 | 36.4 |
-| Main drain x with two tones (V) | 0.637 | 0.538 | 0.633 |
-| Least Vds - Vdsat of the cascode with two tones (V) | 0.73 | 0.64 | 0.90 |
-| IMD3 with the auxiliary gates pulled down (dBc) | -51.4 | -48.9 | -51.4 |
-| Trim codes where the swept a3 changes sign | 1.50 and 16.99 | 9.98 | 6.91 and 15.06 |
-| Upper a3 null over 8 mismatch samples (code) | 15.8 to 22.4 | not run | not run |
-| Best code over 8 mismatch samples | 1 to 22 | not run | not run |
+| Gate amplitude a tone (mV) | 38.5 | 40.3 | 36.5 |
+| Main drain x with two tones (V) | 0.637 | 0.539 | 0.626 |
+| Least Vds - Vdsat of the cascode with two tones (V) | 0.73 | 0.64 | 0.86 |
+| IMD3 with the auxiliary gates pulled down (dBc) | -51.3 | -48.9 | -51.3 |
+| Trim codes where the swept a3 changes sign | 1.51 and 17.01 | 9.92 | 6.98 and 15.16 |
+| Upper a3 null over 8 mismatch samples (code) | 15.6 to 20.2 | not run | not run |
+| Best code over 8 mismatch samples | 1 to 20 | not run | not run |
+
+The two-tone optimum at tt lies at code 13 (-74.49 dBc), four codes below the least swept a3 at
+code 17 (-67.36 dBc), in a scan of codes 9 to 17 outside CI (doc/twotone.rst).
 
 A second, steep a3 null lies below the auxiliary device's gm'' peak. In this CI run it changes
-sign at code 1.50 at tt, 6.91 at ff_hot and 0.70 to 4.55 in the eight tt samples, and the search
-picked it in six of the eight samples, where IMD3 is -64.1 to -65.0 dBc. No offset and step of the
-linear ladder keep both nulls inside codes 4 to 27, so this stays in signoff/pending
-(doc/design_review.rst, RV-8). The crossings of the specification's ranges are recorded in
-doc/crossings.rst and were not run again.
-
-Since the CI run, the replica's 34 ohm of poly has given way to its own source strips, carried as
-estimates in the analog top (Bias side of the macro, section Source strips). The wake bench at tt
-then gave 15.38 and 12.83 mA at codes 0 and 31, under 0.1 % from the figures above. At 1.62 and
-1.98 V it gave 15.01 and 15.69 mA at code 0 and 12.52 and 13.10 mA at code 31, within -2.4 and
-+2.1 % of the 1.8 V figures. The two-tone bench at tt without the mismatch samples gave 12.75 dB of
-gain, -67.18 dBc at code 17, 15.82 dB of improvement over bypass, 23.96 mW and -70.11 dBc at
-code 12. The other rows and corners were not run again with this change.
+sign at code 1.51 at tt, 6.98 at ff_hot and 0.56 to 3.26 in the eight tt samples. The search
+picked it at ff_hot (code 7, -64.08 dBc, against -65.5 dBc near the upper null in earlier runs) and
+in one of the eight samples (code 1, -64.52 dBc). No offset and step of the linear ladder keep both
+nulls inside codes 4 to 27, so this stays in signoff/pending (doc/design_review.rst, RV-8). The
+crossings of the specification's ranges are recorded in doc/crossings.rst and were not run again.
 
 ![Two-tone spectrum at tt](doc/twotone_tt.png)
 
@@ -174,19 +175,23 @@ with coils of Q = 10 and 40 and twice the stated paddle inductance) and, at tt, 
 
 | Figure | Row | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| Least K where U exceeds 1 | above 1 | 1.014 | 1.009 | 1.014 |
-| Least mu where U exceeds 1 | above 1 | 1.005 | 1.003 | 1.006 |
-| U at most 1 above (GHz) | none | 21.38 | 21.13 | 21.63 |
-| Largest paddle-to-board inductance for K and mu above 1, set at coil Q = 40 (nH) | none | 0.35 | 0.375 | 0.325 |
-| Power gain at 900 MHz (dB) | at least 10, at tt | 12.92 | 13.58 | 13.36 |
-| IMD3 at the best code (dBc) | -40 or better, at tt | -66.69 (code 17) | -65.03 (code 10) | -64.71 (code 15) |
-| IMD3 with the auxiliary gates pulled down (dBc) | none | -51.8 | -49.4 | -51.8 |
-| IMD3 improvement (dB) | at least 10, at tt | 14.93 | 15.68 | 12.92 |
+| Least K where U exceeds 1 | above 1 | 1.232 | 1.298 | 1.132 |
+| Least mu where U exceeds 1 | above 1 | 1.010 | 1.010 | 1.010 |
+| U at most 1 above (GHz) | none | 8.61 | 8.22 | 9.55 |
+| Largest paddle-to-board inductance for K and mu above 1, set at coil Q = 40 (nH) | none | 0.35 | 0.375 | 0.30 |
+| Power gain at 900 MHz (dB) | at least 10, at tt | 12.92 | 13.57 | 14.27 |
+| IMD3 at the best code (dBc) | -40 or better, at tt | -66.71 (code 17) | -64.62 (code 10) | -63.21 (code 7) |
+| IMD3 with the auxiliary gates pulled down (dBc) | none | -51.7 | -49.3 | -51.8 |
+| IMD3 improvement (dB) | at least 10, at tt | 14.96 | 15.32 | 11.42 |
 
-All are extracted, from `signoff sim signoff/wralin.toml BENCH --corner CORNER -j 1` on this
-version, outside CI. With Q = 40 coils the packaged two-tone run at tt gives 13.58 dB of gain,
--66.62 dBc at code 17 and 15.31 dB of improvement, in a copy of the project whose package
-default was set to Q = 40.
+All are extracted. The stability figures at every corner and the two-tone figures at tt come from
+the CI run below. The two-tone figures at ss_cold and ff_hot come from `signoff sim
+signoff/wralin.toml twotone_package --corner ss_cold,ff_hot -j 2`, run once outside CI on the same
+circuits. With Q = 40 coils the packaged two-tone run at tt gives 13.58 dB of gain, -66.54 dBc at
+code 17 and 15.23 dB of improvement, in a copy of the project whose package default was set to
+Q = 40, outside CI. The cascode's bypass loop closes through a 1 ohm metal 4 resistor at the seam
+that the level above the core draws, which removes a band near 20 GHz where the stage could still
+give power gain (doc/stability.rst).
 
 ## Verification
 
