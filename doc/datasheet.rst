@@ -7,10 +7,9 @@ auxiliary device beside the main one is biased dVGS lower, where its positive gm
 device's negative gm''. A 5-bit res_high_po ladder trims dVGS, a replica of the main device sets
 Iq from IBIAS, and a sequencer wakes the stage in order and powers it down at once.
 
-The figures and curves below come from the runs that each names, on the design before the package
-work (input series resistor, bypass cells, larger DC blocks, 4 kohm gate resistors and the
-Kelvin-tied replica), and were not run again. The README gives the current figures and the
-stated package.
+The figures and curves below come from the runs that each names, on the current design with the
+two-tone bench's converged settings (a 300 ns windowed record, tolerances in the deck). The README
+gives the stated package.
 
 .. code-block:: text
 
@@ -101,12 +100,11 @@ The corners are tt (tt, 1.80 V, 27 C), ss_cold (ss, 1.62 V, -40 C, passives high
 Electrical characteristics
 --------------------------
 
-Every figure below comes from ``signoff run signoff/wralin.toml`` in ``.ci/run`` (2026-12-23, the
-run that the README times), unless its run is named. "Extracted" means the drawn core from its
+Every figure below comes from ``signoff run signoff/wralin.toml`` in ``.ci/run`` on a clean clone
+at commit ea87a28, unless its run is named. "Extracted" means the drawn core from its
 merged extraction, with the gate switches, bias and trim as schematics with estimated wire loads and
-the sequencer as the stock flow routes it. The limit is the specification's. The mismatch row holds
-at tt alone, so its ss_cold and ff_hot figures come from ``signoff sim signoff/wralin.toml twotone
---corner ss_cold,ff_hot --samples 8`` on the same circuits.
+the sequencer as the stock flow routes it. The limit is the specification's. The mismatch samples
+ran at tt alone.
 
 .. list-table::
    :header-rows: 1
@@ -121,65 +119,65 @@ at tt alone, so its ss_cold and ff_hot figures come from ``signoff sim signoff/w
      - Source
    * - Power gain at 900 MHz
      - best code, two tones
-     - 13.16 dB
-     - 13.92 dB
-     - 13.35 dB
+     - 12.75 dB
+     - 13.44 dB
+     - 14.13 dB
      - at least 10 dB
      - extracted
    * - IMD3 after trim
-     - best code (tt 17, ss_cold 10, ff_hot 17)
-     - -65.4 dBc
-     - -62.5 dBc
-     - -63.7 dBc
+     - best code (tt 17, ss_cold 10, ff_hot 7)
+     - -67.3 dBc
+     - -65.2 dBc
+     - -64.1 dBc
      - -40 dBc or better
      - extracted
    * - IMD3, worst of 8 mismatch samples
      - each sample's best code (seeds fixed)
-     - -60.6 dBc
-     - -62.0 dBc
-     - -60.7 dBc
+     - -64.5 dBc
+     - not run
+     - not run
      - -40 dBc or better
      - extracted
    * - IMD3 at fixed code 12
      - 
-     - -70.3 dBc
-     - -57.8 dBc
-     - -67.0 dBc
+     - -73.5 dBc
+     - -59.8 dBc
+     - -66.6 dBc
      - stretch, -40 dBc
      - extracted
    * - IMD3 improvement over bypass
      - equal delivered power and main bias
-     - 15.2 dB
-     - 14.9 dB
-     - 13.2 dB
+     - 16.0 dB
+     - 16.3 dB
+     - 12.7 dB
      - at least 10 dB at tt
      - extracted
    * - Active power
      - two tones, best code
-     - 23.2 mW
-     - 20.4 mW
-     - 27.0 mW
+     - 24.0 mW
+     - 21.1 mW
+     - 30.5 mW
      - at most 45 mW at tt
      - extracted
    * - Least Rollett K, 0.1 to 5 GHz
      - codes 0, 16, 31 and bypass, straps at twice their estimate
-     - 1.338
-     - 1.374
-     - 1.266
+     - 1.878
+     - 2.048
+     - 1.657
      - above 1
      - extracted
    * - Least K and mu, 5 to 10 GHz
      - same, at 10 GHz in code 0
-     - 1.013, 1.011
-     - 1.002, 1.001
-     - 1.004, 1.003
+     - 1.559, 1.216
+     - 1.635, 1.234
+     - 1.441, 1.183
      - none
      - extracted, ``make datasheet``
    * - Iq settling after EN, 2 % band
      - codes 0 and 31
-     - 1.040, 1.047 us
-     - 1.116, 1.047 us
-     - 0.985, 0.992 us
+     - 1.196, 1.174 us
+     - 1.459, 1.346 us
+     - 1.058, 1.071 us
      - at most 2 us
      - extracted
    * - Power-down current
@@ -191,9 +189,9 @@ at tt alone, so its ss_cold and ff_hot figures come from ``signoff sim signoff/w
      - extracted
    * - Gain after READY, whole circuit
      - code 19, sequencer RTL in d_cosim
-     - 13.03 dB
-     - 13.45 dB
-     - 13.19 dB
+     - 12.61 dB
+     - 12.94 dB
+     - 12.87 dB
      - at least 10 dB
      - extracted
    * - READY after EN
@@ -205,7 +203,7 @@ at tt alone, so its ss_cold and ff_hot figures come from ``signoff sim signoff/w
      - whole
    * - Model IMD3 against transistors
      - three codes worse than -45 dBc, -14 dBm a tone
-     - 1.08 dB
+     - 0.59 dB
      - 
      - 
      - at most 3 dB at tt
@@ -218,9 +216,9 @@ at tt alone, so its ss_cold and ff_hot figures come from ``signoff sim signoff/w
      - none failing, no negative slack
      - RTL, routed
 
-At 900 MHz at tt (``make datasheet``, sparam.tt, extracted) ``|S21|`` is 15.09, 13.05 and 12.51 dB at
-codes 0, 16 and 31 and 12.44 dB in bypass, ``|S11|`` is -14.3 to -13.5 dB and ``|S22|`` -4.5 to -4.2 dB.
-The active supply current at tt is 14.73 mA at code 0 and 12.39 mA at code 31 with no RF (wake in
+At 900 MHz at tt (``make datasheet``, sparam.tt, extracted) ``|S21|`` is 14.72, 12.65 and 12.08 dB at
+codes 0, 16 and 31 and 12.02 dB in bypass, ``|S11|`` is -13.8 to -13.1 dB and ``|S22|`` -4.4 to -4.1 dB.
+The active supply current at tt is 15.38 mA at code 0 and 12.83 mA at code 31 with no RF (wake in
 the CI run, extracted).
 
 Curves
@@ -242,7 +240,8 @@ Gain and match from 0.1 to 10 GHz at tt, codes 0, 16, 31 and bypass:
 .. image:: datasheet_sparam_tt.png
 
 Rollett K and mu from 0.1 to 10 GHz at each corner. The rollett_k row holds K above 1 from 0.1 to
-5 GHz. Above 5 GHz K keeps falling in code 0 and is within 0.02 of 1 at 10 GHz at every corner.
+5 GHz. Above 5 GHz K keeps falling in code 0, to 1.44 to 1.64 at 10 GHz, since the 1 ohm resistor
+that closes the cascode's bypass loop damps it.
 
 .. image:: datasheet_stability_tt.png
 .. image:: datasheet_stability_ss_cold.png
@@ -252,7 +251,7 @@ Supply current through wake-up and power-down at tt, codes 0 and 31:
 
 .. image:: datasheet_wake_tt.png
 
-Layout of the drawn core (167.80 by 146.78 um):
+Layout of the drawn core (294.32 by 143.88 um):
 
 .. image:: layout.png
 
@@ -265,4 +264,5 @@ Not run
 - Noise. ngspice's devices are silent in transient, and no .noise run was made.
 - IMD3 against trim code on the transistors at every code (the transistor points are codes 0, 16
   and 31 at tt).
-- K above 10 GHz, where code 0 may fall below 1.
+- K above 10 GHz on the bare board. In the package the stage is passive above 8.2 to 9.6 GHz
+  (README, Package).

@@ -177,3 +177,63 @@ DR rows and on the extracted core for the others.
      - The package figure misleads
      - ``benches/package.spice``: a QFN-16 pin order with RFIN and RFOUT on opposite sides, 1 nH signal bonds with 150 fF pads and k = 0.3 between neighbours on a side, four ground down-bonds of 0.2 nH with k = 0.5 between neighbours to the paddle, 50 pH to board ground, and board coils with a self-resonance at 5 GHz. The input coil is 7 nH, since the bond adds the rest.
      - ``sparam_package``
+   * - PR-1
+     - With board coils of Q = 40 and 0.2 nH from the paddle to board ground, the least packaged K was 0.938 at 3.47 GHz and mu 0.909 (tt, code 0). The margin had come from the Q = 10 coils' loss.
+     - A packaged part on an ordinary board may oscillate
+     - ``sparam_package`` holds coils of Q = 10 and 40, with the paddle stated at 0.1 nH (four layers, a via array) and held at twice that. Pins 4 and 9 became VSS beside RFIN and RFOUT, each on its own via (doc/failures/package_board_ground.rst). The pins alone left a band near 20 GHz where U just exceeded 1 and K was 1.009 at ss_cold, so the seam of the bypass loop is now closed by a 1 ohm metal 4 resistor. ``k_min`` is 1.232, 1.298 and 1.132 and ``mu_min`` 1.010, 1.010 and 1.010 at tt, ss_cold and ff_hot (CI run at ea87a28).
+     - ``sparam_package``, rows ``package_k`` and ``package_mu`` at every corner
+   * - PR-2
+     - ``ground_nh_max`` was bisected for one of four coupled down-bonds, about 0.42 times one bond, and with Q = 10 coils only.
+     - The published margin overstates what a board may have
+     - The bisection runs over the paddle-to-board inductance, against K and mu over every case and both coil Qs, and prints ``board_ground_nh_max`` with ``board_ground_coil_q``: 0.35, 0.375 and 0.30 nH at tt, ss_cold and ff_hot, set at Q = 40 (CI run at ea87a28).
+     - ``sparam_package``
+   * - PR-3
+     - The replica's 34 ohm of poly stood in for the stage's strips. Once wralin_bias is drawn, its own strips would add 3.4 mV, about 3 % more Iq, and poly and contacts track temperature differently.
+     - Iq off on silicon, a double count waiting for the drawn bias
+     - The poly of both replicas is gone. The replicas take the stage's strip geometry (1.2 um fingers, three licons a strip, two via1, six via2 and via3), wralin_bias brings out their sources (reps, boosts), and the analog top carries 0.26 ohm for the stage's strips and 34.7 ohm for each replica's, both printed by the core script, none with a temperature coefficient. Iq at tt moved by +0.077 % and +0.066 % at codes 0 and 31 (wake, outside CI).
+     - wake at codes 0 and 31, Bias side of the macro (section Source strips)
+   * - PR-4
+     - The least packaged K, 1.242 at tt, lay on the sweep's last point at 10 GHz, and mu was not judged.
+     - A minimum on the grid's edge is no minimum
+     - The sweep runs from 0.1 to 30 GHz, mu is judged beside K, and a least value on the top point is refused. mu is kept on the 0.1 GHz point, where the 12 pF output block leaves port 2 nearly open and mu tends to 1 from above.
+     - ``sparam_package``; the edge tests in ``tests/test_stability.py``
+   * - PR-5
+     - The reset after every transient dropped the tolerances given by command, so the fixed-code and bypass runs solved at reltol 1e-3 and the improvement row compared two tolerances.
+     - Fixed-code, bypass and improvement figures about 3 dB off
+     - The transient tolerances (reltol 1e-5, abstol 1e-12, vntol 1e-7) stand in the decks' text, the model's included. The DC sweeps tighten them by command and restore them afterwards (doc/failures/twotone_reload_and_record.rst).
+     - ``tests/test_macrobench.py``, which fails if a run after the reload loses its tolerances
+   * - PR-6
+     - Near the optimum IMD3 moved by 1 to 2 dB with the time step.
+     - A retrim cannot resolve codes under the error
+     - The largest term was not the step but the bias settling under drive, which a plain 100 ns record read into the IM3 bins (-73.95 to -74.73 dBc over successive windows of one run at code 13). The record is now 300 ns after 40 ns, through a Blackman window. Step and reltol were then converged at the optimum, code 13, and at codes 12 and 14 (doc/twotone.rst): 4 ps at reltol 1e-5 lies within 0.012 dB of every run at 2 and 1 ps with converged tolerances, and the bench's residual error is stated as 0.05 dB. At 0.5 ps the figure moved by 0.3 to 0.45 dB for a cause not found (PR-11).
+     - The convergence table in doc/twotone.rst, outside CI
+   * - PR-7
+     - ``benches/sweep_points.py`` set a code once, so every point after the reload ran at code 0. The datasheet's transistor points at codes 16 and 31 were wrong.
+     - Datasheet curves wrong
+     - A two-tone run takes its code and LIN_EN and sets them itself, in every caller. The datasheet's points and curves were run again (``make datasheet``).
+     - ``tests/test_macrobench.py``, which fails if a run after the reload loses its code
+   * - PR-8
+     - Every two-tone run on a step converged at the optimum, 0.5 ps, would have cost CI about an hour.
+     - CI past its budget
+     - The error came from the record, not the step, so one setting serves every run: 4 ps, 340 ns, about 140 s a transient at tt. ``make twotone`` runs beside ``make check`` in .ci/run. CI took CI_TIME on a clean clone (CI run at ea87a28).
+     - CI wall time, stated in the README
+   * - PR-9
+     - K of a nearly lossless two-port tends to 1 as frequency rises, so a sweep to 20 GHz puts the least K on its edge again.
+     - A refusal at every corner, or a pass that means nothing
+     - Mason's U from the same S-parameters. K and mu are judged only where U exceeds 1 (or a port's short-circuit conductance is negative), the sweep runs past the frequency where U falls to 1 for good, printed as ``f_passive_ghz`` (8.61, 8.22 and 9.55 GHz at tt, ss_cold and ff_hot, CI run at ea87a28), and a sweep with U above 1 at its top is refused.
+     - ``tests/test_stability.py`` and ``sparam_package``
+   * - PR-10
+     - More down-bonds act on about a sixth of the shared ground path, so the named levers missed the inductance that fails.
+     - The levers miss the inductance that fails
+     - A study at tt idealised one term at a time (doc/stability.rst). The paddle sets the dip (1.537 with it ideal). The on-die return (0.936 ideal), more damping in the return (0.929) and the input load on its own return (0.620) did not help, so the return keeps its estimate and the input load its shared return. VSS pins 4 and 9, whose bonds couple to the signal bonds, brought the dip to 1.250.
+     - ``sparam_package``; the study runs on copies, outside CI
+   * - PR-11
+     - One halving that agrees within 0.3 dB can be a crossing, and straight lines between solver points can put -84 dB of the tone near the products.
+     - A convergence check that passes unconverged
+     - Three halvings at the optimum and both neighbours, and a tenth of reltol, in doc/twotone.rst. From 4 to 2 and 1 ps with converged tolerances IMD3 moved by at most 0.012 dB. The third halving, to 0.5 ps, moved it by 0.3 to 0.45 dB at every code and followed none of the tolerances or the method, and its cause was not found, so convergence is shown from 4 to 1 ps only. The record is resampled by a cubic spline, which keeps a known cubic's -90 dBc product within 0.01 dB on steps that follow the envelope, where straight lines were 1.6 dB off.
+     - ``tests/test_spectrum.py`` (known cubic, settling gain, short record refused)
+   * - PR-12
+     - The stage's strips carry the auxiliary current as well, which the replica does not see, and lumped resistors have no temperature coefficient.
+     - A check that cannot fail, a wrong expectation
+     - Iq moved under 0.1 %, so there is no double count. The auxiliary part is 0.71 mV at code 0 and costs Iq 0.57 %, under 0.01 % at code 31. An RC extraction of the replica's two strips gave 43.1 ohm against the 34.7 ohm estimate, the gap being source diffusion that the stage's estimate leaves out alike, with 4.314 mV at -40, 27 and 85 C, since Magic's resistors carry no temperature coefficient (doc/failures/strip_estimate_diffusion.rst).
+     - wake at codes 0 and 31; the split runs and the RC comparison, outside CI
