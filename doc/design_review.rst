@@ -215,7 +215,7 @@ DR rows and on the extracted core for the others.
    * - PR-8
      - Every two-tone run on a step converged at the optimum, 0.5 ps, would have cost CI about an hour.
      - CI past its budget
-     - The error came from the record, not the step, so one setting serves every run: 4 ps, 340 ns, about 140 s a transient at tt. ``make twotone`` runs beside ``make check`` in .ci/run. CI took CI_TIME on a clean clone (CI run at ea87a28).
+     - The error came from the record, not the step, so one setting serves every run: 4 ps, 340 ns, about 140 s a transient at tt. ``make twotone`` runs beside ``make check`` in .ci/run. CI took 27 min 0 s on a clean clone at commit 0f4f450 with nothing else running.
      - CI wall time, stated in the README
    * - PR-9
      - K of a nearly lossless two-port tends to 1 as frequency rises, so a sweep to 20 GHz puts the least K on its edge again.

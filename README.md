@@ -37,7 +37,7 @@ power-down, and a SystemVerilog sequencer wakes the stage in order.
 | wralin_gatesw | cells/wralin_gatesw.spice | transmission-gate series switches to the gate resistors, their pull-downs and enable inverters |
 | wralin_bias | cells/wralin_bias.spice | IBIAS mirrors (pin near 1.05 V), two-finger replica of M1 under six cascode fingers with the stage's source strip geometry, its sources as ports, ITRIM copy, cascode-gate stacks, charge path for the bias step |
 | wralin_trim | cells/wralin_trim.spice | 3.4 kohm offset and 31 steps of 143 ohm (tt), 32-way transmission-gate tap tree |
-| wralin | cells/wralin.spice | analog top, with the strap estimates and the source-strip estimates of the stage and both replicas, the replicas' strips Kelvin-tied to the stage's source bar |
+| wralin | cells/wralin.spice | analog top, with the strap estimates and the source-strip estimates of the stage and both replicas, the replicas' strips Kelvin-tied to the stage's source bar, and the 1 ohm metal 4 resistor that closes the cascode's bypass loop |
 | wralin_seq | rtl/wralin_seq.sv, flow/wralin_seq | wake-up sequencer, and its stock OpenROAD flow on sky130hd |
 | wralin_stage | model/wralin_stage.va | Verilog-A model of the stage, a1 v + a2 v^2 + a3 v^3 referred to RFIN |
 
@@ -206,7 +206,7 @@ signoff, in two configurations:
 
 | Bench | What it runs |
 |---|---|
-| twotone | trim search by DC sweeps of the whole stage, then 900 and 910 MHz at -20 dBm a tone on the macro as `cells/wralin.spice` wires it, at the best code, at the fixed code and with the auxiliary gates pulled down |
+| twotone | trim search by DC sweeps of the whole stage, then 900 and 910 MHz at -20 dBm a tone on the macro as `cells/wralin.spice` wires it, at the best code, at the fixed code and with the auxiliary gates pulled down, each a 340 ns transient at a 4 ps step whose last 300 ns are read through a Blackman window (doc/twotone.rst) |
 | sparam | S-parameters from 0.1 to 5 GHz at codes 0, 16 and 31 and in bypass, straps at twice their estimate |
 | sparam_package | the same four cases with board coils of Q = 10 and 40, from 0.1 to 30 GHz with the macro in its QFN-16 package on the board (`benches/package.spice`), K and mu where Mason's U exceeds 1, then the largest paddle-to-board inductance that keeps both above 1, by six halvings of 0 to 1.6 nH, printed only where they cross 1 inside that range |
 | wake | enable toggled with CLK running at codes 0 and 31, the sequencer as the stock flow routes it, in sky130_fd_sc_hd cells at transistor level with its SPEF wire loads |
@@ -223,10 +223,12 @@ planted faults must be caught: `tests/faults/no_output_damping.patch` (sparam),
 `tests/faults/seq_dip_keeps_count.patch` (logic_sim) and `tests/faults/main_block_row_missing.patch`
 (LVS of the core).
 
-`.ci/run` (build, `make twotone`, `make check`) took 22 min 34 s of wall time on a clean clone
-with an empty HOME on an 8-core machine, at commit f41f6d4, with two packaged two-tone runs
-outside CI sharing the cores for its first 5 minutes. signoff's rows of `signoff/wralin.toml`
-took 11 min 20 s of that and its three faults 5 min 14 s.
+`.ci/run` (build, then `make twotone` beside `make check`) took 27 min 0 s of wall time on a clean
+clone with an empty HOME and only PDK_ROOT set, on an 8-core machine with nothing else running, at
+commit 0f4f450. signoff's rows of `signoff/wralin.toml` took 16 min 27 s of that and its three
+faults 8 min 56 s. It gave SIGNOFF PASS on both configurations, and every row's figure equal to
+those of the run at commit ea87a28, which the tables above and the notes in doc/ quote. That earlier
+run took 35 min 11 s while study runs shared the cores.
 
 What is not met yet is listed in `signoff/pending`, which CI prints. The datasheet is
 doc/datasheet.rst. The model and its bench are described in doc/model.rst and its sweep in
