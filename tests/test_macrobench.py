@@ -38,6 +38,7 @@ class ReloadingSession:
                                     "options": self.deck | self.commanded})
 
     def vector(self, name):
+        name = "vdsat" if name.endswith("[vdsat]") else name
         tone = 0.1 * (np.cos(2 * np.pi * macrobench.F1 * TIME) + np.cos(2 * np.pi * macrobench.F2 * TIME))
         product = 1e-5 * np.cos(2 * np.pi * (2 * macrobench.F1 - macrobench.F2) * TIME)
         values = {"time": TIME, "load": tone + product, "rfin": 0.5 * tone, "input": 0.01 * tone,
@@ -54,7 +55,6 @@ def test_the_deck_carries_the_transient_tolerances(deck):
 def test_every_run_after_a_reload_keeps_its_code_and_tolerances():
     session = ReloadingSession(BARE)
     bench = Bench(session, 1.8, {"x": "x", "cascode": "cascode", "input": "input", "ground": None})
-    session.vector = _with_vdsat(session.vector)
 
     runs = [(17, True), (12, True), (17, False)]
     for code, aux in runs:
@@ -64,9 +64,3 @@ def test_every_run_after_a_reload_keeps_its_code_and_tolerances():
     assert [(run["code"], run["aux"]) for run in session.transients] == runs
     for run in session.transients:
         assert run["options"] == pytest.approx(TRANSIENT_OPTIONS)
-
-
-def _with_vdsat(vector):
-    def named(name):
-        return vector("vdsat" if name.endswith("[vdsat]") else name)
-    return named
