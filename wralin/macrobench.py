@@ -143,14 +143,14 @@ def write_deck(folder, file_name, title, bench, boards=("board.spice",)):
     return deck
 
 
-def open_bench(file_name, title, package=False):
+def open_bench(file_name, title, package=False, log="ngspice.log"):
     """The bench's deck written into SIGNOFF_DIR and sourced in a new session: folder, session and bench."""
     folder = Path(os.environ["SIGNOFF_DIR"])
     if package:
         deck = write_deck(folder, file_name, title, PACKAGED + SWEEP, ("board.spice", "package.spice"))
     else:
         deck = write_deck(folder, file_name, title, BARE + SWEEP)
-    session = Session(folder / "ngspice.log")
+    session = Session(folder / log)
     session.command(f"source {deck}")
     names = probes(Path(os.environ["SIGNOFF_NETLIST"]).read_text()) | SURROUND[package]
     bench = Bench(session, float(os.environ["SIGNOFF_VDD"]), names)
