@@ -6,7 +6,13 @@ PYTHON := $(VENV)/bin/python
 # The benches that signoff starts call python3, so the environment leads the PATH.
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all check test signoff twotone gm3 crossings clean
+# The layout scripts need a Python with the klayout module, and the sequencer goes through the
+# stock OpenROAD flow, both where this machine keeps them unless the caller names others.
+PYTHON_EXE ?= /opt/eda/bin/python3
+FLOW_HOME ?= /opt/orfs/flow
+export PYTHON_EXE FLOW_HOME
+
+.PHONY: all check test signoff twotone sim gm3 crossings clean
 all: logic
 
 include mk/*.mk
@@ -33,6 +39,16 @@ twotone: logic extracted $(VENV)/ready
 	signoff sim $(CONFIG) twotone --corner tt --samples 0
 	cp build/signoff/wralin.sim.twotone/spec/twotone/tt/spectrum.png build/twotone_tt.png
 	@echo "spectrum: build/twotone_tt.png"
+
+# ONE BENCH AT ONE CORNER
+# make sim BENCH=sparam CORNER=ss_cold, with AT=vdd=1.62 to move the corner and SAMPLES=8 for
+# mismatch; the run lands in build/sim/BENCH.CORNER
+BENCH ?= twotone
+CORNER ?= tt
+SAMPLES ?= 0
+sim: logic extracted model $(VENV)/ready
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --samples $(SAMPLES) $(if $(AT),--at $(AT)) \
+	  --out build/sim/$(BENCH).$(CORNER)
 
 # GM'' ANALYSIS
 gm3: $(VENV)/ready

@@ -2,7 +2,6 @@ CORE_GDS := build/gds/wralin_core.gds
 CORE_EXTRACTED := build/extracted/wralin_core.spice
 CORE_MERGED := build/extracted/wralin_core_merged.spice
 CORE_SCHEMATIC := cells/wralin_core.spice cells/wralin_mgtr.spice cells/wralin_gaterc.spice
-PYTHON_EXE ?= python3
 
 .PHONY: layout extracted
 layout: $(CORE_GDS)
