@@ -75,7 +75,7 @@ corner at a time, with a 5 % derate (``benches/logic_flow.tcl``).
      - 0
      - ``signoff sim signoff/wralin.toml logic_flow --corner tt``
    * - Worst slack, slow corner
-     - 0.716 ns (hold, setup 21.8 ns)
+     - 0.716 ns for hold, 22.18 ns for setup
      - same
    * - Worst slack, fast corner
      - 0.228 ns (hold)
