@@ -11,7 +11,7 @@ from wralin.macrobench import SOURCE_AMPLITUDE, open_bench  # noqa: E402
 from wralin.ngspice import NgspiceError  # noqa: E402
 
 WORKERS = 4
-ROUNDS = 3
+ROUNDS = 5
 # twice the two-tone bench's residual error at 4 ps
 NEAR_DB = 0.1
 
