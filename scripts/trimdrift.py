@@ -28,7 +28,10 @@ def figures(text):
 
 
 def run(folder, bench, corner, code=None):
-    """One bench at one corner through signoff: its figures, or an error with the log's path."""
+    """One bench at one corner through signoff: its figures and signoff's exit status.
+
+    signoff exits 1 when a row misses, as dc_pick_loss does today, so the status is recorded and
+    the figures that the caller needs decide whether the run served."""
     out = folder / f"{bench}.{corner}"
     log = folder / f"{bench}.{corner}.log"
     environment = dict(os.environ)
@@ -38,15 +41,15 @@ def run(folder, bench, corner, code=None):
         status = subprocess.run(["signoff", "sim", CONFIG, bench, "--corner", corner, "-j", "1", "--samples", "0",
                                  "--out", str(out)], stdout=handle, stderr=subprocess.STDOUT, env=environment).returncode
     printed = out / "spec" / bench / corner / "command.log"
-    if status != 0 or not printed.exists():
-        raise ValueError(f"{bench} at {corner} failed (exit {status}), see {log}")
-    return figures(printed.read_text())
+    if not printed.exists():
+        raise ValueError(f"{bench} at {corner} left no output (exit {status}), see {log}")
+    return figures(printed.read_text()) | {"exit": status}
 
 
 def require(found, names, where):
     missing = [name for name in names if name not in found]
     if missing:
-        raise ValueError(f"{where} printed no {', '.join(missing)}")
+        raise ValueError(f"{where} printed no {', '.join(missing)} (exit {found.get('exit')})")
     return found
 
 
@@ -74,6 +77,9 @@ def main():
         lines.append(f"{process:7}  {trim['retrim_code']:12.0f}  {trim['imd3_retrim_dbc']:12.2f}  "
                      f"{held[(process, cold)]['imd3_dbc']:13.2f}  {held[(process, hot)]['imd3_dbc']:12.2f}")
     lines.append("")
+    for process, (room, cold, hot) in CORNERS.items():
+        lines.append(f"{process}: signoff exit {trims[process]['exit']:.0f} at 27 C (1 where a row misses), "
+                     f"{held[(process, cold)]['exit']:.0f} at -40 C, {held[(process, hot)]['exit']:.0f} at 85 C")
     for process, (room, cold, hot) in CORNERS.items():
         lines.append(f"{process}: least swept a3 at code {trims[process]['dc_pick_code']:.0f} at 27 C; gain "
                      f"{held[(process, cold)]['gain_db']:.2f} dB at -40 C and {held[(process, hot)]['gain_db']:.2f} dB "

@@ -28,8 +28,8 @@ def test_garbled_figure_fails():
 
 
 def test_missing_figure_fails():
-    with pytest.raises(ValueError, match="printed no retrim_code"):
-        trimdrift.require({"imd3_retrim_dbc": -74.0}, ("retrim_code", "imd3_retrim_dbc"), "retrim at tt")
+    with pytest.raises(ValueError, match="printed no retrim_code .exit 1."):
+        trimdrift.require({"imd3_retrim_dbc": -74.0, "exit": 1}, ("retrim_code", "imd3_retrim_dbc"), "retrim at tt")
 
 
 def test_every_process_trims_at_27_c_before_its_ends():
