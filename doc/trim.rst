@@ -138,3 +138,53 @@ In CI, ``retrim`` runs at tt in ``signoff run signoff/wralin.toml``, and ``dc_pi
 loss at 1 dB at most. It fails today and stays in signoff/pending with its figure. The run took
 5 min of wall time at tt with four sessions and nothing else heavy running, and 8 and 18 min at
 ss_cold and ff_hot with the machine shared.
+
+Trim drift
+----------
+
+A part is trimmed once, at test, near room temperature. ``make trimdrift`` (outside CI) runs
+``retrim`` at 27 C at each process corner with that corner's own supply and passives (tt at
+1.80 V, ss at 1.62 V with high passives, ff at 1.98 V with low passives), then holds the code it
+found and runs the two-tone bench (``held_code`` in ``benches/trimdrift.toml``) at -40 and 85 C.
+The corners at 27 C and the temperature ends other than ss_cold and ff_hot are added by
+``benches/trimdrift.toml`` and leave the locked corners alone. The figures below come from
+``make trimdrift`` at commit 8f66773, extracted core, bare board, -20 dBm a tone:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Process
+     - Code found at 27 C
+     - 27 C
+     - -40 C
+     - 85 C
+     - Best code retrimmed at the end
+   * - tt
+     - 13
+     - -74.25 dBc
+     - -61.92 dBc
+     - -74.12 dBc
+     - not run
+   * - ss
+     - 3
+     - -74.81 dBc
+     - -61.69 dBc
+     - -66.55 dBc
+     - 8 at -40 C, -69.99 dBc
+   * - ff
+     - 12
+     - -68.89 dBc
+     - -65.52 dBc
+     - -66.61 dBc
+     - 12 at 85 C, -66.61 dBc
+
+The null moves with temperature, mostly below room temperature. At tt the code found at 27 C
+loses 12.3 dB at -40 C and almost nothing at 85 C. At ss the best code moves from 3 at 27 C to 8
+at -40 C, and holding 3 costs 8.3 dB there against a retrim. One room-temperature trim still keeps
+IMD3 at -61.7 dBc or better over the range at the three process corners, 21.7 dB inside the
+specification's -40 dBc. A trim that holds its margin over temperature needs an ITRIM that follows
+the null, as the architecture's later plan states.
+
+At ss and 27 C the least swept a3 lies at code 0, the bottom of the range, while the two-tone
+optimum is code 3. At ff and 27 C the two-tone minimum is broad (codes 11 and 12 within 0.1 dB,
+-68.85 and -68.89 dBc), as it is at ff_hot.
