@@ -326,6 +326,45 @@ class Bench:
         return result
 
 
+    def single_tone(self, amplitude, code, step=STEP):
+        """One tone at F1 of a source amplitude at a trim code: the load record and the macro's supply current."""
+        self.pins(code)
+        self.session.command(f"alter vtone1 sin = [ 0 {amplitude:.8g} {F1:g} ]")
+        self.session.command(f"alter vtone2 sin = [ 0 0 {F2:g} ]")
+        self.session.command(f"save load vdd#branch {self.names['ground'] or ''}")
+        self.session.command(f"tran {step:g} {SETTLE + RECORD:g} 0 {step:g}")
+        time = self.session.vector("time")
+        load = self.session.vector("load")
+        start, stop = SETTLE, SETTLE + RECORD
+        tone = spectrum.tone_amplitudes(time, load, [F1], start, stop)[0]
+        supply = settling.window_mean(time, -self.session.vector("vdd#branch"), start, stop)
+        result = {
+            "code": code,
+            "gain_db": figures.gain_db(tone, amplitude),
+            "output_dbm": spectrum.power_dbm(tone, 50.0),
+            # The bench's own reference diode draws IBIAS from vdd as well, and is not the macro's.
+            "supply_ma": 1e3 * (supply - IBIAS),
+            "time": time, "load": load,
+        }
+        self.session.command("reset")
+        return result
+
+    def ports(self):
+        """Voltage and inward current phasors at the RFIN and RFOUT pads at F1, each port driven alone in its board."""
+        self.session.command(f"save rfin rfout {self.names['input']} voutput#branch {self.names['ground'] or ''}")
+        self.session.command(f"ac lin 1 {F1} {F1}")
+        rfin = (self.pad("rfin")[0], self.session.vector(self.names["input"])[0])
+
+        # The probe's current enters RFOUT beside the board's, and the source stays as 50 ohm.
+        self.session.command("alter vtone1 acmag = 0")
+        self.session.command("alter ioutput acmag = 1")
+        self.session.command(f"ac lin 1 {F1} {F1}")
+        rfout = (self.pad("rfout")[0], self.session.vector("voutput#branch")[0] + 1)
+        self.session.command("alter vtone1 acmag = 1")
+        self.session.command("alter ioutput acmag = 0")
+        return {"rfin": rfin, "rfout": rfout}
+
+
 def model_two_tone(session, folder, file_name, title, stages, amplitude, vdd):
     """The Verilog-A stage for each (coefficients, macro Y) entry, all in one circuit, under the two tones."""
     if not OSDI.exists():
