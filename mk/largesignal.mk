@@ -1,4 +1,6 @@
 LARGESIGNAL := build/largesignal
+# spelled out, since layout.mk and logic.mk are read after this file
+LARGESIGNAL_BUILT := build/extracted/wralin_core_merged.spice build/seq/wralin_seq_hd.spice
 LARGESIGNAL_RUNS := power.tt im3_power_17.tt im3_power_13.tt power.ss_cold power.ff_hot harmonic_step.tt
 LARGESIGNAL_SOURCES := benches/largesignal.toml benches/power.py benches/im3_power.py benches/harmonic_step.py \
   wralin/largesignal.py wralin/macrobench.py wralin/spectrum.py
@@ -10,7 +12,7 @@ LARGESIGNAL_SOURCES := benches/largesignal.toml benches/power.py benches/im3_pow
 # time-step check at tt, two at a time; every run's exit status goes into status.txt
 largesignal: $(LARGESIGNAL)/record.txt
 
-$(LARGESIGNAL)/status.txt: $(LARGESIGNAL_SOURCES) $(CORE_MERGED) $(SEQ_BUILD)/wralin_seq_hd.spice | $(VENV)/ready
+$(LARGESIGNAL)/status.txt: $(LARGESIGNAL_SOURCES) $(LARGESIGNAL_BUILT) | $(VENV)/ready
 	rm -rf $(LARGESIGNAL) && mkdir -p $(LARGESIGNAL)
 	printf '%s\n' $(LARGESIGNAL_RUNS) | tr . ' ' | \
 	  xargs -P 2 -n 2 sh -c 'signoff sim benches/largesignal.toml $$0 -j 1 --corner $$1 --samples 0 \
