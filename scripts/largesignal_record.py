@@ -175,7 +175,7 @@ def plot_power(rows, point, path):
     current.set_ylabel("Supply current (mA)", color="tab:red")
     handles = axes.get_legend_handles_labels()
     extra = current.get_legend_handles_labels()
-    axes.legend(handles[0] + extra[0], handles[1] + extra[1], loc="upper left")
+    axes.legend(handles[0] + extra[0], handles[1] + extra[1], loc="lower right")
     figure.tight_layout()
     figure.savefig(path, dpi=DPI)
 
