@@ -43,7 +43,8 @@ class ReloadingSession:
         product = 1e-5 * np.cos(2 * np.pi * (2 * macrobench.F1 - macrobench.F2) * TIME)
         values = {"time": TIME, "load": tone + product, "rfin": 0.5 * tone, "input": 0.01 * tone,
                   "rfout": 1.5 + 0 * TIME, "x": 0.6 + 0 * TIME, "vdsat": 0.2 + 0 * TIME,
-                  "vdd#branch": -0.015 + 0 * TIME, "xdut.xcore.gm": 0.9 + 0.4 * tone}
+                  "vdd#branch": -0.015 + 0 * TIME, "xdut.xcore.gm": 0.9 + 0.4 * tone,
+                  "voutput#branch": -0.99 + 0 * TIME}
         return values[name]
 
 
@@ -64,3 +65,26 @@ def test_every_run_after_a_reload_keeps_its_code_and_tolerances():
     assert [(run["code"], run["aux"]) for run in session.transients] == runs
     for run in session.transients:
         assert run["options"] == pytest.approx(TRANSIENT_OPTIONS)
+
+
+def test_single_tone_reads_the_load_and_the_macro_current():
+    session = ReloadingSession(BARE)
+    bench = Bench(session, 1.8, {"x": "x", "cascode": "cascode", "input": "input", "ground": None})
+    result = bench.single_tone(0.05, 13)
+
+    # 0.1 V at F1 is -10 dBm in 50 ohm; 0.05 V behind 50 ohm is -22.04 dBm available
+    assert result["output_dbm"] == pytest.approx(-10, abs=0.01)
+    assert result["gain_db"] == pytest.approx(12.04, abs=0.01)
+    # 15 mA from vdd less the 50 uA reference branch
+    assert result["supply_ma"] == pytest.approx(14.95, abs=1e-6)
+    assert session.transients[-1]["code"] == 13
+
+
+def test_ports_read_the_current_into_each_pad():
+    session = ReloadingSession(BARE)
+    bench = Bench(session, 1.8, {"x": "x", "cascode": "cascode", "input": "input", "ground": None})
+    ports = bench.ports()
+
+    # RFIN 0.1 V over 2 mA; at RFOUT the board returns 0.99 of the 1 A probe, so 10 mA enter the die
+    assert ports["rfin"][0] / ports["rfin"][1] == pytest.approx(50)
+    assert ports["rfout"][0] / ports["rfout"][1] == pytest.approx(150)
