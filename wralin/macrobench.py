@@ -325,7 +325,6 @@ class Bench:
         self.session.command("reset")
         return result
 
-
     def single_tone(self, amplitude, code, step=STEP):
         """One tone at F1 of a source amplitude at a trim code: the load record and the macro's supply current."""
         self.pins(code)
