@@ -125,8 +125,8 @@ The project needs these on the machine:
   is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 - ngspice 45 with libngspice, Icarus Verilog 13, Yosys, Magic, netgen, KLayout, OpenROAD and
   OpenVAF, on the PATH.
-- OpenROAD-flow-scripts in `$FLOW_HOME` (`.ci/run` takes /opt/orfs/flow when it is unset).
-- A Python in `$PYTHON_EXE` with the klayout module, for the layout script (`.ci/run` takes
+- OpenROAD-flow-scripts in `$FLOW_HOME` (the Makefile takes /opt/orfs/flow when it is unset).
+- A Python in `$PYTHON_EXE` with the klayout module, for the layout script (the Makefile takes
   /opt/eda/bin/python3 when it is unset).
 - The sky130A PDK under `$PDK_ROOT`.
 - Python 3.11 with the packages in `requirements.txt` (numpy, scipy, scikit-rf, matplotlib,
@@ -137,7 +137,13 @@ The project needs these on the machine:
 ```
 make twotone    # two-tone test at tt on the extracted core: prints the figures, writes build/twotone_tt.png
 make check      # unit tests, then signoff run on both configurations
+make sim BENCH=sparam CORNER=ss_cold    # one bench at one corner, into build/sim/sparam.ss_cold
 ```
+
+`make sim` takes `AT=vdd=1.62` to move the corner's supply (or `AT=temp=85`) and `SAMPLES=8` for
+the mismatch samples, and builds what the bench needs first. The Makefile puts build/venv at the
+head of the PATH for the benches that signoff starts, so a bare `signoff sim` works only with
+`build/venv/bin` on the PATH.
 
 `make` alone builds the sequencer for d_cosim and through the stock flow, whose routed netlist
 the wake bench runs. `make layout` draws the core, `make extracted` extracts it and merges its
@@ -145,7 +151,8 @@ fingers, and `make model` compiles the Verilog-A stage. Outside CI, `make gm3` r
 analysis of the unit finger, `make crossings` runs sparam, wake and twotone at the four crossings
 of the specification's ranges, `make sweep` runs IMD3 against input power and code on the model at
 three corners with transistor points at tt (doc/sweep.rst), `make datasheet` writes the
-datasheet's curves (doc/datasheet.rst), and `make largesignal` runs the large-signal benches of
+datasheet's curves (doc/datasheet.rst), `make trimdrift` trims at 27 C at each process corner and
+holds the code at -40 and 85 C (doc/trim.rst), and `make largesignal` runs the large-signal benches of
 `benches/largesignal.toml` (single-tone compression, supply current under drive, harmonics and the
 RF ports at three corners, IM3 against power at codes 17 and 13 at tt) into build/largesignal/.
 
@@ -216,6 +223,7 @@ signoff, in two configurations:
 | model | trim search and two-tone runs on the transistors at three codes worse than -45 dBc, then the Verilog-A stage with the macro's networks at the same power and codes |
 | logic_sim | self-checking Icarus testbench of the sequencer around a reference model, with its reset test |
 | logic_flow | the stock OpenROAD flow on sky130hd, then OpenSTA at the slow and fast corners with a 5 % derate |
+| retrim | the trim search's DC pick, then two-tone runs in rounds of four codes, one ngspice session each, until the best code has worse codes on both sides (doc/trim.rst) |
 | twotone_package | the twotone bench with the macro in its package (`benches/package.spice`), at the best code and with the auxiliary gates pulled down |
 | division | the core with the macro's bias, main and auxiliary gate divisions at 900 MHz over the 32 codes |
 
