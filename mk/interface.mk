@@ -1,6 +1,6 @@
 INTERFACE := build/interface
-INTERFACE_RUNS := modes.tt ibias.tt trim_step.tt pin_rules.tt pin_charge.tt modes.ff_hot ibias.ss_cold \
-  ibias.ff_hot pin_rules.ss_cold
+INTERFACE_RUNS := pin_rules.tt pin_charge.tt ibias.tt trim_step.tt modes.tt ibias.ss_cold ibias.ff_hot \
+  modes.ff_hot pin_rules.ss_cold
 INTERFACE_SOURCES := benches/interface.toml benches/modes.sp benches/modes.py benches/ibias.sp benches/ibias.py \
   benches/trim_step.sp benches/trim_step.py benches/pin_rules.sp benches/pin_rules.py benches/pin_charge.sp \
   benches/pin_charge.py wralin/interface.py scripts/interface_record.py

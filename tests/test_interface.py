@@ -194,6 +194,9 @@ def test_dip_outcomes():
     # READY back after 49 edges: the counter kept a count through the dip
     _, early = outputs_after(t, DIP[1], EDGES | {"ready": 49})
     assert interface.dip_outcome(t, edges, early, VDD / 2, *DIP, EDGES) == "partial"
+    # every output cleared long after the dip, by something else, is no restart and was not ignored
+    late = {name: np.where(t < 3.5e-6, VDD, 0.0) for name in EDGES}
+    assert interface.dip_outcome(t, edges, late, VDD / 2, *DIP, EDGES) == "partial"
 
 
 def test_dip_outcome_refuses_outputs_low_before_the_dip():

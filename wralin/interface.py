@@ -124,18 +124,22 @@ def tracking(currents, values, reference):
 def dip_outcome(t, clock_edges, outputs, threshold, dip_start, dip_end, edges):
     """What an EN dip did to outputs that were high: "ignored", "restart" or "partial".
 
-    A restart clears every output and brings each back exactly its count of CLK edges after the
-    dip ends; anything between that and no change at all is partial.
+    Ignored leaves every output high to the end of the data. A restart clears every output
+    before the first CLK edge after the dip and brings each back exactly its count of CLK edges
+    after the dip ends. Anything else is partial.
     """
-    falls = {}
-    for name, trace_values in outputs.items():
-        if not held(t, trace_values, threshold, dip_start - 5e-9, dip_start):
+    for name, values in outputs.items():
+        if not held(t, values, threshold, dip_start - 5e-9, dip_start):
             raise ValueError(f"{name} was not high before the dip")
-        falls[name] = first_crossing(t, trace_values, threshold, dip_start, rising=False)
-    if all(fall is None for fall in falls.values()):
+    if all(held(t, values, threshold, dip_start, t[-1]) for values in outputs.values()):
         return "ignored"
-    if any(fall is None for fall in falls.values()):
-        return "partial"
+    later = np.asarray(clock_edges)[np.asarray(clock_edges) > dip_end]
+    if later.size == 0:
+        raise ValueError("no CLK edge after the dip")
+    for values in outputs.values():
+        fall = first_crossing(t, values, threshold, dip_start, rising=False)
+        if fall is None or fall > later[0]:
+            return "partial"
     for name, count in edges.items():
         rise = first_crossing(t, outputs[name], threshold, dip_end)
         if rise is None or edges_between(clock_edges, dip_end, rise) != count:
