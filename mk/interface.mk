@@ -11,7 +11,8 @@ INTERFACE_SOURCES := benches/interface.toml benches/modes.sp benches/modes.py be
 # one run at a time, tt first; every run's exit status goes into the record, so a failed run is kept
 interface: $(INTERFACE)/record.txt
 
-$(INTERFACE)/record.txt: $(INTERFACE_SOURCES) $(CORE_MERGED) $(SEQ_BUILD)/wralin_seq_hd.spice | $(VENV)/ready
+# literal paths, since layout.mk and logic.mk are read after this file
+$(INTERFACE)/record.txt: $(INTERFACE_SOURCES) build/extracted/wralin_core_merged.spice build/seq/wralin_seq_hd.spice | $(VENV)/ready
 	rm -rf $(INTERFACE) && mkdir -p $(INTERFACE)
 	git describe --always --dirty > $(INTERFACE)/commit.txt
 	for run in $(INTERFACE_RUNS); do \
