@@ -26,8 +26,10 @@ vrst rst_s 0 pwl(0 0 50n 0 50.1n {vdd} 5u {vdd} 5.0001u 0 5.01u 0 5.0101u {vdd})
 rrst rst_s rst_n 1k
 
 * LIN_EN
-* falls at 2.5 us, 21 ns after a CLK edge, and rises at 2.8 us, 9 ns after one
-vlin lin_s 0 pwl(0 {vdd} 2.5u {vdd} 2.5001u 0 2.8u 0 2.8001u {vdd})
+* Falls at 2.5 us, 21 ns after a CLK edge, and rises at 2.8 us, 9 ns after one. It stays high in the
+* dip runs, so that any move of an output there is the dip's.
+.param lin_low={vdd * (dip_ps > 0)}
+vlin lin_s 0 pwl(0 {vdd} 2.5u {vdd} 2.5001u {lin_low} 2.8u {lin_low} 2.8001u {vdd})
 rlin lin_s lin_en 1k
 
 * SEQUENCER
