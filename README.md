@@ -155,6 +155,9 @@ datasheet's curves (doc/datasheet.rst), `make trimdrift` trims at 27 C at each p
 holds the code at -40 and 85 C (doc/trim.rst), and `make largesignal` runs the large-signal benches of
 `benches/largesignal.toml` (single-tone compression, supply current under drive, harmonics and the
 RF ports at three corners, IM3 against power at codes 17 and 13 at tt) into build/largesignal/.
+`make interface` runs the benches of `benches/interface.toml` one at a time (supply current in
+every mode, the IBIAS pin, TRIM changes, and the logic pins' rules and capacitance) and writes their
+figures to `build/interface/record.txt`.
 
 ## Package
 
