@@ -125,17 +125,20 @@ def defined(netlist, name):
     return re.search(rf"^\s*\.subckt\s+{name}\s", netlist, re.I | re.M) is not None
 
 
-def write_deck(folder, file_name, title, bench, boards=("board.spice",)):
+def write_deck(folder, file_name, title, bench, boards=("board.spice",), edit=None):
     netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
     # The core comes from signoff once it is drawn; the levels above it always come from cells/.
     parents = [without_includes(ROOT / "cells" / f"{name}.spice")
                for name in ("wralin_core", "wralin") if not defined(netlist, name)]
+    circuit = [f'.include "{os.environ["SIGNOFF_NETLIST"]}"', *parents]
+    # A study's edited copy of the circuit stands in the deck itself.
+    if edit is not None:
+        circuit = [edit("\n".join([netlist, *parents]))]
     deck = folder / file_name
     deck.write_text("\n".join([
         title,
         f'.include "{os.environ["SIGNOFF_HEADER"]}"',
-        f'.include "{os.environ["SIGNOFF_NETLIST"]}"',
-        *parents,
+        *circuit,
         *(without_includes(ROOT / "benches" / board) for board in boards),
         bench,
         ".end",
@@ -143,13 +146,13 @@ def write_deck(folder, file_name, title, bench, boards=("board.spice",)):
     return deck
 
 
-def open_bench(file_name, title, package=False):
+def open_bench(file_name, title, package=False, edit=None):
     """The bench's deck written into SIGNOFF_DIR and sourced in a new session: folder, session and bench."""
     folder = Path(os.environ["SIGNOFF_DIR"])
     if package:
-        deck = write_deck(folder, file_name, title, PACKAGED + SWEEP, ("board.spice", "package.spice"))
+        deck = write_deck(folder, file_name, title, PACKAGED + SWEEP, ("board.spice", "package.spice"), edit)
     else:
-        deck = write_deck(folder, file_name, title, BARE + SWEEP)
+        deck = write_deck(folder, file_name, title, BARE + SWEEP, edit=edit)
     session = Session(folder / "ngspice.log")
     session.command(f"source {deck}")
     names = probes(Path(os.environ["SIGNOFF_NETLIST"]).read_text()) | SURROUND[package]
