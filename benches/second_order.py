@@ -49,15 +49,11 @@ def main(package, case, start):
             table.write(f"{code},{row['imd3_dbc']:.4f},{row['gain_db']:.4f},{row['gate_mv']:.4f},"
                         f"{row['x_v']:.4f},{row['vds_margin']:.4f}\n")
 
-    print(f"dc_code = {dc_pick}")
-    print(f"best_code = {best}")
-    print(f"bracketed = {int(bracketed)}")
-    print(f"imd3_dbc = {results[best]['imd3_dbc']:.4g}")
-    print(f"gain_db = {results[best]['gain_db']:.4g}")
-    print(f"imd3_dc_pick_dbc = {results[dc_pick]['imd3_dbc']:.4g}")
-    print(f"gain_dc_pick_db = {results[dc_pick]['gain_db']:.4g}")
-    for code in sorted(results):
-        print(f"imd3_code{code}_dbc = {results[code]['imd3_dbc']:.4g}")
+    figures = [f"dc_code = {dc_pick}", f"best_code = {best}", f"bracketed = {int(bracketed)}",
+               f"imd3_dbc = {results[best]['imd3_dbc']:.4f}", f"gain_db = {results[best]['gain_db']:.4f}",
+               f"imd3_dc_pick_dbc = {results[dc_pick]['imd3_dbc']:.4f}",
+               f"gain_dc_pick_db = {results[dc_pick]['gain_db']:.4f}"]
+    print("\n".join(figures))
 
 
 if __name__ == "__main__":

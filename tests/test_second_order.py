@@ -68,18 +68,18 @@ def test_node_x_is_split_at_the_drains_of_the_main_and_auxiliary_devices():
     edited, _ = idealise(CASE, "x_2f")
     assert instance(edited, "X0")[1] == instance(edited, "X16")[1] == "xstage_xd"
     assert instance(edited, "X2")[3] == "xstage_x"
-    assert instance(edited, "enx_s")[1:5] == ["xstage_xd", "xstage_x", "nx_h", "0"]
-    assert instance(edited, "enx_in")[1:5] == ["nx_0", "0", "xstage_x", "vss"]
+    assert instance(edited, "enx1_s")[1:5] == ["xstage_xd", "xstage_x", "nx1_h", "0"]
+    assert instance(edited, "enx1_in")[1:5] == ["nx1_0", "0", "xstage_x", "vss"]
 
 
 def test_the_return_is_split_at_the_cores_vss_port_against_ground():
     edited, _ = idealise(CASE, "return_2f")
     assert instance(edited, "xcore")[7] == "core_port"
-    assert instance(edited, "eret_s")[1:3] == ["core_port", "core_vss"]
-    assert instance(edited, "eret_in")[3:5] == ["core_vss", "0"]
+    assert instance(edited, "eret1_s")[1:3] == ["core_port", "core_vss"]
+    assert instance(edited, "eret1_in")[3:5] == ["core_vss", "0"]
     # the series source lies inside the macro, not inside the core
     core = edited[:edited.index(".ends wralin_core")]
-    assert "eret_s" not in core
+    assert "eret1_s" not in core
 
 
 def test_the_gates_and_the_cascode_gate_are_split_from_their_nets():
@@ -192,3 +192,14 @@ def test_an_unread_figure_fails(bad):
 def test_a_start_outside_the_codes_fails():
     with pytest.raises(ValueError):
         bracketed_optimum(curve(13), 32)
+
+
+def test_both_bands_of_the_return_share_one_split_and_the_devices_are_found_once():
+    edited, _ = idealise(CASE, "return_2f+return_10m+x_2f+gates_10m")
+    assert instance(edited, "xcore")[7] == "core_port"
+    assert instance(edited, "eret1_s")[1:3] == ["ret_s1", "core_vss"]
+    assert instance(edited, "eret2_s")[1:3] == ["core_port", "ret_s1"]
+    assert instance(edited, "X0")[1:3] == ["xstage_xd", "gm_device"]
+    assert instance(edited, "X16")[1:3] == ["xstage_xd", "ga_device"]
+    with pytest.raises(ValueError):
+        idealise(CASE, "x_2f+x_2f")

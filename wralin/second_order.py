@@ -131,11 +131,17 @@ def filter_lines(prefix, design, sense, reference, removed):
     return lines
 
 
-def series_split(prefix, design, device_node, net, reference):
-    """The filter and the series source that give device_node V(net) - H (V(net) - V(reference))."""
-    return [f"* {prefix}: {design['kind']} filter from {net} against {reference}",
-            *filter_lines(prefix, design, net, reference, f"{prefix}_h"),
-            f"e{prefix}_s {device_node} {net} {prefix}_h 0 -1"]
+def series_split(prefix, designs, device_node, net, reference):
+    """Filters and series sources that give device_node V(net) - sum of H (V(net) - V(reference)), one per design."""
+    lines, node = [], net
+    for index, design in enumerate(designs, 1):
+        name = f"{prefix}{index}"
+        beside = device_node if index == len(designs) else f"{prefix}_s{index}"
+        lines += [f"* {name}: {design['kind']} filter from {net} against {reference}",
+                  *filter_lines(name, design, net, reference, f"{name}_h"),
+                  f"e{name}_s {beside} {node} {name}_h 0 -1"]
+        node = beside
+    return lines
 
 
 # CASES
@@ -162,29 +168,35 @@ def idealise(text, case):
     """The deck's circuit text with every suspect named in case ("x_2f", "x_2f+return_2f") made ideal."""
     if case == "baseline":
         return text, []
+    suspects = case.split("+")
+    unknown = [suspect for suspect in suspects if suspect not in SUSPECTS]
+    if unknown or len(set(suspects)) != len(suspects):
+        raise ValueError(f"case {case} names an unknown or repeated suspect")
+    main, aux = (device(text, "wralin_core", "xstage_x", gate) for gate in ("gm", "ga"))
+    cascode = device(text, "wralin_core", "rfout")
+    bands = {"2f": HARMONIC_FILTER, "10m": DIFFERENCE_FILTER}
+
+    # Suspects on one terminal share its split, one series source for each band.
     notes = []
-    for suspect in case.split("+"):
-        if suspect in ("return_2f", "return_10m"):
-            design = HARMONIC_FILTER if suspect == "return_2f" else DIFFERENCE_FILTER
-            text = split_terminal(text, "wralin", "xcore", 7, "core_vss", "core_port")
-            text = insert_lines(text, "wralin", series_split("ret", design, "core_port", "core_vss", "0"))
-        elif suspect == "x_2f":
-            for gate in ("gm", "ga"):
-                text = split_terminal(text, "wralin_core", device(text, "wralin_core", "xstage_x", gate), 1, "xstage_x", "xstage_xd")
-            text = insert_lines(text, "wralin_core", series_split("nx", HARMONIC_FILTER, "xstage_xd", "xstage_x", "vss"))
-        elif suspect == "cascode_gate_2f":
-            text = split_terminal(text, "wralin_core", device(text, "wralin_core", "rfout"), 2, "gc", "gc_device")
-            text = insert_lines(text, "wralin_core", series_split("cg", HARMONIC_FILTER, "gc_device", "gc", "vss"))
-        elif suspect == "gates_10m":
-            for gate in ("gm", "ga"):
-                name = device(text, "wralin_core", "xstage_x", gate)
-                text = split_terminal(text, "wralin_core", name, 2, gate, f"{gate}_device")
-                text = insert_lines(text, "wralin_core", series_split(f"g{gate[-1]}", DIFFERENCE_FILTER, f"{gate}_device", gate, "vss"))
-        elif suspect == "coupling":
-            text, removed = remove_capacitors(text, "wralin_core", "rfout", "xstage_x")
-            notes += [f"removed {name} ({value * 1e15:.1f} fF)" for name, value in removed]
-        else:
-            raise ValueError(f"unknown suspect {suspect}")
+    returns = [bands[suspect.split("_")[-1]] for suspect in suspects if suspect.startswith("return_")]
+    if returns:
+        text = split_terminal(text, "wralin", "xcore", 7, "core_vss", "core_port")
+        text = insert_lines(text, "wralin", series_split("ret", returns, "core_port", "core_vss", "0"))
+    if "x_2f" in suspects:
+        for name in (main, aux):
+            text = split_terminal(text, "wralin_core", name, 1, "xstage_x", "xstage_xd")
+        text = insert_lines(text, "wralin_core", series_split("nx", [HARMONIC_FILTER], "xstage_xd", "xstage_x", "vss"))
+    if "cascode_gate_2f" in suspects:
+        text = split_terminal(text, "wralin_core", cascode, 2, "gc", "gc_device")
+        text = insert_lines(text, "wralin_core", series_split("cg", [HARMONIC_FILTER], "gc_device", "gc", "vss"))
+    if "gates_10m" in suspects:
+        for name, gate in ((main, "gm"), (aux, "ga")):
+            text = split_terminal(text, "wralin_core", name, 2, gate, f"{gate}_device")
+            text = insert_lines(text, "wralin_core",
+                                series_split(f"g{gate[-1]}", [DIFFERENCE_FILTER], f"{gate}_device", gate, "vss"))
+    if "coupling" in suspects:
+        text, removed = remove_capacitors(text, "wralin_core", "rfout", "xstage_x")
+        notes += [f"removed {name} ({value * 1e15:.1f} fF)" for name, value in removed]
     return text, notes
 
 
@@ -227,7 +239,7 @@ STOP_DB, FUNDAMENTAL_DB = -20, 0.05
 def check_deck(title, options):
     lines = [title, f".options {options}"]
     for name, (design, _) in DESIGNS.items():
-        lines += [f"v{name} {name}_net 0 dc 0 ac 1", *series_split(f"f{name}", design, f"{name}_device", f"{name}_net", "0"),
+        lines += [f"v{name} {name}_net 0 dc 0 ac 1", *series_split(f"f{name}", [design], f"{name}_device", f"{name}_net", "0"),
                   f"r{name} {name}_device 0 1k"]
     return "\n".join(lines + [".end"]) + "\n"
 
