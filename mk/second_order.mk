@@ -1,6 +1,6 @@
 SECOND_ORDER := build/second_order
 SECOND_ORDER_SUSPECTS := return_2f return_10m x_2f cascode_gate_2f gates_10m coupling
-SECOND_ORDER_COMBINED :=
+SECOND_ORDER_COMBINED := return_2f+x_2f+cascode_gate_2f return_2f+return_10m+x_2f+cascode_gate_2f+gates_10m+coupling
 SECOND_ORDER_SOURCES := benches/second_order.toml benches/second_order.py benches/second_order_filters.py \
   wralin/second_order.py wralin/macrobench.py scripts/second_order_record.py
 

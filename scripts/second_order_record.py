@@ -35,10 +35,14 @@ def run(folder, case, board):
         if name not in found:
             raise ValueError(f"{where}: no {name}")
     with (where / "codes.csv").open() as handle:
-        codes = {int(row["code"]): float(row["imd3_dbc"]) for row in csv.DictReader(handle)}
-    if int(found["best_code"]) not in codes or int(found["dc_code"]) not in codes:
+        rows = {int(row["code"]): row for row in csv.DictReader(handle)}
+    best, pick = int(found["best_code"]), int(found["dc_code"])
+    if best not in rows or pick not in rows:
         raise ValueError(f"{where}: codes.csv lacks the optimum or the DC pick")
-    return found | {"codes": codes}
+    # the table's own digits, finer than the printed figures
+    return found | {"codes": {code: float(row["imd3_dbc"]) for code, row in rows.items()},
+                    "imd3_dbc": float(rows[best]["imd3_dbc"]), "gain_db": float(rows[best]["gain_db"]),
+                    "imd3_dc_pick_dbc": float(rows[pick]["imd3_dbc"])}
 
 
 def best(folder, board):

@@ -144,8 +144,9 @@ the wake bench runs. `make layout` draws the core, `make extracted` extracts it 
 fingers, and `make model` compiles the Verilog-A stage. Outside CI, `make gm3` repeats the gm''
 analysis of the unit finger, `make crossings` runs sparam, wake and twotone at the four crossings
 of the specification's ranges, `make sweep` runs IMD3 against input power and code on the model at
-three corners with transistor points at tt (doc/sweep.rst), and `make datasheet` writes the
-datasheet's curves (doc/datasheet.rst).
+three corners with transistor points at tt (doc/sweep.rst), `make datasheet` writes the
+datasheet's curves (doc/datasheet.rst), and `make second_order` makes the stage's second-order
+terms ideal one at a time and finds the two-tone optimum again at tt (doc/second_order.rst).
 
 ## Package
 
