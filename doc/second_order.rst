@@ -19,10 +19,11 @@ How a term is made ideal
 
 A net is split between the devices that should see it ideal and everything else. A voltage source
 in series with the split feeds the device terminal V(net) - H (V(net) - V(ref)), where H is a band
-filter built in an isolated network of ideal elements (VCVS buffers between RLC sections, each
-driving 1 kohm). The series source carries the devices' own current back to the net, so the
-circuit stays connected as drawn and only the split terminals see the band removed. H is zero at DC, so the operating point and the DC trim
-search do not change. In every run the DC pick came out as in the baseline.
+filter built in an isolated network of ideal elements (second-order sections of a 1 kohm
+resistor into an ideal L and C, each fed by a VCVS buffer). The series source carries the
+devices' own current back to the net, so the circuit stays connected as drawn and only the split
+terminals see the band removed. H is zero at DC, so the operating point and the DC trim search do
+not change. In every run the DC pick came out as in the baseline.
 
 .. list-table::
    :header-rows: 1
@@ -87,11 +88,12 @@ below).
 
 The phase of the 2f filter at 900 MHz is the price of a stop band 2.2 % wide: the fundamental at
 the split terminal is changed by a vector of 0.066 of itself. Narrower notches lose the band's
-edges, and a single notch of the same Q leaves them near -3 dB. A band pass followed by
-subtraction, as suggested first, is the same filter written as H, so it gives no better trade.
-The 10 MHz filter passes 2 to 50 MHz, so the envelope's neighbourhood (20 MHz and the bias
-networks' settling above 2 MHz) is taken with it, and its slow poles ring for the first hundred
-nanoseconds of each run, inside the 40 ns settling and the windowed record.
+edges, and a single notch of the same Q leaves them near -5 dB. A band pass whose output is
+subtracted is the same filter written as H, so it gives no better trade. The 10 MHz filter
+passes 2 to 50 MHz, so it also takes part of the envelope's neighbourhood (20 MHz, and the bias
+networks' settling above 2 MHz). Its 2 MHz poles settle in about 100 ns, longer than the bench's
+40 ns of settling, so the start of each record carries their transient, which the window weights
+lightly. We did not measure that effect separately.
 
 Results
 -------
