@@ -157,7 +157,8 @@ holds the code at -40 and 85 C (doc/trim.rst), and `make largesignal` runs the l
 RF ports at three corners, IM3 against power at codes 17 and 13 at tt) into build/largesignal/.
 `make interface` runs the benches of `benches/interface.toml` one at a time (supply current in
 every mode, the IBIAS pin, TRIM changes, and the logic pins' rules and capacitance) and writes their
-figures to `build/interface/record.txt`.
+figures to `build/interface/record.txt`. `make second_order` makes the stage's second-order terms
+ideal one at a time and finds the two-tone optimum again at tt (doc/second_order.rst).
 
 ## Package
 
