@@ -861,8 +861,11 @@ Curves
 ------
 
 IMD3 against trim code at -20 dBm a tone, from the model at each corner with transistor points at
-tt. The model's IMD3 at the a3 null is far below what the transistors give, because terms above
-a3 set the floor there (doc/sweep.rst).
+tt. The model's IMD3 at the a3 null is far below what the transistors give, because second-order
+products at 2f and at the tone difference return through the stage's impedances and mix with the
+tones again. That is a third-order term with memory, which the DC sweep behind the model does not
+see, and it moves the two-tone optimum four codes below the least swept a3 at tt (Trim above, and
+the note on the stage's second-order terms).
 
 .. image:: datasheet_imd3_code.png
 

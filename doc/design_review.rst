@@ -137,6 +137,11 @@ DR rows and on the extracted core for the others.
      - Blocks a new user
      - The Makefile builds build/venv from requirements.txt for every target that runs Python and puts it first on the PATH. .ci/run calls ``make twotone`` and ``make check``.
      - .ci/run on a clean clone with an empty HOME
+   * - SR-1
+     - The least swept a3 is not the stage's best code. At tt the DC pick is code 17 while two-tone runs on the same netlists are best at code 13, the model misses by 9 to 19 dB near the null, and silicon cannot sweep a3.
+     - Costs 5 to 7 dB of IMD3 at the specification's own trim, and no trim a user can run
+     - Measurement half: the ``retrim`` bench runs two-tone transients around the DC pick until the best code is bracketed. At tt it finds code 13 at -74.25 dBc against -67.34 dBc at code 17, a loss of 6.92 dB, and 4.80 and 2.53 dB at ss_cold and ff_hot (doc/trim.rst). The row ``dc_pick_loss`` (at most 1 dB at tt) runs in CI and stands in signoff/pending. The datasheet gives the trim as a board runs it. The study of the second-order terms (doc/second_order.rst) finds no single term that dominates: each of the two 10 MHz terms moves the optimum by two codes, the three 2f terms by one each, the rfout-to-x coupling by none, and all six together bring it to code 16, within one code of the DC pick. doc/sweep.rst and the datasheet now explain the floor that way. Design half: open. No cheap change removes one dominant term, and the stage still loses 6.92 dB at its DC pick.
+     - retrim in CI at tt with ``dc_pick_loss``; ``make second_order`` outside CI; ``tests/test_retrim.py`` and ``tests/test_second_order.py``
    * - SR-2
      - With 0.2 nH from VSS to board ground K fell to 0.94 to 0.98. In the stated package the least K from 0.1 to 10 GHz was 0.846 at 9.88 GHz in code 0 at tt (0.830 at ss_cold, 0.850 at ff_hot), and below 1 even with the down-bonds near zero (``sparam_package`` on the signed-off core).
      - A packaged part may oscillate
@@ -157,6 +162,31 @@ DR rows and on the extracted core for the others.
      - The drawn row passed on a tuning patch, at a bias the macro never uses
      - Plate removed. Both DC blocks enlarged by about 1.8 times (16.9 and 18.9 pF) and sized MIM to MIM from the extracted gate loads, and the gate resistors cut to 4 kohm so that Iq still settles in time (doc/failures/division_without_plate.rst). The row now runs the macro's own bias over all 32 codes and prints the worst, 0.212, 0.282 and 0.273 % at tt, ss_cold and ff_hot (``signoff run signoff/wralin_core.toml`` in CI, extracted).
      - division row at every corner
+   * - SR-6
+     - The datasheet gave no compression point, IM3 slope, harmonics, Iq under drive, IBIAS compliance or tracking, TRIM timing, pin rules, supply current by mode, pin capacitance, trim procedure or package.
+     - A user cannot design the part in
+     - Each added from a committed run, with its corner. ``make largesignal``: output 1 dB compression at +11.63, +10.77 and +11.95 dBm at tt, ss_cold and ff_hot, IMD3 slope 1.91 dB a dB at code 17 and 2.04 at code 13 from -26 to -12 dBm at tt, harmonics with the filter they call for, and supply current up 63 % at 0 dBm at tt. ``make interface``: the IBIAS pin at 1.01 to 1.10 V, Iq and dVGS against IBIAS, TRIM changes settled in 0.87 to 1.22 us with READY high, the pin rules, supply current in six modes and the logic pins' capacitance. The trim procedure and its drift come from retrim and ``make trimdrift``. All extracted, outside CI.
+     - doc/datasheet.rst; ``tests/test_largesignal*.py`` and ``tests/test_interface*.py`` for the measurements
+   * - SR-7
+     - From the README, ``signoff sim`` stopped on a missing scipy unless build/venv led the PATH, and ``make twotone`` needed FLOW_HOME and PYTHON_EXE, which only .ci/run set.
+     - Blocks a new user
+     - The Makefile sets FLOW_HOME and PYTHON_EXE to this machine's flow and EDA Python unless the caller names others, and ``make sim BENCH=... CORNER=...`` runs one bench at one corner with build/venv first on the PATH. On a clean clone at commit 4f13e2c, with only PATH, an empty HOME and PDK_ROOT set, ``make twotone`` passed in 9 min 57 s including the build, and ``make sim BENCH=sparam CORNER=ss_cold`` in 8 s after it.
+     - ``make twotone`` and ``make sim`` from a clean clone with an empty environment
+   * - SR-8
+     - The docs explained the floor near the null by terms above a3, the datasheet was said to swap the tt settling figures of codes 0 and 31, doc/sequencer.rst quoted 21.8 ns of setup slack, and the datasheet claimed K above 1 to 10 GHz.
+     - Cosmetic to misleading
+     - The floor's explanation now follows the second-order study (doc/second_order.rst) in doc/sweep.rst and the datasheet. The settling figures (1.196 us at code 0, 1.174 us at code 31) match the wake run's order at commit 162065c. The slow corner's setup slack reads 22.18 ns, from the logic_flow run at 162065c. The datasheet states K from the runs, 1.44 to 1.64 at 10 GHz on the bare board with the damped bypass loop.
+     - Reading against the named runs
+   * - SR-9
+     - The steep a3 null is picked at points inside the ranges that no corner covers, and there the improvement falls near its 10 dB limit.
+     - Loses IMD3 margin away from the corners
+     - Open. The DC pick lands on the steep null at ff_hot in CI (code 7), and at ss and 27 C the least swept a3 lies at code 0 (``make trimdrift``). The two-tone runs around it show no minimum there (retrim at ff_hot falls from code 5 to a broad minimum at 11 to 13). The design that keeps one null in the code range has not been made.
+     - signoff/pending (trim_range); twotone at the corners and crossings
+   * - SR-10
+     - No figure told a user what one trim at room temperature gives over -40 to 85 C.
+     - A part trimmed once at test may lose much of its margin
+     - ``make trimdrift`` trims at 27 C at each process corner and holds the code at -40 and 85 C. At tt code 13 gives -74.25, -61.92 and -74.12 dBc at 27, -40 and 85 C, at ss code 3 gives -74.81, -61.69 and -66.55 dBc, at ff code 12 gives -68.89, -65.52 and -66.61 dBc (commit 8f66773, extracted). The datasheet gives the table.
+     - ``make trimdrift`` outside CI; ``tests/test_trimdrift.py``
    * - SR-11
      - The ground bond is a source term of the second-order interaction, and the package was to be judged by K alone.
      - Packaged IMD3 and improvement unmeasured
@@ -177,6 +207,11 @@ DR rows and on the extracted core for the others.
      - The package figure misleads
      - ``benches/package.spice``: a QFN-16 pin order with RFIN and RFOUT on opposite sides, 1 nH signal bonds with 150 fF pads and k = 0.3 between neighbours on a side, four ground down-bonds of 0.2 nH with k = 0.5 between neighbours to the paddle, 50 pH to board ground, and board coils with a self-resonance at 5 GHz. The input coil is 7 nH, since the bond adds the rest.
      - ``sparam_package``
+   * - SR-15
+     - Two planned block rows cannot be read at the block's ports: the replica's current is internal, and the trim's resistance at VBA includes the ladder above the tap.
+     - Unmeasurable rows
+     - Open until wralin_bias, wralin_trim and wralin_gatesw are drawn. The rows then read ITRIM at its port (bias), the ladder's steps (V(VBM) - V(VBA))/I(ITRIM) against code (trim) and each on path (gate switches), and the replica's ratio is judged on the macro by Iq over IBIAS.
+     - the blocks' own configurations, once drawn
    * - PR-1
      - With board coils of Q = 40 and 0.2 nH from the paddle to board ground, the least packaged K was 0.938 at 3.47 GHz and mu 0.909 (tt, code 0). The margin had come from the Q = 10 coils' loss.
      - A packaged part on an ordinary board may oscillate

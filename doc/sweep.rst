@@ -88,9 +88,14 @@ Where the model holds:
 
 - At code 31, where the auxiliary device does little and a3 is large, the model is within 1 dB of
   the transistors from -26 to -14 dBm. This is the regime of the model_agreement row.
-- Near the a3 null (code 16 at tt, next to the best code 17) and at code 0, where the auxiliary
-  device over-cancels, the model reads 6 to 9 dB better than the transistors from -26 to -14 dBm.
-  There the cubic's a3 is small and the terms that it leaves out (a5 and above, the gate capacitances, the drain) set
-  the floor. The model's IMD3 at the null is not a prediction of the stage.
+- Near the a3 null (code 16 at tt, next to the DC pick at code 17) and at code 0, where the
+  auxiliary device over-cancels, the model reads 6 to 9 dB better than the transistors from -26
+  to -14 dBm. The gap is flat with drive and both rise 2 dB a dB, so it is a third-order term that
+  the DC sweep behind the model cannot see, and not a5. Second-order products at 2f and at the
+  10 MHz tone difference flow through the source return, node x, the cascode gate and the gates,
+  and mix with the tones again. Made ideal one at a time on the extracted core at tt, each of these
+  moves the two-tone optimum by up to two codes towards the DC pick, and all of them together bring
+  it to code 16 on the bare board (Second-order terms of the stage, Results). The model's IMD3 at
+  the null is therefore not a prediction of the stage.
 - At -8 dBm the cascode leaves saturation on the envelope peaks at codes 0 and 16 and keeps 0.03 V
   at code 31, the stage is 0.2 to 0.8 dB compressed, and the model is off by 3.5 to 13.2 dB.
