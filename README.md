@@ -78,6 +78,7 @@ tt only, and the schematic core was not run again.
 | Sequencer routed by the stock flow, slack slow and fast (ns) | no violation, no negative slack | 0, 0.716, 0.228 | | | logic_flow |
 | Stretch: IMD3 at tt (dBc) | -50 or better | -67.34 | | | twotone |
 | Stretch: IMD3 at fixed code 12 (dBc) | -40 or better | -73.50 | -59.80 | -66.61 | twotone |
+| Own row: IMD3 lost at the DC pick against the two-tone optimum (dB) | at most 1, at tt | 6.92 (code 17 against 13) | 4.80 (10 against 8) | 2.53 (7 against 12) | retrim |
 
 Every two-tone figure now comes from a 300 ns record after 40 ns of settling, read through a
 Blackman window, at a 4 ps step and reltol 1e-5 held in the deck's own text. The plain 100 ns
@@ -103,8 +104,14 @@ Other figures from the same runs:
 | Upper a3 null over 8 mismatch samples (code) | 15.6 to 20.2 | not run | not run |
 | Best code over 8 mismatch samples | 1 to 20 | not run | not run |
 
-The two-tone optimum at tt lies at code 13 (-74.49 dBc), four codes below the least swept a3 at
-code 17 (-67.36 dBc), in a scan of codes 9 to 17 outside CI (doc/twotone.rst).
+The two-tone optimum at tt lies at code 13 (-74.25 dBc), four codes below the least swept a3 at
+code 17 (-67.34 dBc). The retrim bench finds it in CI and the row `dc_pick_loss` holds the loss at
+1 dB at most, which is not met and stands in `signoff/pending`. Its ss_cold and ff_hot figures come
+from `signoff sim signoff/wralin.toml retrim` outside CI. No single second-order term sets the gap:
+made ideal one at a time, the 10 MHz terms move the optimum by two codes and the 2f terms by one
+each, and all of them together bring it within one code of the DC pick (doc/second_order.rst). The
+trim as a board runs it, and what one trim at 27 C gives from -40 to 85 C (-61.7 dBc or better at
+the three process corners), are in doc/trim.rst and the datasheet.
 
 A second, steep a3 null lies below the auxiliary device's gm'' peak. In this CI run it changes
 sign at code 1.51 at tt, 6.98 at ff_hot and 0.56 to 3.26 in the eight tt samples. The search
