@@ -8,6 +8,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from wralin import largesignal  # noqa: E402
+from wralin.records import statuses  # noqa: E402
 
 TARGET = "make largesignal"
 SLOPE_SPAN = (-26, -12)        # dBm a tone
@@ -16,20 +17,6 @@ LIMIT_DBM = -30                # stated harmonic level at the load that the filt
 BANDS = {"1.8 GHz": ("2f1", "f1+f2", "2f2"), "2.7 GHz": ("3f1",)}
 DPI = 90
 FIGURE_SIZE = (560 / DPI, 340 / DPI)
-
-
-# RUNS
-def statuses(folder):
-    runs = {}
-    for line in (folder / "status.txt").read_text().splitlines():
-        name, _, status = line.partition(": exit ")
-        if not status.strip().isdigit() or len(name.split()) != 2:
-            raise ValueError(f"status.txt: unreadable line {line!r}")
-        bench, corner = name.split()
-        runs[(bench, corner)] = int(status)
-    if not runs:
-        raise ValueError("status.txt: no runs")
-    return runs
 
 
 def data(folder, bench, corner):

@@ -1,31 +1,16 @@
 import csv
-import re
 import sys
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from wralin.records import figures as printed, statuses  # noqa: E402
+
 BENCHES = {"bare": "second_order", "package": "second_order_package"}
-FIGURE = re.compile(r"^(\w+) = (-?[0-9.]+(?:e[-+]?\d+)?)$", re.I)
-
-
-def statuses(folder):
-    runs = {}
-    for line in (folder / "status.txt").read_text().splitlines():
-        name, _, status = line.partition(": exit ")
-        if not status.strip().isdigit() or len(name.split()) != 2:
-            raise ValueError(f"status.txt: unreadable line {line!r}")
-        runs[tuple(name.split())] = int(status)
-    return runs
 
 
 def figures(path):
-    found = {}
-    for line in path.read_text().splitlines():
-        match = FIGURE.match(line.strip())
-        if match:
-            found[match.group(1)] = float(match.group(2))
-    if not found:
-        raise ValueError(f"{path}: no figures")
-    return found
+    return dict(printed(path.read_text(), path))
 
 
 def run(folder, case, board):

@@ -2,6 +2,10 @@ import csv
 import sys
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from wralin.records import statuses  # noqa: E402
+
 AGREEMENT_DB = 3
 REFERENCE_DBM = -20
 
@@ -15,17 +19,6 @@ def read_table(path):
         return [{key: float(value) for key, value in row.items()} for row in rows]
     except (TypeError, ValueError) as error:
         raise ValueError(f"{path}: {error}") from None
-
-
-def statuses(folder):
-    runs = {}
-    for line in (folder / "status.txt").read_text().splitlines():
-        name, _, status = line.partition(": exit ")
-        if not status.strip().isdigit():
-            raise ValueError(f"status.txt: unreadable line {line!r}")
-        bench, corner = name.split()
-        runs[(bench, corner)] = int(status)
-    return runs
 
 
 def data(folder, bench, corner, table):

@@ -1,9 +1,12 @@
 import os
-import re
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from wralin.records import figures  # noqa: E402
 
 CONFIG = "benches/trimdrift.toml"
 # each process corner's own supply and passives at 27, -40 and 85 C
@@ -11,22 +14,6 @@ CORNERS = {"tt": ("tt", "tt_cold", "tt_hot"),
            "ss": ("ss_room", "ss_cold", "ss_hot"),
            "ff": ("ff_room", "ff_cold", "ff_hot")}
 HELD_RUNS = 3
-FIGURE = re.compile(r"^(\w+) = (\S+)$")
-
-
-def figures(text):
-    """The figures a bench printed, one 'name = number' a line, which must all read as numbers."""
-    found = {}
-    for line in text.splitlines():
-        match = FIGURE.match(line.strip())
-        if match:
-            try:
-                found[match.group(1)] = float(match.group(2))
-            except ValueError:
-                raise ValueError(f"unreadable figure line {line!r}") from None
-    return found
-
-
 def run(folder, bench, corner, code=None):
     """One bench at one corner through signoff: its figures and signoff's exit status.
 
@@ -43,7 +30,7 @@ def run(folder, bench, corner, code=None):
     printed = out / "spec" / bench / corner / "command.log"
     if not printed.exists():
         raise ValueError(f"{bench} at {corner} left no output (exit {status}), see {log}")
-    return figures(printed.read_text()) | {"exit": status}
+    return dict(figures(printed.read_text(), printed)) | {"exit": status}
 
 
 def require(found, names, where):

@@ -17,16 +17,6 @@ trimdrift = load("scripts/trimdrift.py", "trimdrift")
 held_code = load("benches/held_code.py", "held_code")
 
 
-def test_figures_read_every_printed_line():
-    text = "code 13: -74.25 dBc\nretrim_code = 13\nimd3_retrim_dbc = -74.25\ndc_pick_loss_db = 6.918\n"
-    assert trimdrift.figures(text) == {"retrim_code": 13, "imd3_retrim_dbc": -74.25, "dc_pick_loss_db": 6.918}
-
-
-def test_garbled_figure_fails():
-    with pytest.raises(ValueError, match="unreadable"):
-        trimdrift.figures("imd3_dbc = -7x.1\n")
-
-
 def test_missing_figure_fails():
     with pytest.raises(ValueError, match="printed no retrim_code .exit 1."):
         trimdrift.require({"imd3_retrim_dbc": -74.0, "exit": 1}, ("retrim_code", "imd3_retrim_dbc"), "retrim at tt")
