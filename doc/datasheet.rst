@@ -101,10 +101,10 @@ Electrical characteristics
 --------------------------
 
 Every figure below comes from ``signoff run signoff/wralin.toml`` in ``.ci/run`` on a clean clone
-at commit ea87a28, unless its run is named. "Extracted" means the drawn core from its
-merged extraction, with the gate switches, bias and trim as schematics with estimated wire loads and
-the sequencer as the stock flow routes it. The limit is the specification's. The mismatch samples
-ran at tt alone.
+at commit ea87a28, unless its run is named. The CI run at commit 576c5e3 gave every figure of the
+table again. "Extracted" means the drawn core from its merged extraction, with the gate switches,
+bias and trim as schematics with estimated wire loads and the sequencer as the stock flow routes
+it. The limit is the specification's. The mismatch samples ran at tt alone.
 
 .. list-table::
    :header-rows: 1

@@ -183,7 +183,7 @@ loses 12.3 dB at -40 C and almost nothing at 85 C. At ss the best code moves fro
 at -40 C, and holding 3 costs 8.3 dB there against a retrim. One room-temperature trim still keeps
 IMD3 at -61.7 dBc or better over the range at the three process corners, 21.7 dB inside the
 specification's -40 dBc. A trim that holds its margin over temperature needs an ITRIM that follows
-the null, as the architecture's later plan states.
+the null (Wralin architecture, Later).
 
 At ss and 27 C the least swept a3 lies at code 0, the bottom of the range, while the two-tone
 optimum is code 3. At ff and 27 C the two-tone minimum is broad (codes 11 and 12 within 0.1 dB,

@@ -244,12 +244,13 @@ planted faults must be caught: `tests/faults/no_output_damping.patch` (sparam),
 `tests/faults/seq_dip_keeps_count.patch` (logic_sim) and `tests/faults/main_block_row_missing.patch`
 (LVS of the core).
 
-`.ci/run` (build, then `make twotone` beside `make check`) took 27 min 0 s of wall time on a clean
+`.ci/run` (build, then `make twotone` beside `make check`) took 29 min 48 s of wall time on a clean
 clone with an empty HOME and only PDK_ROOT set, on an 8-core machine with nothing else running, at
-commit 0f4f450. signoff's rows of `signoff/wralin.toml` took 16 min 27 s of that and its three
-faults 8 min 56 s. It gave SIGNOFF PASS on both configurations, and every row's figure equal to
-those of the run at commit ea87a28, which the tables above and the notes in doc/ quote. That earlier
-run took 35 min 11 s while study runs shared the cores.
+commit 576c5e3. signoff's rows of `signoff/wralin.toml` took 18 min 20 s of that, the retrim bench
+at tt among them, and its three faults 9 min 22 s. `signoff/wralin_core.toml` gave SIGNOFF PASS,
+and `signoff/wralin.toml` SIGNOFF OPEN, with `dc_pick_loss` (6.918 dB) as the one open row, which
+`signoff/pending` lists. Every other row's figure equals those of the runs at commits ea87a28 and
+0f4f450, which the tables above and the notes in doc/ quote.
 
 What is not met yet is listed in `signoff/pending`, which CI prints. The datasheet is
 doc/datasheet.rst. The model and its bench are described in doc/model.rst and its sweep in
