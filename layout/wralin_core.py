@@ -1,22 +1,10 @@
 import sys
 
-import klayout.db as db
-
-# LAYERS
-DIFF, TAP, NSDM, PSDM = (65, 20), (65, 44), (93, 44), (94, 20)
-POLY, LICON, NPC, POLYRES, RPM = (66, 20), (66, 44), (95, 20), (66, 13), (86, 20)
-LI, MCON = (67, 20), (67, 44)
-MET1, VIA1, MET2, VIA2 = (68, 20), (68, 44), (69, 20), (69, 44)
-MET3, VIA3, MET4, VIA4, MET5 = (70, 20), (70, 44), (71, 20), (71, 44), (72, 20)
-CAPM = (89, 44)
-LABEL = {MET1: (68, 5), MET2: (69, 5), MET3: (70, 5), MET4: (71, 5), MET5: (72, 5)}
-PIN = {MET1: (68, 16), MET2: (69, 16), MET3: (70, 16), MET4: (71, 16), MET5: (72, 16)}
+from primitives import (BUSES, CUT_OHM, END_SD, FINGER_W, GATE_L, LI, LICON, MCON, MET1,
+                        MET2, MET3, MET4, MET5, PITCH, PSDM, STRIP_MCONS, TAP,
+                        VIA1, VIA2, VIA3, Canvas, cut, sheet)
 
 # STAGE GEOMETRY
-PITCH = 0.48            # gate pitch of the kit's nfet generator
-GATE_L = 0.15
-FINGER_W = 1.2
-END_SD = 0.31           # outer source region
 ROW_PITCH = 3.36
 STRAP_PITCH = 2.4
 STRAP_W = 1.0
@@ -32,142 +20,9 @@ BYPASS_W, BYPASS_L = 16.7, 29.0   # two cells each side of the cascode rows, 3.9
 DAMP_SIDE = 27.2
 CAP_GAP = 1.0
 
-# KIT RESISTANCES
-# contact and sheet values from the extract section of sky130A.tech, ohm a cut and ohm/sq
-CUT_OHM = {LICON: 185.0, MCON: 9.3, VIA1: 4.5, VIA2: 3.41, VIA3: 3.41}
-SHEET_OHM = {MET1: 0.125, MET2: 0.125, MET3: 0.047, MET4: 0.047}
-
-layout = db.Layout()
-layout.dbu = 0.001
-top = layout.create_cell("wralin_core")
-layers = {}
-
-
-def layer(spec):
-    if spec not in layers:
-        layers[spec] = layout.layer(*spec)
-    return layers[spec]
-
-
-def box(spec, x0, y0, x1, y1):
-    top.shapes(layer(spec)).insert(db.DBox(min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1)))
-
-
-def cuts(spec, x0, y0, x1, y1, size, space, margin=0.0, margin_y=None):
-    """Fills a box with a centred array of square cuts."""
-    margin_y = margin if margin_y is None else margin_y
-    x0, y0, x1, y1 = x0 + margin, y0 + margin_y, x1 - margin, y1 - margin_y
-    nx = int((x1 - x0 + space) / (size + space) + 1e-9)
-    ny = int((y1 - y0 + space) / (size + space) + 1e-9)
-    if nx < 1 or ny < 1:
-        raise ValueError(f"no room for a cut of {spec} in {x0:.3f},{y0:.3f} {x1:.3f},{y1:.3f}")
-    step = size + space
-    sx = round((x0 + x1 - (nx * step - space)) / 2 / 0.005) * 0.005
-    sy = round((y0 + y1 - (ny * step - space)) / 2 / 0.005) * 0.005
-    for i in range(nx):
-        for j in range(ny):
-            box(spec, sx + i * step, sy + j * step, sx + i * step + size, sy + j * step + size)
-    return nx * ny
-
-
-# metal below, cut, metal above, cut size, cut space, enclosure
-VIA_STACK = [(MET1, VIA1, MET2, 0.15, 0.17, 0.085), (MET2, VIA2, MET3, 0.2, 0.2, 0.085),
-             (MET3, VIA3, MET4, 0.2, 0.2, 0.09), (MET4, VIA4, MET5, 0.8, 0.8, 0.31)]
-
-
-def vias(lower, upper, x0, y0, x1, y1):
-    """Stacked vias over one box, from metal `lower` up to metal `upper`; returns the cut counts."""
-    counts = {}
-    for below, cut, above, size, space, margin in VIA_STACK[lower - 1:upper - 1]:
-        box(below, x0, y0, x1, y1)
-        box(above, x0, y0, x1, y1)
-        counts[cut] = cuts(cut, x0, y0, x1, y1, size, space, margin)
-    return counts
-
-
-def port(spec, x0, y0, x1, y1, name):
-    box(PIN[spec], x0, y0, x1, y1)
-    top.shapes(layer(LABEL[spec])).insert(db.DText(name, db.DTrans((x0 + x1) / 2, (y0 + y1) / 2)))
-    return ((x0 + x1) / 2, (y0 + y1) / 2)
-
-
-# TRANSISTOR ROWS
-STRIP_LICONS = (0.175, 0.515, 0.855)   # three fill a 1.2 um finger
-STRIP_MCONS = (0.155, 0.515, 0.875)
-
-# met2 bus span, via1 rows and met1 strip span of each bus, for rows whose `double` bus takes
-# two via1 a strip; that bus grows past the diffusion and the other one moves aside
-BUSES = {
-    None: {"low": ((0.05, 0.50), (0.20,), (0.095, 1.105)),
-           "high": ((0.70, 1.15), (0.85,), (0.095, 1.105))},
-    "low": {"low": ((-0.55, 0.62), (0.095, 0.415), (0.01, 1.105)),
-            "high": ((0.76, 1.25), (0.85,), (0.095, 1.105))},
-    "high": {"low": ((-0.30, 0.44), (0.20,), (0.095, 1.105)),
-             "high": ((0.58, 1.75), (0.635, 0.955), (0.095, 1.19))},
-}
-
-
-def row(x0, y0, gates, sd_nets, pads, dummies, double=None):
-    """Diffusion row; sd_nets picks the low or high bus of each source or drain region."""
-    n = len(gates)
-    x1 = x0 + 2 * END_SD + n * GATE_L + (n - 1) * (PITCH - GATE_L)
-    box(DIFF, x0, y0, x1, y0 + FINGER_W)
-    box(NSDM, x0 - 0.125, y0 - 0.125, x1 + 0.125, y0 + FINGER_W + 0.125)
-
-    # gates and pair bars
-    for i in range(n):
-        gx = x0 + END_SD + i * PITCH
-        box(POLY, gx, y0 - 0.13, gx + GATE_L, y0 + FINGER_W + 0.13)
-    for first, side in pads:
-        gx = x0 + END_SD + first * PITCH
-        bar = (y0 + 1.31, y0 + 1.64) if side == "top" else (y0 - 0.44, y0 - 0.11)
-        cut = (y0 + 1.39, y0 + 1.56) if side == "top" else (y0 - 0.36, y0 - 0.19)
-        cx = gx + (PITCH + GATE_L) / 2
-        box(POLY, gx, bar[0], gx + PITCH + GATE_L, bar[1])
-        box(POLY, gx, min(bar[0], y0), gx + GATE_L, max(bar[1], y0 + FINGER_W))
-        box(POLY, gx + PITCH, min(bar[0], y0), gx + PITCH + GATE_L, max(bar[1], y0 + FINGER_W))
-        box(LICON, cx - 0.085, cut[0], cx + 0.085, cut[1])
-        box(LI, cx - 0.165, cut[0] - 0.02, cx + 0.165, cut[1] + 0.02)
-        box(MCON, cx - 0.085, cut[0], cx + 0.085, cut[1])
-    box(NPC, x0, y0 + 1.29, x1, y0 + 1.66)
-    box(NPC, x0, y0 - 0.46, x1, y0 - 0.09)
-
-    # source and drain strips
-    buses = BUSES[double]
-    for j, net in enumerate(sd_nets):
-        cx = x0 + END_SD - 0.165 + j * PITCH
-        for yy in STRIP_LICONS:
-            box(LICON, cx - 0.085, y0 + yy, cx + 0.085, y0 + yy + 0.17)
-        box(LI, cx - 0.085, y0 + 0.095, cx + 0.085, y0 + 1.105)
-        for yy in STRIP_MCONS:
-            box(MCON, cx - 0.085, y0 + yy, cx + 0.085, y0 + yy + 0.17)
-        _, via_rows, strip = buses[net]
-        box(MET1, cx - 0.13, y0 + strip[0], cx + 0.13, y0 + strip[1])
-        for vy in via_rows:
-            box(VIA1, cx - 0.075, y0 + vy, cx + 0.075, y0 + vy + 0.15)
-    for span, _, _ in buses.values():
-        box(MET2, x0 - 0.05, y0 + span[0], x1 + 0.05, y0 + span[1])
-
-    # dummy gates tied to the outer source through li
-    for i in dummies:
-        gx = x0 + END_SD + i * PITCH
-        cx = gx + GATE_L / 2
-        box(POLY, cx - 0.165, y0 + 1.31, cx + 0.165, y0 + 1.64)
-        box(POLY, gx, y0 + FINGER_W, gx + GATE_L, y0 + 1.31)
-        box(LICON, cx - 0.085, y0 + 1.39, cx + 0.085, y0 + 1.56)
-        sx = x0 + END_SD - 0.165 + (0 if i == 0 else n) * PITCH
-        box(LI, min(sx, cx) - 0.165, y0 + 1.37, max(sx, cx) + 0.165, y0 + 1.58)
-        box(LI, sx - 0.085, y0 + 1.0, sx + 0.085, y0 + 1.58)
-    return x1
-
-
-def tap_strip(x0, x1, yc):
-    box(TAP, x0, yc - 0.145, x1, yc + 0.145)
-    box(PSDM, x0 - 0.125, yc - 0.27, x1 + 0.125, yc + 0.27)
-    cuts(LICON, x0 + 0.5, yc - 0.085, x1 - 0.5, yc + 0.085, 0.17, 0.17)
-    box(LI, x0, yc - 0.085, x1, yc + 0.085)
-    cuts(MCON, x0 + 0.5, yc - 0.085, x1 - 0.5, yc + 0.085, 0.17, 0.19)
-    box(MET1, x0, yc - 0.15, x1, yc + 0.15)
+draw = Canvas("wralin_core")
+box, cuts, vias, port = draw.box, draw.cuts, draw.vias, draw.port
+row, tap_strip, res_high_po = draw.row, draw.tap_strip, draw.res_high_po
 
 
 def half_pattern(main, aux):
@@ -286,31 +141,6 @@ box(MET3, 0.0, RFOUT_BAR[0], ROW_LEN, RFOUT_BAR[1])
 
 
 # PRECISION RESISTORS
-def res_high_po(cx, y0, w, length):
-    """Vertical res_high_po leg; returns the met1 boxes of its bottom and top heads."""
-    head = 2.08
-    y1 = y0 + 2 * head + length
-    box(POLY, cx - w / 2, y0, cx + w / 2, y1)
-    box(POLYRES, cx - w / 2, y0 + head, cx + w / 2, y1 - head)
-    box(NPC, cx - w / 2 - 0.095, y0 - 0.095, cx + w / 2 + 0.095, y1 + 0.095)
-    box(PSDM, cx - w / 2 - 0.11, y0 - 0.11, cx + w / 2 + 0.11, y1 + 0.11)
-    rpm = 0.29 if w < 1 else 0.2
-    box(RPM, cx - w / 2 - rpm, y0 - 0.2, cx + w / 2 + rpm, y1 + 0.2)
-    slots = 1 if w < 1 else 8
-    heads = []
-    for ya, yb in ((y0, y0 + head), (y1 - head, y1)):
-        for s in range(slots):
-            sx = cx + (s - (slots - 1) / 2) * 0.71
-            box(LICON, sx - 0.095, max(ya, y0 + 0.08), sx + 0.095, min(yb, y1 - 0.08))
-        box(LI, cx - w / 2, ya - (0 if ya == y0 else 0.08), cx + w / 2, yb + (0.08 if ya == y0 else 0))
-        m1 = (cx - w / 2 + 0.05, ya + (0.06 if ya == y0 else -0.025),
-              cx + w / 2 - 0.05, yb + (0.025 if ya == y0 else -0.06))
-        box(MET1, *m1)
-        cuts(MCON, m1[0], m1[1], m1[2], m1[3], 0.17, 0.19, 0.03 if w < 1 else 0.06, 0.06)
-        heads.append(m1)
-    return heads
-
-
 # Magic reads the body of a res_high_po as 0.16 um shorter than its marker, so a 0.5 um leg
 # fails the 0.35 um minimum; the short legs are drawn 0.51 um long, which adds 0.6% to each
 LEG_PITCH = 7.0
@@ -361,22 +191,8 @@ rbc = res_high_po(-6.0, -18.0, RB_W, RB_L)
 
 
 # MIM CAPACITORS
-def mim(x0, y0, width, height):
-    """One MIM unit: capm with its top contact array; plates are drawn by the caller."""
-    box(CAPM, x0, y0, x0 + width, y0 + height)
-    cuts(VIA3, x0, y0, x0 + width, y0 + height, 0.2, 0.8, 0.5)
-    return (x0, y0, x0 + width, y0 + height)
-
-
 def mim_bank(x0, y0, side, columns, rows, height=None):
-    height = side if height is None else height
-    units = [mim(x0 + c * (side + CAP_GAP), y0 + r * (height + CAP_GAP), side, height)
-             for c in range(columns) for r in range(rows)]
-    x1 = x0 + columns * side + (columns - 1) * CAP_GAP
-    y1 = y0 + rows * height + (rows - 1) * CAP_GAP
-    box(MET3, x0 - 0.14, y0 - 0.14, x1 + 0.14, y1 + 0.14)
-    box(MET4, x0, y0, x1, y1)
-    return units, (x0, y0, x1, y1)
+    return draw.mim_bank(x0, y0, side, columns, rows, CAP_GAP, height)
 
 
 # CASCODE BYPASS
@@ -474,14 +290,6 @@ def manhattan(a, b):
     return abs(a[0] - b[0]) + abs(a[1] - b[1])
 
 
-def sheet(spec, length, width):
-    return SHEET_OHM[spec] * length / width
-
-
-def cut(spec, count):
-    return CUT_OHM[spec] / count
-
-
 sources = [(XC, y0 + sum(BUSES[vss_bus[r]][vss_bus[r]][0]) / 2) for r, y0 in enumerate(main_rows)]
 source_centre = (XC, sum(y for _, y in sources) / len(sources))
 
@@ -525,7 +333,7 @@ source_return = manhattan(source_centre, pins["vss"])
 crossing_via2 = vss_via2 // (len(straps[::2]) * MAIN_ROWS)
 replica_source_ohm = source_strip / 2 + cut(VIA2, crossing_via2) + cut(VIA3, crossing_via2)
 
-bbox = top.dbbox()
+bbox = draw.cell.dbbox()
 print(f"bypass_loop_um = {bypass_loop:.1f}  (each side {side_loop:.1f}, two sides in parallel)")
 print(f"bypass_loop_ohm = {bypass_ohm:.2f}  (each side {side_ohm:.2f})")
 print(f"source_strip_ohm = {source_strip:.1f}")
@@ -535,28 +343,6 @@ print(f"source_return_um = {source_return:.1f}")
 print(f"core_area_um2 = {bbox.width() * bbox.height():.0f}  ({bbox.width():.2f} x {bbox.height():.2f} um)")
 
 gds = sys.argv[1] if len(sys.argv) > 1 else "build/gds/wralin_core.gds"
-layout.write(gds)
-
-# PICTURE
-# cut layers are left out: their dense arrays turn the picture grey and bloat the file
+draw.write(gds)
 if len(sys.argv) > 2:
-    import os
-
-    import klayout.lay as lay
-
-    view = lay.LayoutView()
-    view.load_layout(gds, True)
-    view.load_layer_props(os.path.join(os.environ["PDK_ROOT"], "sky130A/libs.tech/klayout/tech/sky130A.lyp"))
-    cut_layers = {LICON, MCON, VIA1, VIA2, VIA3, VIA4, NPC, NSDM, PSDM}
-    shown = {DIFF, TAP, POLY, LI, MET1, MET2, MET3, MET4, MET5, CAPM, RPM}
-    node = view.begin_layers()
-    while not node.at_end():
-        props = node.current()
-        spec = (props.source_layer, props.source_datatype)
-        props.visible = spec in shown and spec not in cut_layers
-        view.set_layer_properties(node, props)
-        node.next()
-    view.set_config("background-color", "#ffffff")
-    view.max_hier()
-    view.zoom_fit()
-    view.save_image(sys.argv[2], 1000, round(1000 * bbox.height() / bbox.width()) + 80)
+    draw.picture(gds, sys.argv[2])
