@@ -19,8 +19,9 @@ COLUMN_PITCH = 9.0
 N_TOP = FINGER_W + 0.8         # top edge of the nfet row, gates above
 P_BOTTOM = N_TOP + 3.0         # bottom edge of the pfet row, gates below
 SERIES_N_X = 1.9
-N_WIDTH = 0.62 + 4 * N_L + 3 * 0.33
-N_GATE_END = SERIES_N_X + 0.31 + 3 * (N_L + 0.33) + N_L
+N_FINGERS = SERIES_N["m"]
+N_WIDTH = 0.62 + N_FINGERS * N_L + (N_FINGERS - 1) * 0.33
+N_GATE_END = SERIES_N_X + 0.31 + (N_FINGERS - 1) * (N_L + 0.33) + N_L
 PULLDOWN_X = SERIES_N_X + 3.2
 SERIES_P_X = 1.77
 EN_RISER = (1.0, 1.5)
@@ -46,15 +47,11 @@ def via1(cx, y0, y1):
 
 def column(x, kind, vb, nb, en):
     """One path: enable inverter, series switch and pull-down, all in the same places."""
-    devices = {}
-
     # NFET ROW
     inv_n = mos(x, N_TOP - 0.5, "nfet_01v8", 0.5, 0.15, 1)
     pulldown = mos(x + PULLDOWN_X, N_TOP - 1.0, "nfet_01v8", 1.0, 0.15, 1)
-    devices["inverter_n"], devices["pulldown"] = inv_n, pulldown
     if SERIES_N[kind]:
         series_n = mos(x + SERIES_N_X, N_TOP - FINGER_W, N_KIND, FINGER_W, N_L, SERIES_N[kind])
-        devices["series_n"] = series_n
         bus(series_n["strips"][0::2], *N_BUSES["vb"])
         bus(series_n["strips"][1::2], *N_BUSES["nb"])
     bus([pulldown["strips"][0]], *N_BUSES["nb"])
@@ -68,7 +65,6 @@ def column(x, kind, vb, nb, en):
     # PFET ROW
     inv_p = mos(x, P_BOTTOM, "pfet_01v8", 1.0, 0.15, 1, gate="bottom")
     series_p = mos(x + SERIES_P_X, P_BOTTOM, P_KIND, FINGER_W, P_L, SERIES_P[kind], gate="bottom")
-    devices["inverter_p"], devices["series_p"] = inv_p, series_p
     strips = series_p["strips"]
     reach = (x + VB_STRAP[0], x + NB_STRAP[1])
     for net, picked in (("vb", strips[0::2]), ("nb", strips[1::2])):
@@ -78,8 +74,8 @@ def column(x, kind, vb, nb, en):
     box(MET1, inv_p["strips"][0] - 0.13, P_BOTTOM + 1.0, inv_p["strips"][0] + 0.13, NTAP[0] + 0.1)
 
     # ENABLE AND ITS COMPLEMENT
-    # en joins the inverter's gates and the series nfet's gate bar on metal 1; the series nfet is
-    # left out of the cascode path, but its bar's run is drawn there too so the columns load alike
+    # The cascode path has no series nfet, but en still runs to where its gate bar would be, so
+    # that the three enables carry alike wiring.
     en_bar = inv_n["gate"]
     box(MET1, en_bar[0], en_bar[1], x + N_GATE_END, en_bar[3])
     box(MET1, en_bar[0], en_bar[1], en_bar[2], inv_p["gate"][3])
@@ -109,10 +105,10 @@ def column(x, kind, vb, nb, en):
     vias(2, 3, x + NB_STRAP[0], P_BUSES["nb"][0], x + NB_STRAP[1], P_BUSES["nb"][1])
     box(MET3, x + NB_STRAP[0], N_BUSES["nb"][0], x + NB_STRAP[1], TOP)
     port(MET3, x + NB_STRAP[0], TOP - 0.5, x + NB_STRAP[1], TOP, nb)
-    return devices
 
 
-columns = {kind: column(COLUMN_PITCH * k, kind, vb, nb, en) for k, (kind, vb, nb, en) in enumerate(PATHS)}
+for k, (kind, vb, nb, en) in enumerate(PATHS):
+    column(COLUMN_PITCH * k, kind, vb, nb, en)
 
 # RAILS AND WELL
 draw.tap_strip(-0.3, WIDTH + 0.3, 0.0)
@@ -123,8 +119,8 @@ port(MET1, -0.3, NTAP[0], 0.7, NTAP[1], "vdd")
 
 
 # CONTACT RESISTANCE OF EACH PATH
-# licon and mcon of the strips of one side in parallel, nfet and pfet strips together, then
-# via1, via2 and the metal 3 strap; both sides of the switch count
+# Each side of a switch is taken as all its nfet and pfet strips in parallel behind the one via2
+# of a single bus, which errs high.
 def strip_cuts(height):
     return int((height - 0.12 + 0.17) / 0.34 + 1e-9), int((height - 0.12 + 0.19) / 0.36 + 1e-9)
 
