@@ -34,7 +34,7 @@ xpda nba aux_enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.31 as=0.31 pd=2
 * VBC is 1.2 to 1.4 V, so a pfet alone passes it with its gate at VSS. VBC comes from its own
 * stack in the bias block, so the charge that the bypass draws here never reaches VBM.
 * At VBC = 1.2 V the well sits up to 0.6 V above the source, and 4 um gave 1.87 kohm at tt;
-* 24 um gives 0.33 kohm at every corner.
+* 24 um gives 0.29 to 0.32 kohm at the three corners.
 xscp vbc cas_enb nbc vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=0.35 nf=4
 + ad=5.70 as=3.96 pd=37.90 ps=25.32
 xpdc nbc cas_enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.31 as=0.31 pd=2.62 ps=2.62
