@@ -3,7 +3,8 @@ Wralin gate switches: on resistance of the three bias paths, and their leakage i
 .include ../cells/wralin_gatesw.spice
 
 * The same test current is drawn from every n-side port through current-controlled sources, so
-* one DC sweep gives every path's slope.
+* one DC sweep gives every path's slope. The tolerances are tight because 1 uA leaves drops of
+* well under 1 mV.
 .options reltol=1e-7 vntol=1e-12 abstol=1e-16
 
 vdd vdd 0 {vdd}

@@ -87,7 +87,7 @@ merged netlist that touches the net.
 
 The whole block carries 95.9 fF of wiring, most of it between each switch's own vb and nb
 buses (11.3 fF on the main and auxiliary paths). The schematic had carried 10 fF from each nb
-node to vss as an estimate, and the extraction gives 0.36 fF there.
+node to vss as an estimate, and the extraction gives 0.35 to 0.72 fF there.
 
 The extraction carries capacitance only. From the drawn cut counts at the kit's contact and via
 resistances, the script gives 11.5 ohm of contacts for the main and auxiliary paths and 20.1 ohm
@@ -176,35 +176,57 @@ and SIGNOFF PASS.
      - 79.3
 
 The auxiliary path is worse at 0.85 V at every corner, and the cascode path at 1.2 V, where the
-n-well stands furthest above its source.
+n-well stands furthest above its source. In power-down the block draws 50.6 pA at ff_hot, a
+small part of the macro's 1 uA budget there. Both sides of every series switch are at VSS, so
+what remains is the off nfets of the inverters and junction leakage.
 
 In the macro
 ------------
 
 With this block taken from its merged extraction in the macro's configuration, and the bias and
-trim blocks still schematics, the macro's wake-up and S-parameter benches gave these figures at
-tt (``signoff sim signoff/wralin.toml wake`` and ``sparam`` with ``--samples 0``). The other
-column is the CI run of the macro with the earlier switch schematic.
+trim blocks still schematics, the macro's wake-up bench ran at the three corners and its
+S-parameter bench at tt (``signoff sim signoff/wralin.toml wake`` and ``sparam`` with
+``--samples 0``). The CI columns are the CI run of the macro with the earlier switch schematic.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
-     - Switches extracted
-     - CI run
+     - tt, switches extracted
+     - tt, CI run
+     - ss_cold, switches extracted
+     - ss_cold, CI run
+     - ff_hot, switches extracted
+     - ff_hot, CI run
    * - Iq at codes 0 and 31 (mA)
      - 15.38, 12.83
      - 15.38, 12.83
+     - 13.99, 12.49
+     - not recorded
+     - 16.73, 13.33
+     - not recorded
    * - Iq within 2 % after EN, codes 0 and 31 (us)
      - 1.186, 1.162
      - 1.196, 1.174
+     - 1.438, 1.330
+     - 1.459, 1.346
+     - 1.044, 1.056
+     - 1.058, 1.071
    * - Power-down current, codes 0 and 31 (uA)
      - 1.467, 1.468
-     - 1.467
+     - 1.47, 1.47
+     - 1.237, 1.229
+     - 1.24, 1.23
+     - 2.473, 2.733
+     - 2.47, 2.73
    * - Least Rollett K, 0.1 to 5 GHz
      - 1.878
      - 1.878
+     - not run
+     - 2.048
+     - not run
+     - 1.657
 
-Iq settles 10 to 12 ns sooner. The lower on resistance of the new sizes is the likely cause,
-but the resizing and the extraction were not run apart. The macro's other benches were not run
-with the extracted block, and no corner other than tt was run.
+Iq settles 10 to 21 ns sooner at every corner. The lower on resistance of the new sizes is the
+likely cause, but the resizing and the extraction were not run apart. The macro's other benches
+were not run with the extracted block.
