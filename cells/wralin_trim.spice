@@ -129,129 +129,129 @@ xsel4bn2 sel4b bias_enb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as
 * The nfets are drawn as 4 fingers of 5 um and the pfets as 8 fingers of 7.5 um, so that each
 * switch fits the 7 um pitch of the ladder's legs. The drain strips sit between gates and the
 * source strips take both ends.
-xs0_0n tap0 sel0b level1_0 vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=4 ad=3.3 as=4.75 pd=1.32 ps=11.9
-xs0_0p tap0 sel0 level1_0 vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=0.35 nf=8 ad=9.9 as=12.075 pd=2.64 ps=18.22
-xs0_1n tap1 sel0 level1_0 vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=4 ad=3.3 as=4.75 pd=1.32 ps=11.9
-xs0_1p tap1 sel0b level1_0 vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=0.35 nf=8 ad=9.9 as=12.075 pd=2.64 ps=18.22
-xs0_2n tap2 sel0b level1_1 vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=4 ad=3.3 as=4.75 pd=1.32 ps=11.9
-xs0_2p tap2 sel0 level1_1 vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=0.35 nf=8 ad=9.9 as=12.075 pd=2.64 ps=18.22
-xs0_3n tap3 sel0 level1_1 vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=4 ad=3.3 as=4.75 pd=1.32 ps=11.9
-xs0_3p tap3 sel0b level1_1 vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=0.35 nf=8 ad=9.9 as=12.075 pd=2.64 ps=18.22
-xs0_4n tap4 sel0b level1_2 vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=4 ad=3.3 as=4.75 pd=1.32 ps=11.9
-xs0_4p tap4 sel0 level1_2 vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=0.35 nf=8 ad=9.9 as=12.075 pd=2.64 ps=18.22
-xs0_5n tap5 sel0 level1_2 vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=4 ad=3.3 as=4.75 pd=1.32 ps=11.9
-xs0_5p tap5 sel0b level1_2 vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=0.35 nf=8 ad=9.9 as=12.075 pd=2.64 ps=18.22
-xs0_6n tap6 sel0b level1_3 vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=4 ad=3.3 as=4.75 pd=1.32 ps=11.9
-xs0_6p tap6 sel0 level1_3 vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=0.35 nf=8 ad=9.9 as=12.075 pd=2.64 ps=18.22
-xs0_7n tap7 sel0 level1_3 vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=4 ad=3.3 as=4.75 pd=1.32 ps=11.9
-xs0_7p tap7 sel0b level1_3 vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=0.35 nf=8 ad=9.9 as=12.075 pd=2.64 ps=18.22
-xs0_8n tap8 sel0b level1_4 vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=4 ad=3.3 as=4.75 pd=1.32 ps=11.9
-xs0_8p tap8 sel0 level1_4 vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=0.35 nf=8 ad=9.9 as=12.075 pd=2.64 ps=18.22
-xs0_9n tap9 sel0 level1_4 vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=4 ad=3.3 as=4.75 pd=1.32 ps=11.9
-xs0_9p tap9 sel0b level1_4 vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=0.35 nf=8 ad=9.9 as=12.075 pd=2.64 ps=18.22
-xs0_10n tap10 sel0b level1_5 vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=4 ad=3.3 as=4.75 pd=1.32 ps=11.9
-xs0_10p tap10 sel0 level1_5 vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=0.35 nf=8 ad=9.9 as=12.075 pd=2.64 ps=18.22
-xs0_11n tap11 sel0 level1_5 vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=4 ad=3.3 as=4.75 pd=1.32 ps=11.9
-xs0_11p tap11 sel0b level1_5 vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=0.35 nf=8 ad=9.9 as=12.075 pd=2.64 ps=18.22
-xs0_12n tap12 sel0b level1_6 vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=4 ad=3.3 as=4.75 pd=1.32 ps=11.9
-xs0_12p tap12 sel0 level1_6 vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=0.35 nf=8 ad=9.9 as=12.075 pd=2.64 ps=18.22
-xs0_13n tap13 sel0 level1_6 vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=4 ad=3.3 as=4.75 pd=1.32 ps=11.9
-xs0_13p tap13 sel0b level1_6 vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=0.35 nf=8 ad=9.9 as=12.075 pd=2.64 ps=18.22
-xs0_14n tap14 sel0b level1_7 vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=4 ad=3.3 as=4.75 pd=1.32 ps=11.9
-xs0_14p tap14 sel0 level1_7 vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=0.35 nf=8 ad=9.9 as=12.075 pd=2.64 ps=18.22
-xs0_15n tap15 sel0 level1_7 vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=4 ad=3.3 as=4.75 pd=1.32 ps=11.9
-xs0_15p tap15 sel0b level1_7 vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=0.35 nf=8 ad=9.9 as=12.075 pd=2.64 ps=18.22
-xs0_16n tap16 sel0b level1_8 vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=4 ad=3.3 as=4.75 pd=1.32 ps=11.9
-xs0_16p tap16 sel0 level1_8 vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=0.35 nf=8 ad=9.9 as=12.075 pd=2.64 ps=18.22
-xs0_17n tap17 sel0 level1_8 vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=4 ad=3.3 as=4.75 pd=1.32 ps=11.9
-xs0_17p tap17 sel0b level1_8 vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=0.35 nf=8 ad=9.9 as=12.075 pd=2.64 ps=18.22
-xs0_18n tap18 sel0b level1_9 vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=4 ad=3.3 as=4.75 pd=1.32 ps=11.9
-xs0_18p tap18 sel0 level1_9 vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=0.35 nf=8 ad=9.9 as=12.075 pd=2.64 ps=18.22
-xs0_19n tap19 sel0 level1_9 vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=4 ad=3.3 as=4.75 pd=1.32 ps=11.9
-xs0_19p tap19 sel0b level1_9 vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=0.35 nf=8 ad=9.9 as=12.075 pd=2.64 ps=18.22
-xs0_20n tap20 sel0b level1_10 vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=4 ad=3.3 as=4.75 pd=1.32 ps=11.9
-xs0_20p tap20 sel0 level1_10 vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=0.35 nf=8 ad=9.9 as=12.075 pd=2.64 ps=18.22
-xs0_21n tap21 sel0 level1_10 vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=4 ad=3.3 as=4.75 pd=1.32 ps=11.9
-xs0_21p tap21 sel0b level1_10 vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=0.35 nf=8 ad=9.9 as=12.075 pd=2.64 ps=18.22
-xs0_22n tap22 sel0b level1_11 vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=4 ad=3.3 as=4.75 pd=1.32 ps=11.9
-xs0_22p tap22 sel0 level1_11 vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=0.35 nf=8 ad=9.9 as=12.075 pd=2.64 ps=18.22
-xs0_23n tap23 sel0 level1_11 vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=4 ad=3.3 as=4.75 pd=1.32 ps=11.9
-xs0_23p tap23 sel0b level1_11 vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=0.35 nf=8 ad=9.9 as=12.075 pd=2.64 ps=18.22
-xs0_24n tap24 sel0b level1_12 vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=4 ad=3.3 as=4.75 pd=1.32 ps=11.9
-xs0_24p tap24 sel0 level1_12 vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=0.35 nf=8 ad=9.9 as=12.075 pd=2.64 ps=18.22
-xs0_25n tap25 sel0 level1_12 vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=4 ad=3.3 as=4.75 pd=1.32 ps=11.9
-xs0_25p tap25 sel0b level1_12 vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=0.35 nf=8 ad=9.9 as=12.075 pd=2.64 ps=18.22
-xs0_26n tap26 sel0b level1_13 vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=4 ad=3.3 as=4.75 pd=1.32 ps=11.9
-xs0_26p tap26 sel0 level1_13 vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=0.35 nf=8 ad=9.9 as=12.075 pd=2.64 ps=18.22
-xs0_27n tap27 sel0 level1_13 vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=4 ad=3.3 as=4.75 pd=1.32 ps=11.9
-xs0_27p tap27 sel0b level1_13 vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=0.35 nf=8 ad=9.9 as=12.075 pd=2.64 ps=18.22
-xs0_28n tap28 sel0b level1_14 vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=4 ad=3.3 as=4.75 pd=1.32 ps=11.9
-xs0_28p tap28 sel0 level1_14 vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=0.35 nf=8 ad=9.9 as=12.075 pd=2.64 ps=18.22
-xs0_29n tap29 sel0 level1_14 vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=4 ad=3.3 as=4.75 pd=1.32 ps=11.9
-xs0_29p tap29 sel0b level1_14 vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=0.35 nf=8 ad=9.9 as=12.075 pd=2.64 ps=18.22
-xs0_30n tap30 sel0b level1_15 vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=4 ad=3.3 as=4.75 pd=1.32 ps=11.9
-xs0_30p tap30 sel0 level1_15 vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=0.35 nf=8 ad=9.9 as=12.075 pd=2.64 ps=18.22
-xs0_31n itrim sel0 level1_15 vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=4 ad=3.3 as=4.75 pd=1.32 ps=11.9
-xs0_31p itrim sel0b level1_15 vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=0.35 nf=8 ad=9.9 as=12.075 pd=2.64 ps=18.22
-xs1_0n level1_0 sel1b level2_0 vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=4 ad=3.3 as=4.75 pd=1.32 ps=11.9
-xs1_0p level1_0 sel1 level2_0 vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=0.35 nf=8 ad=9.9 as=12.075 pd=2.64 ps=18.22
-xs1_1n level1_1 sel1 level2_0 vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=4 ad=3.3 as=4.75 pd=1.32 ps=11.9
-xs1_1p level1_1 sel1b level2_0 vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=0.35 nf=8 ad=9.9 as=12.075 pd=2.64 ps=18.22
-xs1_2n level1_2 sel1b level2_1 vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=4 ad=3.3 as=4.75 pd=1.32 ps=11.9
-xs1_2p level1_2 sel1 level2_1 vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=0.35 nf=8 ad=9.9 as=12.075 pd=2.64 ps=18.22
-xs1_3n level1_3 sel1 level2_1 vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=4 ad=3.3 as=4.75 pd=1.32 ps=11.9
-xs1_3p level1_3 sel1b level2_1 vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=0.35 nf=8 ad=9.9 as=12.075 pd=2.64 ps=18.22
-xs1_4n level1_4 sel1b level2_2 vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=4 ad=3.3 as=4.75 pd=1.32 ps=11.9
-xs1_4p level1_4 sel1 level2_2 vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=0.35 nf=8 ad=9.9 as=12.075 pd=2.64 ps=18.22
-xs1_5n level1_5 sel1 level2_2 vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=4 ad=3.3 as=4.75 pd=1.32 ps=11.9
-xs1_5p level1_5 sel1b level2_2 vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=0.35 nf=8 ad=9.9 as=12.075 pd=2.64 ps=18.22
-xs1_6n level1_6 sel1b level2_3 vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=4 ad=3.3 as=4.75 pd=1.32 ps=11.9
-xs1_6p level1_6 sel1 level2_3 vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=0.35 nf=8 ad=9.9 as=12.075 pd=2.64 ps=18.22
-xs1_7n level1_7 sel1 level2_3 vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=4 ad=3.3 as=4.75 pd=1.32 ps=11.9
-xs1_7p level1_7 sel1b level2_3 vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=0.35 nf=8 ad=9.9 as=12.075 pd=2.64 ps=18.22
-xs1_8n level1_8 sel1b level2_4 vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=4 ad=3.3 as=4.75 pd=1.32 ps=11.9
-xs1_8p level1_8 sel1 level2_4 vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=0.35 nf=8 ad=9.9 as=12.075 pd=2.64 ps=18.22
-xs1_9n level1_9 sel1 level2_4 vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=4 ad=3.3 as=4.75 pd=1.32 ps=11.9
-xs1_9p level1_9 sel1b level2_4 vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=0.35 nf=8 ad=9.9 as=12.075 pd=2.64 ps=18.22
-xs1_10n level1_10 sel1b level2_5 vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=4 ad=3.3 as=4.75 pd=1.32 ps=11.9
-xs1_10p level1_10 sel1 level2_5 vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=0.35 nf=8 ad=9.9 as=12.075 pd=2.64 ps=18.22
-xs1_11n level1_11 sel1 level2_5 vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=4 ad=3.3 as=4.75 pd=1.32 ps=11.9
-xs1_11p level1_11 sel1b level2_5 vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=0.35 nf=8 ad=9.9 as=12.075 pd=2.64 ps=18.22
-xs1_12n level1_12 sel1b level2_6 vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=4 ad=3.3 as=4.75 pd=1.32 ps=11.9
-xs1_12p level1_12 sel1 level2_6 vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=0.35 nf=8 ad=9.9 as=12.075 pd=2.64 ps=18.22
-xs1_13n level1_13 sel1 level2_6 vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=4 ad=3.3 as=4.75 pd=1.32 ps=11.9
-xs1_13p level1_13 sel1b level2_6 vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=0.35 nf=8 ad=9.9 as=12.075 pd=2.64 ps=18.22
-xs1_14n level1_14 sel1b level2_7 vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=4 ad=3.3 as=4.75 pd=1.32 ps=11.9
-xs1_14p level1_14 sel1 level2_7 vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=0.35 nf=8 ad=9.9 as=12.075 pd=2.64 ps=18.22
-xs1_15n level1_15 sel1 level2_7 vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=4 ad=3.3 as=4.75 pd=1.32 ps=11.9
-xs1_15p level1_15 sel1b level2_7 vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=0.35 nf=8 ad=9.9 as=12.075 pd=2.64 ps=18.22
-xs2_0n level2_0 sel2b level3_0 vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=4 ad=3.3 as=4.75 pd=1.32 ps=11.9
-xs2_0p level2_0 sel2 level3_0 vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=0.35 nf=8 ad=9.9 as=12.075 pd=2.64 ps=18.22
-xs2_1n level2_1 sel2 level3_0 vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=4 ad=3.3 as=4.75 pd=1.32 ps=11.9
-xs2_1p level2_1 sel2b level3_0 vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=0.35 nf=8 ad=9.9 as=12.075 pd=2.64 ps=18.22
-xs2_2n level2_2 sel2b level3_1 vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=4 ad=3.3 as=4.75 pd=1.32 ps=11.9
-xs2_2p level2_2 sel2 level3_1 vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=0.35 nf=8 ad=9.9 as=12.075 pd=2.64 ps=18.22
-xs2_3n level2_3 sel2 level3_1 vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=4 ad=3.3 as=4.75 pd=1.32 ps=11.9
-xs2_3p level2_3 sel2b level3_1 vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=0.35 nf=8 ad=9.9 as=12.075 pd=2.64 ps=18.22
-xs2_4n level2_4 sel2b level3_2 vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=4 ad=3.3 as=4.75 pd=1.32 ps=11.9
-xs2_4p level2_4 sel2 level3_2 vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=0.35 nf=8 ad=9.9 as=12.075 pd=2.64 ps=18.22
-xs2_5n level2_5 sel2 level3_2 vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=4 ad=3.3 as=4.75 pd=1.32 ps=11.9
-xs2_5p level2_5 sel2b level3_2 vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=0.35 nf=8 ad=9.9 as=12.075 pd=2.64 ps=18.22
-xs2_6n level2_6 sel2b level3_3 vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=4 ad=3.3 as=4.75 pd=1.32 ps=11.9
-xs2_6p level2_6 sel2 level3_3 vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=0.35 nf=8 ad=9.9 as=12.075 pd=2.64 ps=18.22
-xs2_7n level2_7 sel2 level3_3 vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=4 ad=3.3 as=4.75 pd=1.32 ps=11.9
-xs2_7p level2_7 sel2b level3_3 vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=0.35 nf=8 ad=9.9 as=12.075 pd=2.64 ps=18.22
-xs3_0n level3_0 sel3b level4_0 vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=4 ad=3.3 as=4.75 pd=1.32 ps=11.9
-xs3_0p level3_0 sel3 level4_0 vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=0.35 nf=8 ad=9.9 as=12.075 pd=2.64 ps=18.22
-xs3_1n level3_1 sel3 level4_0 vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=4 ad=3.3 as=4.75 pd=1.32 ps=11.9
-xs3_1p level3_1 sel3b level4_0 vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=0.35 nf=8 ad=9.9 as=12.075 pd=2.64 ps=18.22
-xs3_2n level3_2 sel3b level4_1 vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=4 ad=3.3 as=4.75 pd=1.32 ps=11.9
-xs3_2p level3_2 sel3 level4_1 vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=0.35 nf=8 ad=9.9 as=12.075 pd=2.64 ps=18.22
-xs3_3n level3_3 sel3 level4_1 vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=4 ad=3.3 as=4.75 pd=1.32 ps=11.9
-xs3_3p level3_3 sel3b level4_1 vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=0.35 nf=8 ad=9.9 as=12.075 pd=2.64 ps=18.22
-xs4_0n level4_0 sel4b vba vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=4 ad=3.3 as=4.75 pd=1.32 ps=11.9
-xs4_0p level4_0 sel4 vba vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=0.35 nf=8 ad=9.9 as=12.075 pd=2.64 ps=18.22
-xs4_1n level4_1 sel4 vba vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=4 ad=3.3 as=4.75 pd=1.32 ps=11.9
-xs4_1p level4_1 sel4b vba vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=0.35 nf=8 ad=9.9 as=12.075 pd=2.64 ps=18.22
+xs0_0n tap0 sel0b level1_0 vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=4 ad=3.3 as=4.75 pd=21.32 ps=31.9
+xs0_0p tap0 sel0 level1_0 vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=0.35 nf=8 ad=9.9 as=12.075 pd=62.64 ps=78.22
+xs0_1n tap1 sel0 level1_0 vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=4 ad=3.3 as=4.75 pd=21.32 ps=31.9
+xs0_1p tap1 sel0b level1_0 vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=0.35 nf=8 ad=9.9 as=12.075 pd=62.64 ps=78.22
+xs0_2n tap2 sel0b level1_1 vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=4 ad=3.3 as=4.75 pd=21.32 ps=31.9
+xs0_2p tap2 sel0 level1_1 vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=0.35 nf=8 ad=9.9 as=12.075 pd=62.64 ps=78.22
+xs0_3n tap3 sel0 level1_1 vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=4 ad=3.3 as=4.75 pd=21.32 ps=31.9
+xs0_3p tap3 sel0b level1_1 vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=0.35 nf=8 ad=9.9 as=12.075 pd=62.64 ps=78.22
+xs0_4n tap4 sel0b level1_2 vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=4 ad=3.3 as=4.75 pd=21.32 ps=31.9
+xs0_4p tap4 sel0 level1_2 vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=0.35 nf=8 ad=9.9 as=12.075 pd=62.64 ps=78.22
+xs0_5n tap5 sel0 level1_2 vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=4 ad=3.3 as=4.75 pd=21.32 ps=31.9
+xs0_5p tap5 sel0b level1_2 vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=0.35 nf=8 ad=9.9 as=12.075 pd=62.64 ps=78.22
+xs0_6n tap6 sel0b level1_3 vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=4 ad=3.3 as=4.75 pd=21.32 ps=31.9
+xs0_6p tap6 sel0 level1_3 vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=0.35 nf=8 ad=9.9 as=12.075 pd=62.64 ps=78.22
+xs0_7n tap7 sel0 level1_3 vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=4 ad=3.3 as=4.75 pd=21.32 ps=31.9
+xs0_7p tap7 sel0b level1_3 vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=0.35 nf=8 ad=9.9 as=12.075 pd=62.64 ps=78.22
+xs0_8n tap8 sel0b level1_4 vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=4 ad=3.3 as=4.75 pd=21.32 ps=31.9
+xs0_8p tap8 sel0 level1_4 vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=0.35 nf=8 ad=9.9 as=12.075 pd=62.64 ps=78.22
+xs0_9n tap9 sel0 level1_4 vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=4 ad=3.3 as=4.75 pd=21.32 ps=31.9
+xs0_9p tap9 sel0b level1_4 vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=0.35 nf=8 ad=9.9 as=12.075 pd=62.64 ps=78.22
+xs0_10n tap10 sel0b level1_5 vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=4 ad=3.3 as=4.75 pd=21.32 ps=31.9
+xs0_10p tap10 sel0 level1_5 vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=0.35 nf=8 ad=9.9 as=12.075 pd=62.64 ps=78.22
+xs0_11n tap11 sel0 level1_5 vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=4 ad=3.3 as=4.75 pd=21.32 ps=31.9
+xs0_11p tap11 sel0b level1_5 vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=0.35 nf=8 ad=9.9 as=12.075 pd=62.64 ps=78.22
+xs0_12n tap12 sel0b level1_6 vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=4 ad=3.3 as=4.75 pd=21.32 ps=31.9
+xs0_12p tap12 sel0 level1_6 vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=0.35 nf=8 ad=9.9 as=12.075 pd=62.64 ps=78.22
+xs0_13n tap13 sel0 level1_6 vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=4 ad=3.3 as=4.75 pd=21.32 ps=31.9
+xs0_13p tap13 sel0b level1_6 vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=0.35 nf=8 ad=9.9 as=12.075 pd=62.64 ps=78.22
+xs0_14n tap14 sel0b level1_7 vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=4 ad=3.3 as=4.75 pd=21.32 ps=31.9
+xs0_14p tap14 sel0 level1_7 vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=0.35 nf=8 ad=9.9 as=12.075 pd=62.64 ps=78.22
+xs0_15n tap15 sel0 level1_7 vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=4 ad=3.3 as=4.75 pd=21.32 ps=31.9
+xs0_15p tap15 sel0b level1_7 vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=0.35 nf=8 ad=9.9 as=12.075 pd=62.64 ps=78.22
+xs0_16n tap16 sel0b level1_8 vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=4 ad=3.3 as=4.75 pd=21.32 ps=31.9
+xs0_16p tap16 sel0 level1_8 vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=0.35 nf=8 ad=9.9 as=12.075 pd=62.64 ps=78.22
+xs0_17n tap17 sel0 level1_8 vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=4 ad=3.3 as=4.75 pd=21.32 ps=31.9
+xs0_17p tap17 sel0b level1_8 vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=0.35 nf=8 ad=9.9 as=12.075 pd=62.64 ps=78.22
+xs0_18n tap18 sel0b level1_9 vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=4 ad=3.3 as=4.75 pd=21.32 ps=31.9
+xs0_18p tap18 sel0 level1_9 vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=0.35 nf=8 ad=9.9 as=12.075 pd=62.64 ps=78.22
+xs0_19n tap19 sel0 level1_9 vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=4 ad=3.3 as=4.75 pd=21.32 ps=31.9
+xs0_19p tap19 sel0b level1_9 vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=0.35 nf=8 ad=9.9 as=12.075 pd=62.64 ps=78.22
+xs0_20n tap20 sel0b level1_10 vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=4 ad=3.3 as=4.75 pd=21.32 ps=31.9
+xs0_20p tap20 sel0 level1_10 vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=0.35 nf=8 ad=9.9 as=12.075 pd=62.64 ps=78.22
+xs0_21n tap21 sel0 level1_10 vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=4 ad=3.3 as=4.75 pd=21.32 ps=31.9
+xs0_21p tap21 sel0b level1_10 vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=0.35 nf=8 ad=9.9 as=12.075 pd=62.64 ps=78.22
+xs0_22n tap22 sel0b level1_11 vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=4 ad=3.3 as=4.75 pd=21.32 ps=31.9
+xs0_22p tap22 sel0 level1_11 vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=0.35 nf=8 ad=9.9 as=12.075 pd=62.64 ps=78.22
+xs0_23n tap23 sel0 level1_11 vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=4 ad=3.3 as=4.75 pd=21.32 ps=31.9
+xs0_23p tap23 sel0b level1_11 vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=0.35 nf=8 ad=9.9 as=12.075 pd=62.64 ps=78.22
+xs0_24n tap24 sel0b level1_12 vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=4 ad=3.3 as=4.75 pd=21.32 ps=31.9
+xs0_24p tap24 sel0 level1_12 vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=0.35 nf=8 ad=9.9 as=12.075 pd=62.64 ps=78.22
+xs0_25n tap25 sel0 level1_12 vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=4 ad=3.3 as=4.75 pd=21.32 ps=31.9
+xs0_25p tap25 sel0b level1_12 vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=0.35 nf=8 ad=9.9 as=12.075 pd=62.64 ps=78.22
+xs0_26n tap26 sel0b level1_13 vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=4 ad=3.3 as=4.75 pd=21.32 ps=31.9
+xs0_26p tap26 sel0 level1_13 vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=0.35 nf=8 ad=9.9 as=12.075 pd=62.64 ps=78.22
+xs0_27n tap27 sel0 level1_13 vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=4 ad=3.3 as=4.75 pd=21.32 ps=31.9
+xs0_27p tap27 sel0b level1_13 vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=0.35 nf=8 ad=9.9 as=12.075 pd=62.64 ps=78.22
+xs0_28n tap28 sel0b level1_14 vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=4 ad=3.3 as=4.75 pd=21.32 ps=31.9
+xs0_28p tap28 sel0 level1_14 vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=0.35 nf=8 ad=9.9 as=12.075 pd=62.64 ps=78.22
+xs0_29n tap29 sel0 level1_14 vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=4 ad=3.3 as=4.75 pd=21.32 ps=31.9
+xs0_29p tap29 sel0b level1_14 vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=0.35 nf=8 ad=9.9 as=12.075 pd=62.64 ps=78.22
+xs0_30n tap30 sel0b level1_15 vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=4 ad=3.3 as=4.75 pd=21.32 ps=31.9
+xs0_30p tap30 sel0 level1_15 vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=0.35 nf=8 ad=9.9 as=12.075 pd=62.64 ps=78.22
+xs0_31n itrim sel0 level1_15 vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=4 ad=3.3 as=4.75 pd=21.32 ps=31.9
+xs0_31p itrim sel0b level1_15 vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=0.35 nf=8 ad=9.9 as=12.075 pd=62.64 ps=78.22
+xs1_0n level1_0 sel1b level2_0 vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=4 ad=3.3 as=4.75 pd=21.32 ps=31.9
+xs1_0p level1_0 sel1 level2_0 vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=0.35 nf=8 ad=9.9 as=12.075 pd=62.64 ps=78.22
+xs1_1n level1_1 sel1 level2_0 vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=4 ad=3.3 as=4.75 pd=21.32 ps=31.9
+xs1_1p level1_1 sel1b level2_0 vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=0.35 nf=8 ad=9.9 as=12.075 pd=62.64 ps=78.22
+xs1_2n level1_2 sel1b level2_1 vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=4 ad=3.3 as=4.75 pd=21.32 ps=31.9
+xs1_2p level1_2 sel1 level2_1 vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=0.35 nf=8 ad=9.9 as=12.075 pd=62.64 ps=78.22
+xs1_3n level1_3 sel1 level2_1 vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=4 ad=3.3 as=4.75 pd=21.32 ps=31.9
+xs1_3p level1_3 sel1b level2_1 vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=0.35 nf=8 ad=9.9 as=12.075 pd=62.64 ps=78.22
+xs1_4n level1_4 sel1b level2_2 vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=4 ad=3.3 as=4.75 pd=21.32 ps=31.9
+xs1_4p level1_4 sel1 level2_2 vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=0.35 nf=8 ad=9.9 as=12.075 pd=62.64 ps=78.22
+xs1_5n level1_5 sel1 level2_2 vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=4 ad=3.3 as=4.75 pd=21.32 ps=31.9
+xs1_5p level1_5 sel1b level2_2 vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=0.35 nf=8 ad=9.9 as=12.075 pd=62.64 ps=78.22
+xs1_6n level1_6 sel1b level2_3 vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=4 ad=3.3 as=4.75 pd=21.32 ps=31.9
+xs1_6p level1_6 sel1 level2_3 vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=0.35 nf=8 ad=9.9 as=12.075 pd=62.64 ps=78.22
+xs1_7n level1_7 sel1 level2_3 vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=4 ad=3.3 as=4.75 pd=21.32 ps=31.9
+xs1_7p level1_7 sel1b level2_3 vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=0.35 nf=8 ad=9.9 as=12.075 pd=62.64 ps=78.22
+xs1_8n level1_8 sel1b level2_4 vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=4 ad=3.3 as=4.75 pd=21.32 ps=31.9
+xs1_8p level1_8 sel1 level2_4 vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=0.35 nf=8 ad=9.9 as=12.075 pd=62.64 ps=78.22
+xs1_9n level1_9 sel1 level2_4 vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=4 ad=3.3 as=4.75 pd=21.32 ps=31.9
+xs1_9p level1_9 sel1b level2_4 vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=0.35 nf=8 ad=9.9 as=12.075 pd=62.64 ps=78.22
+xs1_10n level1_10 sel1b level2_5 vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=4 ad=3.3 as=4.75 pd=21.32 ps=31.9
+xs1_10p level1_10 sel1 level2_5 vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=0.35 nf=8 ad=9.9 as=12.075 pd=62.64 ps=78.22
+xs1_11n level1_11 sel1 level2_5 vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=4 ad=3.3 as=4.75 pd=21.32 ps=31.9
+xs1_11p level1_11 sel1b level2_5 vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=0.35 nf=8 ad=9.9 as=12.075 pd=62.64 ps=78.22
+xs1_12n level1_12 sel1b level2_6 vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=4 ad=3.3 as=4.75 pd=21.32 ps=31.9
+xs1_12p level1_12 sel1 level2_6 vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=0.35 nf=8 ad=9.9 as=12.075 pd=62.64 ps=78.22
+xs1_13n level1_13 sel1 level2_6 vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=4 ad=3.3 as=4.75 pd=21.32 ps=31.9
+xs1_13p level1_13 sel1b level2_6 vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=0.35 nf=8 ad=9.9 as=12.075 pd=62.64 ps=78.22
+xs1_14n level1_14 sel1b level2_7 vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=4 ad=3.3 as=4.75 pd=21.32 ps=31.9
+xs1_14p level1_14 sel1 level2_7 vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=0.35 nf=8 ad=9.9 as=12.075 pd=62.64 ps=78.22
+xs1_15n level1_15 sel1 level2_7 vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=4 ad=3.3 as=4.75 pd=21.32 ps=31.9
+xs1_15p level1_15 sel1b level2_7 vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=0.35 nf=8 ad=9.9 as=12.075 pd=62.64 ps=78.22
+xs2_0n level2_0 sel2b level3_0 vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=4 ad=3.3 as=4.75 pd=21.32 ps=31.9
+xs2_0p level2_0 sel2 level3_0 vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=0.35 nf=8 ad=9.9 as=12.075 pd=62.64 ps=78.22
+xs2_1n level2_1 sel2 level3_0 vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=4 ad=3.3 as=4.75 pd=21.32 ps=31.9
+xs2_1p level2_1 sel2b level3_0 vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=0.35 nf=8 ad=9.9 as=12.075 pd=62.64 ps=78.22
+xs2_2n level2_2 sel2b level3_1 vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=4 ad=3.3 as=4.75 pd=21.32 ps=31.9
+xs2_2p level2_2 sel2 level3_1 vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=0.35 nf=8 ad=9.9 as=12.075 pd=62.64 ps=78.22
+xs2_3n level2_3 sel2 level3_1 vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=4 ad=3.3 as=4.75 pd=21.32 ps=31.9
+xs2_3p level2_3 sel2b level3_1 vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=0.35 nf=8 ad=9.9 as=12.075 pd=62.64 ps=78.22
+xs2_4n level2_4 sel2b level3_2 vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=4 ad=3.3 as=4.75 pd=21.32 ps=31.9
+xs2_4p level2_4 sel2 level3_2 vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=0.35 nf=8 ad=9.9 as=12.075 pd=62.64 ps=78.22
+xs2_5n level2_5 sel2 level3_2 vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=4 ad=3.3 as=4.75 pd=21.32 ps=31.9
+xs2_5p level2_5 sel2b level3_2 vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=0.35 nf=8 ad=9.9 as=12.075 pd=62.64 ps=78.22
+xs2_6n level2_6 sel2b level3_3 vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=4 ad=3.3 as=4.75 pd=21.32 ps=31.9
+xs2_6p level2_6 sel2 level3_3 vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=0.35 nf=8 ad=9.9 as=12.075 pd=62.64 ps=78.22
+xs2_7n level2_7 sel2 level3_3 vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=4 ad=3.3 as=4.75 pd=21.32 ps=31.9
+xs2_7p level2_7 sel2b level3_3 vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=0.35 nf=8 ad=9.9 as=12.075 pd=62.64 ps=78.22
+xs3_0n level3_0 sel3b level4_0 vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=4 ad=3.3 as=4.75 pd=21.32 ps=31.9
+xs3_0p level3_0 sel3 level4_0 vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=0.35 nf=8 ad=9.9 as=12.075 pd=62.64 ps=78.22
+xs3_1n level3_1 sel3 level4_0 vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=4 ad=3.3 as=4.75 pd=21.32 ps=31.9
+xs3_1p level3_1 sel3b level4_0 vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=0.35 nf=8 ad=9.9 as=12.075 pd=62.64 ps=78.22
+xs3_2n level3_2 sel3b level4_1 vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=4 ad=3.3 as=4.75 pd=21.32 ps=31.9
+xs3_2p level3_2 sel3 level4_1 vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=0.35 nf=8 ad=9.9 as=12.075 pd=62.64 ps=78.22
+xs3_3n level3_3 sel3 level4_1 vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=4 ad=3.3 as=4.75 pd=21.32 ps=31.9
+xs3_3p level3_3 sel3b level4_1 vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=0.35 nf=8 ad=9.9 as=12.075 pd=62.64 ps=78.22
+xs4_0n level4_0 sel4b vba vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=4 ad=3.3 as=4.75 pd=21.32 ps=31.9
+xs4_0p level4_0 sel4 vba vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=0.35 nf=8 ad=9.9 as=12.075 pd=62.64 ps=78.22
+xs4_1n level4_1 sel4 vba vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=4 ad=3.3 as=4.75 pd=21.32 ps=31.9
+xs4_1p level4_1 sel4b vba vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=0.35 nf=8 ad=9.9 as=12.075 pd=62.64 ps=78.22
 
 .ends wralin_trim
