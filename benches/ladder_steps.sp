@@ -5,9 +5,10 @@ vdd vdd 0 {vdd}
 venable bias_en 0 {vdd}
 
 * LADDER FEED
-* VBM sits near 0.85 V in the macro at tt (the replica's gate at 2 x IBIAS), and ITRIM is the
-* 50 uA copy of IBIAS that the bias block sinks at the ladder foot.
-vvbm vbm 0 0.85
+* VBM is held at 0.95 V, its level in the macro at tt (the replica's gate at 2 x IBIAS, in the
+* two-tone deck's operating point), at every corner. ITRIM is the 50 uA copy of IBIAS that the
+* bias block sinks at the ladder foot.
+vvbm vbm 0 0.95
 vitrim itrim itrim_sink 0
 iitrim itrim_sink 0 50u
 
