@@ -101,7 +101,7 @@ for j, head in enumerate(tap_heads):
 # TRANSMISSION GATES
 def switch(cx, row, n_track, p_track, top, bottom):
     """One switch: nfet over pfet, input on the left line, output on the right line. The lines
-    run from `top` down to `bottom` besides the devices' buses."""
+    run from `top` down to `bottom` over the buses of both devices."""
     n = mos(cx - N_HALF, row + N_BOT, "nfet_01v8_lvt", N_W, N_L, N_NF, gate="bottom")
     p = mos(cx - P_HALF, row + 1.5, "pfet_01v8_lvt", P_W, P_L, P_NF, gate="top")
     n_in = bus(n["strips"][0::2], row + N_BOT + 4.2, row + N_BOT + 4.6)
@@ -320,7 +320,7 @@ port(MET4, VSS_RAIL[0], rail_y[0], VSS_RAIL[1], rail_y[0] + 2.0, "vss")
 
 # FIGURES
 bbox = draw.cell.dbbox()
-longest_tap = max(tap_line[j] - (ROW_A + N_BOT + 4.2) for j in range(32))
+longest_tap = max(tap_line) - (ROW_A + 1.5 + 6.6)     # junction to the pfet bus of the first switch
 print(f"trim_area_um2 = {bbox.width() * bbox.height():.0f}  ({bbox.width():.2f} x {bbox.height():.2f} um)")
 print(f"ladder_row_um = {LEGS * PITCH:.1f}  ({LEGS} legs of w = {LEG_W} um, l = {LEG_L} um, two of them dummies)")
 print(f"longest_tap_line_um = {longest_tap:.1f}")
