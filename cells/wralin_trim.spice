@@ -125,7 +125,7 @@ xsel4bn2 sel4b bias_enb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as
 * TAP TREE
 * Five low-threshold transmission gates in series pass VBA anywhere from 0.55 to 0.85 V at every
 * corner. The nfet carries the low taps and the pfet the high ones. At 20 and 60 um the path stays
-* under 2.3 kohm at 1.62 V and -40 C with VBA at 0.85 V, where both devices are weakest.
+* under 2.4 kohm at 1.62 V and -40 C with VBA at 0.85 V, where both devices are weakest.
 * The nfets are drawn as 4 fingers of 5 um and the pfets as 8 fingers of 7.5 um, so that each
 * switch fits the 7 um pitch of the ladder's legs. The drain strips sit between gates and the
 * source strips take both ends.
