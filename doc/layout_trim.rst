@@ -170,8 +170,8 @@ Ports
 Results
 -------
 
-The checks are from ``signoff run signoff/wralin_trim.toml -j 1`` at commit f3290e5, whose report
-was kept as /work/runs/trim/signoff_pass3/report.json.
+The checks are from ``signoff run signoff/wralin_trim.toml -j 1`` at commit 90b4ec5, which ended
+in SIGNOFF PASS and whose report was kept as /work/runs/trim/signoff_final/report.json.
 
 .. list-table::
    :header-rows: 1
