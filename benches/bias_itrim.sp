@@ -13,7 +13,8 @@ vibias ibias_feed ibias 0
 
 * REPLICA STRIPS
 * the layout script's replica_source_ohm and boost_source_ohm
-rreps reps 0 35.0
+rreps reps reps_return 35.0
+vreps reps_return 0 0
 rboosts boosts 0 35.0
 
 * LADDER AT MID-CODE
@@ -38,6 +39,8 @@ echo "itrim_error_pct = $&itrim_error_pct"
 echo "vbm_v = $&vbm_v"
 echo "vbc_v = $&vbc_v"
 echo "itrim_v = $&itrim_v"
+let irep_ua = i(vreps) * 1e6
+echo "irep_ua = $&irep_ua"
 .endc
 
 .end

@@ -27,11 +27,13 @@ xsnref nrefs bias_en vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=4 ad=0.66 as=
 
 * PFET REFERENCE
 * Half of IBIAS sets the pfet unit of 25 uA. The cascode, gated from the pin, holds the mirror's
-* drain near 0.4 V whatever VDD is. At 5.4 um the mirror gets back the 8% that a drain 0.45 V
-* below the diode's costs it. Every pfet unit is two 8 um fingers, interleaved with the
-* reference in one row, and every cascode alike in a second row.
+* drain near 0.4 V whatever VDD is. The nfet is wider than half the diode to get back the 8% that
+* a drain 0.45 V below the diode's costs it. Drawn as two 2.6 um fingers, 5.2 um gives the replica
+* 102 uA at tt as one 5.4 um finger did, and 100 to 105 uA over the corners (97 to 107 uA before).
+* Every pfet unit is two 8 um fingers, interleaved with the reference in one row, and every
+* cascode alike in a second row.
 xcpref vbpc ibias nprefd vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 nf=4 ad=1.65 as=2.375 pd=11.32 ps=16.9
-xnpref nprefd nref nprefs vss sky130_fd_pr__nfet_01v8 w=5.4 l=2 nf=2 ad=0.891 as=1.674 pd=6.06 ps=12.04
+xnpref nprefd nref nprefs vss sky130_fd_pr__nfet_01v8 w=5.2 l=2 nf=2 ad=0.858 as=1.612 pd=5.86 ps=11.64
 xsnpref nprefs bias_en vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=2 ad=0.33 as=0.33 pd=2.66 ps=2.66
 xpref vbpm vbpc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=2 ad=2.64 as=4.96 pd=16.66 ps=33.24
 xprefc vbpc vcp vbpm vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 nf=2 ad=2.64 as=4.96 pd=16.66 ps=33.24

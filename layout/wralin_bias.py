@@ -200,11 +200,11 @@ upper_right = x
 
 # LOWER TIER: NFET MIRROR, SWITCHES, LOGIC, REPLICAS, RESISTORS
 NMIRROR_L = 2.0
-# every mirror nfet keeps its schematic width at about 2.5 um a finger
+# every mirror nfet in the kit's 2 to 3 um bin
 nunits = {
     "nref": (2.5, NMIRROR_L, ["nrefs", "nref", "nrefs"], "nref"),
     "ntrim": (2.525, NMIRROR_L, ["ntrims", "itrim", "ntrims"], "nref"),
-    "npref": (2.7, NMIRROR_L, ["nprefs", "nprefd", "nprefs"], "nref"),
+    "npref": (2.6, NMIRROR_L, ["nprefs", "nprefd", "nprefs"], "nref"),
     "ncp": (2.5, NMIRROR_L, ["ncps", "vcp"], "nref"),
 }
 NMIRROR_ORDER = "ntrim nref npref ncp nref ntrim"
@@ -310,10 +310,12 @@ x, boost_source_ohm, boost_cuts = replica(x + 1.0, "boostrd", True)
 x += 1.0
 
 # PRECISION RESISTORS
-# cascode-gate stack legs and the input resistor, heads up toward the channel
+# The cascode-gate stack legs and the input resistor stand beside both tiers, level with the
+# upper tier's top, and cross the channel's tracks on poly. The input resistor's foot stays
+# 1 um above the first track.
 LEG_W = 0.69
 LEG_PITCH = 2.8
-LEG_TOP = YB + 0.6
+LEG_TOP = max(draw.cell.dbbox().top, TRACK_Y[TRACKS[0]] + 1.0 + 4.16 + 8.0)
 legs = [("vbcs", "vss", 35.0), ("vbcr3", "vss", 35.0), ("vbcr3", "vbcr2", 35.0), ("vbcrs", "vbcr2", 35.0),
         ("ibias", "nref", 8.0)]
 heads = []
@@ -321,6 +323,7 @@ for k, (top, bottom, length) in enumerate(legs):
     cx = slots(x + k * LEG_PITCH, 1, -1)[0]
     bottom_head, top_head = draw.res_high_po(cx, LEG_TOP - 4.16 - length, LEG_W, length)
     heads.append((cx, bottom_head, top_head))
+
 for (_, b0, t0), (_, b1, t1), (top0, bottom0, _), (top1, bottom1, _) in zip(heads, heads[1:], legs, legs[1:]):
     if top0 == top1:
         box(MET1, t0[0], t0[1], t1[2], t0[3])
