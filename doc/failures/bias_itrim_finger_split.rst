@@ -13,7 +13,9 @@ its width compensates for that difference, and the compensation depends on the b
 had been set for the whole ladder's foot near 0.55 V and was already 1.0 to 1.2 % high there.
 Two 5 um fingers gave 2.08, 2.28 and 1.92 %, no better.
 
-We drew xntrim as four fingers of 2.525 um, 10.1 um in all. On the schematic the row then reads
-0.06, 0.23 and 0.07 %, and with the bench's ladder set to the whole 7.83 kohm ITRIM is 0.54,
-0.34 and 0.77 % low (``signoff sim signoff/wralin_bias.toml bias_itrim --schematic`` at each
-corner, the second set with the ladder resistor changed by hand for the run).
+We drew xntrim as four fingers of 2.525 um, 10.1 um in all. With the reference unit corrected
+as well (Replica current high once the mirror was drawn in fingers), the row reads 0.03, 0.19
+and 0.11 % at tt, ss_cold and ff_hot on the schematic, and with the bench's ladder set to the
+whole 7.83 kohm ITRIM is 0.59, 0.38 and 0.82 % low (``signoff sim signoff/wralin_bias.toml
+bias_itrim --schematic`` at each corner, the second set with the ladder resistor changed by hand
+for the run).
