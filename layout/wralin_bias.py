@@ -1,13 +1,13 @@
 import sys
 
-from primitives import (BUSES, CUT_OHM, END_SD, FINGER_W, LI, LICON, MCON, MET1, MET2, MET3,
+from primitives import (BUSES, CUT_OHM, END_SD, FINGER_W, LICON, MCON, MET1, MET2, MET3,
                         MET4, NWELL, PITCH, STRIP_MCONS, VIA1, VIA2, VIA3, Canvas, cut, sheet)
 
 # FLOORPLAN
-# Every pfet sits in the upper tier under one n-well, every nfet and resistor in the lower tier.
-# Between them runs a channel of metal 2 tracks, one a net, and each device net rises to its
-# track on metal 3. Upper-tier risers sit on even multiples of GRID and lower-tier risers on odd
-# ones, so risers of the two tiers never meet.
+# Every pfet sits in the upper tier under one n-well and every nfet in the lower tier. Between
+# them runs a channel of metal 2 tracks, one a net, and each device net rises to its track on
+# metal 3. Upper-tier risers sit on even multiples of GRID and lower-tier risers on odd ones, so
+# risers of the two tiers never meet.
 TRACKS = ["vdd", "bias_en", "bias_enb", "cas_en", "cas_enb", "boost_b", "boostn", "vbpc", "vcp",
           "vbpm", "vbmm", "boostm", "boostd", "boostrd", "vbm", "vbcr", "vbc", "itrim", "ibias",
           "nref", "nrefs", "nprefd", "nprefs", "ncps", "ntrims", "vbcrs", "vbcs", "vss"]
@@ -23,7 +23,7 @@ YT = CHANNEL_CLEAR + 0.6                                     # upper tier's diff
 YB = TRACK_Y[TRACKS[-1]] - CHANNEL_CLEAR - 0.6               # lower tier's diffusion edge
 
 draw = Canvas("wralin_bias")
-box, cuts, vias, port = draw.box, draw.cuts, draw.vias, draw.port
+box, vias, port = draw.box, draw.vias, draw.port
 
 risers = []             # (net, x0, y0, x1, y1) of every metal 3 shape, for the spacing check
 track_x = {net: [] for net in TRACKS}
@@ -68,15 +68,12 @@ def slots(x0, count, tier):
 
 
 # DEVICE GROUPS
-# A group is a row of islands of one kind. Its gate bars face the channel and are joined into a
-# gate line where the group has one gate net; the strips of each net are joined by a metal 2 bus
-# on the far side, and a tap strip closes the group.
-KIND_D = {"n": 0.19, "p": 0.235}
-
-
-def group(x0, tier, kind, units, order, taps=True, gate_pin=True):
-    """units: (w, l, strip nets, gate net or None for a dummy tied to the supply). Returns the
-    group's right edge."""
+# A group is a row of islands of one kind on one gate net. Its gate bars face the channel and are
+# joined into a gate line, the strips of each net are joined by a metal 2 bus on the far side,
+# and a tap strip closes the group.
+def group(x0, tier, kind, units, order):
+    """units: (w, l, strip nets, gate net or None for a dummy tied to the supply); order: the
+    buses from the channel side outward. Returns the group's right edge."""
     supply = "vdd" if kind.startswith("p") else "vss"
     x = x0
     placed = []
@@ -88,14 +85,12 @@ def group(x0, tier, kind, units, order, taps=True, gate_pin=True):
     right = x - GAP
 
     # bus zone on the far side of the channel edge
-    zone = 0.06 + len(order) * BUS_PITCH
-    far = YT + tier * zone
+    edge = YT if tier > 0 else YB
+    far = edge + tier * (0.06 + len(order) * BUS_PITCH)
     spans = {}
     for k, net in enumerate(order):
         lo = tier * (0.06 + k * BUS_PITCH)
-        spans[net] = sorted((YT if tier > 0 else YB) + v for v in (lo, lo + tier * BUS_H))
-    if tier < 0:
-        far = YB - zone
+        spans[net] = sorted((edge + lo, edge + lo + tier * BUS_H))
     for m, w, nets, gate in placed:
         y0, y1 = m["span"]
         for cx in m["strips"]:
@@ -116,42 +111,37 @@ def group(x0, tier, kind, units, order, taps=True, gate_pin=True):
     if missing:
         raise SystemExit(f"strips on {sorted(missing)} have no bus")
 
-    # riser places: gate nets first, then the buses, then the tap
-    gates = sorted({g for _, _, _, g in placed if g is not None}, key=[g for _, _, _, g in placed if g].index)
-    count = (len(gates) if gate_pin else 0) + len(order) + (1 if taps else 0)
+    # riser places from the first live island on: the gate line, the buses, the tap
+    gates = {g for _, _, _, g in placed if g is not None}
+    if len(gates) != 1:
+        raise SystemExit(f"a group takes one gate net, not {sorted(gates)}")
+    gate_net = gates.pop()
     start = min(m["diff"][0] for m, _, _, gate in placed if gate is not None)
-    places = slots(start, count, tier)
+    places = slots(start, len(order) + 2, tier)
     right = max(right, places[-1] + 0.5)
-    k = 0
 
-    if gate_pin:
-        for g in gates:
-            bars = [m["gate"] for m, _, _, gate in placed if gate == g]
-            gy0, gy1 = bars[0][1], bars[0][3]
-            px = places[k]
-            k += 1
-            box(MET1, min(min(b[0] for b in bars), px - 0.2), gy0, max(max(b[2] for b in bars), px + 0.2), gy1)
-            pad(px, (gy0 + gy1) / 2)
-            riser(g, px, (gy0 + gy1) / 2)
+    bars = [m["gate"] for m, _, _, gate in placed if gate is not None]
+    gy0, gy1 = bars[0][1], bars[0][3]
+    px = places[0]
+    box(MET1, min(min(b[0] for b in bars), px - 0.2), gy0, max(max(b[2] for b in bars), px + 0.2), gy1)
+    pad(px, (gy0 + gy1) / 2)
+    riser(gate_net, px, (gy0 + gy1) / 2)
 
-    for net in order:
+    for k, net in enumerate(order, 1):
         xs = [cx for m, _, nets, gate in placed for cx, n in zip(m["strips"], nets)
               if n == net or (gate is None and net == supply)]
         ya, yb = spans[net]
         draw.bus(xs, ya, yb)
         px = places[k]
-        k += 1
         box(MET2, min(min(xs) - 0.13, px - 0.25), ya, max(max(xs) + 0.13, px + 0.25), yb)
         riser(net, px, (ya + yb) / 2)
 
-    if taps:
-        edge = max(m["span"][1] for m, *_ in placed) if tier > 0 else min(m["span"][0] for m, *_ in placed)
-        edge = max(edge, far) if tier > 0 else min(edge, far)
-        ty0 = edge + 0.6 if tier > 0 else edge - 1.1
-        draw.tap(x0, ty0, right, ty0 + 0.5, "n" if kind.startswith("p") else "p")
-        px = places[k]
-        pad(px, ty0 + 0.25)
-        riser(supply, px, ty0 + 0.25)
+    outer = max(m["span"][1] for m, *_ in placed) if tier > 0 else min(m["span"][0] for m, *_ in placed)
+    outer = max(outer, far) if tier > 0 else min(outer, far)
+    ty0 = outer + 0.6 if tier > 0 else outer - 1.1
+    draw.tap(x0, ty0, right, ty0 + 0.5, "n" if kind.startswith("p") else "p")
+    pad(places[-1], ty0 + 0.25)
+    riser(supply, places[-1], ty0 + 0.25)
     return right
 
 
@@ -243,7 +233,7 @@ REP_ROWS = 3.0          # from the cascode row down to the main row
 
 
 def replica(x0, drain, boost):
-    """Returns the right edge, the source pad and the stack's cut counts."""
+    """Returns the right edge, the source resistance and the stack's cut counts."""
     cas_y = YB - FINGER_W
     main_y = cas_y - REP_ROWS
     left = slots(x0, 1, -1)[0]
@@ -315,9 +305,10 @@ x += 1.0
 # 1 um above the first track.
 LEG_W = 0.69
 LEG_PITCH = 2.8
-LEG_TOP = max(draw.cell.dbbox().top, TRACK_Y[TRACKS[0]] + 1.0 + 4.16 + 8.0)
-legs = [("vbcs", "vss", 35.0), ("vbcr3", "vss", 35.0), ("vbcr3", "vbcr2", 35.0), ("vbcrs", "vbcr2", 35.0),
-        ("ibias", "nref", 8.0)]
+STACK_L, RIN_L = 35.0, 8.0
+LEG_TOP = max(draw.cell.dbbox().top, TRACK_Y[TRACKS[0]] + 1.0 + 4.16 + RIN_L)
+legs = [("vbcs", "vss", STACK_L), ("vbcr3", "vss", STACK_L), ("vbcr3", "vbcr2", STACK_L),
+        ("vbcrs", "vbcr2", STACK_L), ("ibias", "nref", RIN_L)]
 heads = []
 for k, (top, bottom, length) in enumerate(legs):
     cx = slots(x + k * LEG_PITCH, 1, -1)[0]
@@ -350,7 +341,6 @@ yc = (rin_bottom[1] + rin_bottom[3]) / 2
 box(MET1, rin_bottom[0], rin_bottom[1], jog_x + 0.2, rin_bottom[3])
 pad(jog_x, yc)
 riser("nref", jog_x, yc)
-lower_right = jog_x + 1.0
 
 # CHANNEL
 # each track runs from its leftmost to its rightmost riser; the ports sit on the tracks
