@@ -28,12 +28,13 @@ xsnref nrefs bias_en vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=4 ad=0.66 as=
 * PFET REFERENCE
 * Half of IBIAS sets the pfet unit of 25 uA. The cascode, gated from the pin, holds the mirror's
 * drain near 0.4 V whatever VDD is. The nfet is wider than half the diode to get back the 8% that
-* a drain 0.45 V below the diode's costs it. Drawn as two 2.6 um fingers, 5.2 um gives the replica
-* 102 uA at tt as one 5.4 um finger did, and 100 to 105 uA over the corners (97 to 107 uA before).
+* a drain 0.45 V below the diode's costs it. Drawn as two 2.61 um fingers, 5.22 um gives the
+* replica 102.4 uA at tt as one 5.4 um finger did, and 100 to 105 uA over the corners (98 to
+* 107 uA before).
 * Every pfet unit is two 8 um fingers, interleaved with the reference in one row, and every
 * cascode alike in a second row.
 xcpref vbpc ibias nprefd vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 nf=4 ad=1.65 as=2.375 pd=11.32 ps=16.9
-xnpref nprefd nref nprefs vss sky130_fd_pr__nfet_01v8 w=5.2 l=2 nf=2 ad=0.858 as=1.612 pd=5.86 ps=11.64
+xnpref nprefd nref nprefs vss sky130_fd_pr__nfet_01v8 w=5.22 l=2 nf=2 ad=0.8613 as=1.6182 pd=5.88 ps=11.68
 xsnpref nprefs bias_en vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=2 ad=0.33 as=0.33 pd=2.66 ps=2.66
 xpref vbpm vbpc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=2 ad=2.64 as=4.96 pd=16.66 ps=33.24
 xprefc vbpc vcp vbpm vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 nf=2 ad=2.64 as=4.96 pd=16.66 ps=33.24
@@ -51,10 +52,11 @@ xpcp vcp vcp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.62 as=0.62 pd=4.62
 * which a unit of the nfet input mirror sinks again at the foot, so the replica carries 2 x IBIAS
 xpvbm vbmm vbpc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=96 l=1 nf=12 ad=15.84 as=29.76 pd=99.96 ps=199.44
 xpvbmc vbm vcp vbmm vdd sky130_fd_pr__pfet_01v8_lvt w=96 l=0.5 nf=12 ad=15.84 as=29.76 pd=99.96 ps=199.44
-* The foot sits between 0.52 V (whole ladder, ff_hot) and 0.72 V (mid-code, ss_cold). At 10.1 um
-* ITRIM stays within 1% of IBIAS over that range; 10.3 um read 2.2% high at mid-code at ss_cold
-* once drawn in 2.5 um fingers.
-xntrim itrim nref ntrims vss sky130_fd_pr__nfet_01v8 w=10.1 l=2 nf=4 ad=1.666 as=3.131 pd=11.42 ps=22.68
+* The foot sits between 0.51 V (whole ladder, ff_hot) and 0.72 V (mid-code, ss_cold). Drawn in
+* 2.5 um fingers, 10.3 um read 2.2% high at mid-code at ss_cold. 10.24 um reads 1.6% high there
+* and keeps ITRIM with the whole ladder within 0.5% of the single 10.3 um finger's, so the trim
+* codes stay where the ladder was set.
+xntrim itrim nref ntrims vss sky130_fd_pr__nfet_01v8 w=10.24 l=2 nf=4 ad=1.69 as=3.174 pd=11.56 ps=22.96
 xsntrim ntrims bias_en vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=4 ad=0.66 as=0.805 pd=5.32 ps=6.61
 
 * REPLICA STACK

@@ -193,8 +193,8 @@ NMIRROR_L = 2.0
 # every mirror nfet in the kit's 2 to 3 um bin
 nunits = {
     "nref": (2.5, NMIRROR_L, ["nrefs", "nref", "nrefs"], "nref"),
-    "ntrim": (2.525, NMIRROR_L, ["ntrims", "itrim", "ntrims"], "nref"),
-    "npref": (2.6, NMIRROR_L, ["nprefs", "nprefd", "nprefs"], "nref"),
+    "ntrim": (2.56, NMIRROR_L, ["ntrims", "itrim", "ntrims"], "nref"),
+    "npref": (2.61, NMIRROR_L, ["nprefs", "nprefd", "nprefs"], "nref"),
     "ncp": (2.5, NMIRROR_L, ["ncps", "vcp"], "nref"),
 }
 NMIRROR_ORDER = "ntrim nref npref ncp nref ntrim"
