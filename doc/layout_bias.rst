@@ -52,7 +52,7 @@ or drains differ.
      - 8 um (xpcp 2 um, l = 1 um)
      - pvbmc pboostc pvbmc pboostc pvbmc prefc pcp pvbmc pboostc pvbmc pboostc pvbmc
    * - nfet mirror, l = 2 um
-     - 2.5 um (ntrim 2.525 um, npref 2.6 um)
+     - 2.5 um (ntrim 2.56 um, npref 2.61 um)
      - ntrim nref npref ncp nref ntrim
 
 The pvbm, pboost and pvbmc islands hold two fingers each, and pvbc, pvbcr and pref one, two and
@@ -113,13 +113,15 @@ and perimeters that Magic reads from it.
      - interleaved mirror row, all in the kit's 2 to 3 um bin
    * - xntrim
      - 10.3 um, one finger
-     - 10.1 um, four fingers of 2.525 um
-     - ITRIM within 0.2 % of IBIAS at mid-code and within 0.9 % with the whole ladder
+     - 10.24 um, four fingers of 2.56 um
+     - the row held with 0.4 % to spare, and ITRIM under the whole ladder within 0.5 % of the
+       single finger's
        (Failures, ITRIM high once the mirror was drawn in fingers)
    * - xnpref
      - 5.4 um, one finger
-     - 5.2 um, two fingers of 2.6 um
-     - the replica keeps 102 uA at tt (Failures, Replica current high once the mirror was drawn in fingers)
+     - 5.22 um, two fingers of 2.61 um
+     - the replica keeps its current at tt (Failures, Replica current high once the mirror was
+       drawn in fingers)
    * - xcpref
      - one finger
      - four fingers of 2.5 um
@@ -172,23 +174,23 @@ resistance, so the extracted block gives the schematic's figures to the printed 
      - Replica current (uA)
      - VBM, VBC (V)
    * - tt
-     - 0.026
-     - 0.026
-     - 50.013
-     - 102.13
-     - 0.948, 1.516
+     - 1.353
+     - 1.353
+     - 50.68
+     - 102.04
+     - 0.948, 1.518
    * - ss_cold
-     - 0.191
-     - 0.191
-     - 50.095
-     - 100.14
+     - 1.582
+     - 1.582
+     - 50.79
+     - 100.02
      - 1.007, 1.489
    * - ff_hot
-     - 0.108
-     - 0.108
-     - 49.946
-     - 104.66
-     - 0.907, 1.433
+     - 1.169
+     - 1.169
+     - 50.58
+     - 104.58
+     - 0.907, 1.436
 
 The extracted column comes from ``signoff run signoff/wralin_bias.toml`` (SIGNOFF PASS) and the
 schematic column from ``signoff sim signoff/wralin_bias.toml bias_itrim --schematic`` at each
@@ -197,6 +199,56 @@ corner. The other figures are printed by the same bench and agree between the tw
 The extraction adds 672 fF of wiring in all. On the nets that carried estimates it puts 66 fF on
 VBM, 36 fF on VBC and 43 fF on VBCR, against 30, 30 and 10 fF before. VBM takes the channel's
 longest track and the risers of both replicas and both boost switches.
+
+The drawn rows move the pfet unit at the corners, so VBC sits 8, 1 and 19 mV lower than with the
+schematic as it stood at tt, ss_cold and ff_hot (1.5263, 1.4905 and 1.4550 V before).
+
+The macro with the bias extracted
+---------------------------------
+
+We ran the macro's wake and two-tone benches at tt with the bias's layout and merged extraction
+listed for its cell, beside the core's, and the gate switches and trim still as schematics
+(``signoff sim signoff/wralin.toml wake --corner tt --samples 0 -j 1`` and the same for
+twotone). The left column is the CI run that the project's README reports, with the schematic
+bias.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure at tt
+     - Schematic bias
+     - Extracted bias
+   * - Iq, codes 0 and 31 (mA)
+     - 15.38, 12.83
+     - 15.40, 12.83
+   * - Iq within 2 % after EN, codes 0 and 31 (us)
+     - 1.196, 1.174
+     - 1.206, 1.184
+   * - Power-down current, codes 0 and 31 (uA)
+     - 1.47, 1.47
+     - 1.470, 1.471
+   * - Best code, a3 nulls (codes)
+     - 17; 1.51 and 17.01
+     - 17; 1.65 and 17.20
+   * - IMD3 at the best code (dBc)
+     - -67.34
+     - -67.66
+   * - Power gain (dB)
+     - 12.75
+     - 12.76
+   * - IMD3 at fixed code 12 (dBc)
+     - -73.50
+     - -73.49
+   * - IMD3 improvement over bypass (dB)
+     - 15.99
+     - 16.34
+   * - Main drain x with two tones (V)
+     - 0.637
+     - 0.629
+
+Iq moved by 0.13 % at code 0 and not at code 31, the a3 nulls moved up by 0.14 and 0.19 codes,
+and the best code stayed at 17. Iq settled 10 ns later at both codes. The figures at ss_cold and
+ff_hot were not run with the bias extracted.
 
 Not run
 -------
