@@ -55,17 +55,16 @@ or drains differ.
      - 2.5 um (ntrim 2.56 um, npref 2.61 um)
      - ntrim nref npref ncp nref ntrim
 
-The pvbm, pboost and pvbmc islands hold two fingers each, and pvbc, pvbcr and pref one, two and
-one fingers. The reference and the units that set the replica's current (pref, pvbm and pboost;
-nref and ntrim) share the middle of their row, and every other island lies within one island of
-it. The source
-switches of the nfet mirror share one diffusion of eleven 1 um fingers on BIAS_EN, so each switch
-has one finger for each quarter of its unit.
+Every island holds two fingers around its drain, except pvbc, pvbcr, pcp and ncp, which hold
+one. The reference and the units that set the replica's current (pref, pvbm and pboost; nref and
+ntrim) share the middle of their row, and every other island lies within one island of it. The
+source switches of the nfet mirror share one diffusion of eleven 1 um fingers on BIAS_EN, so
+each switch has one finger for each quarter of its unit.
 
 The replica (xrepmain, xrepcas) and the charge path's replica (xboostmain, xboostcas) are drawn
 with ``Canvas.row``, the stage's own finger of 1.2 by 0.15 um at a 0.48 um pitch with three
-licons a strip and a dummy gate at each end. The two main fingers sit 3 um under the six cascode
-fingers, as the stage's main rows sit under its cascode rows.
+licons a strip and a dummy gate at each end. The two main fingers sit 3 um below the six cascode
+fingers, and a metal 3 jumper beside both rows joins the main drains to the cascode sources.
 
 Replica sources
 ---------------
@@ -114,9 +113,8 @@ and perimeters that Magic reads from it.
    * - xntrim
      - 10.3 um, one finger
      - 10.24 um, four fingers of 2.56 um
-     - the row held with 0.4 % to spare, and ITRIM under the whole ladder within 0.5 % of the
-       single finger's
-       (Failures, ITRIM high once the mirror was drawn in fingers)
+     - the row met with 0.4 % to spare, and ITRIM under the whole ladder within 0.5 % of the
+       single finger's (Failures, ITRIM high once the mirror was drawn in fingers)
    * - xnpref
      - 5.4 um, one finger
      - 5.22 um, two fingers of 2.61 um
@@ -131,9 +129,10 @@ and perimeters that Magic reads from it.
      - 1 um fingers, four, two, one and four
      - one shared diffusion, drops matched finger by finger
    * - pfet units and cascodes
-     - 16 um fingers (xpref and xprefc one finger)
-     - 8 um fingers: xpref, xprefc 2; xpvbm, xpvbmc 12; xpvbcr 1; xpvbc 3; xpboost, xpboostc 8
-     - interleaved rows; odd counts fit islands of one finger
+     - 16 um fingers (xpvbc 12 um, xpvbcr 8 um)
+     - 8 um fingers, two for xpref and xprefc, twelve for xpvbm and xpvbmc, one for xpvbcr,
+       three for xpvbc, eight for xpboost and xpboostc
+     - interleaved rows, with islands of one finger for the odd counts
    * - xsboostrep
      - one finger
      - three fingers of 8 um
