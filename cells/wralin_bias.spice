@@ -20,7 +20,7 @@ xboostn2 boostn cas_enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.31 as=0.
 * power-down, with switches scaled to its current so that their drops match. The pin then rises
 * to the board's supply and no pull-down fights the bench source.
 * Every mirror nfet is drawn in 2.5 um fingers at l = 2, the kit's 2 to 3 um bin, interleaved in
-* one row with the diode; its source switch is drawn in 1 um fingers, one finger a quarter unit.
+* one row with the diode, and each source switch has one 1 um finger for each of its fingers.
 xrin ibias nref vss sky130_fd_pr__res_high_po w=0.69 l=8
 xnref nref nref nrefs vss sky130_fd_pr__nfet_01v8 w=10 l=2 nf=4 ad=1.65 as=3.1 pd=11.32 ps=22.48
 xsnref nrefs bias_en vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=4 ad=0.66 as=0.66 pd=5.32 ps=5.32

@@ -58,8 +58,8 @@ or drains differ.
 Every island holds two fingers around its drain, except pvbc, pvbcr, pcp and ncp, which hold
 one. The reference and the units that set the replica's current (pref, pvbm and pboost; nref and
 ntrim) share the middle of their row, and every other island lies within one island of it. The
-source switches of the nfet mirror share one diffusion of eleven 1 um fingers on BIAS_EN, so
-each switch has one finger for each quarter of its unit.
+source switches of the nfet mirror share one diffusion of eleven 1 um fingers on BIAS_EN, one
+for each 2.5 um finger of the mirror device that the switch opens.
 
 The replica (xrepmain, xrepcas) and the charge path's replica (xboostmain, xboostcas) are drawn
 with ``Canvas.row``, the stage's own finger of 1.2 by 0.15 um at a 0.48 um pitch with three
