@@ -207,9 +207,10 @@ The macro with the bias extracted
 
 We ran the macro's wake and two-tone benches at tt with the bias's layout and merged extraction
 listed for its cell, beside the core's, and the gate switches and trim still as schematics
-(``signoff sim signoff/wralin.toml wake --corner tt --samples 0 -j 1`` and the same for
-twotone). The left column is the CI run that the project's README reports, with the schematic
-bias.
+(``signoff sim signoff/wralin.toml wake --corner tt --samples 0 -j 1``, the same with
+``--at vdd=1.62`` and ``--at vdd=1.98``, and the same for twotone). The left column is the CI run
+that the project's README reports, with the schematic bias, and for the supply sweep the runs
+in the section Figures of Bias side of the macro.
 
 .. list-table::
    :header-rows: 1
@@ -220,6 +221,12 @@ bias.
    * - Iq, codes 0 and 31 (mA)
      - 15.38, 12.83
      - 15.40, 12.83
+   * - Iq at 1.62 and 1.98 V, code 0 (mA)
+     - 15.01, 15.69 (-2.4, +2.1 %)
+     - 15.09, 15.66 (-2.0, +1.7 %)
+   * - Iq at 1.62 and 1.98 V, code 31 (mA)
+     - 12.52, 13.10 (-2.4, +2.1 %)
+     - 12.56, 13.05 (-2.1, +1.7 %)
    * - Iq within 2 % after EN, codes 0 and 31 (us)
      - 1.196, 1.174
      - 1.206, 1.184
