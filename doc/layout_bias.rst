@@ -199,6 +199,10 @@ The extraction adds 672 fF of wiring in all. On the nets that carried estimates 
 VBM, 36 fF on VBC and 43 fF on VBCR, against 30, 30 and 10 fF before. VBM takes the channel's
 longest track and the risers of both replicas and both boost switches.
 
+With the bench's ladder set to the whole 7.83 kohm, the block draws 291.3 uA from VDD at tt with
+IBIAS included, against 290.5 uA for the schematic as it stood, under the 0.3 mA budget (the
+bench run once with ``-i(vdd)`` printed, outside the configuration).
+
 The drawn rows move the pfet unit at the corners, so VBC sits 8, 1 and 19 mV lower than with the
 schematic as it stood at tt, ss_cold and ff_hot (1.5263, 1.4905 and 1.4550 V before).
 
@@ -260,5 +264,6 @@ Not run
 -------
 
 - The block's row ran without mismatch samples.
+- The macro's benches ran at tt only with the bias extracted, and only wake and twotone.
 - The replica's strips were not extracted with resistance in this layout. The figure above is
   the script's arithmetic, as in the core.
