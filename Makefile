@@ -1,5 +1,5 @@
 CONFIG := signoff/wralin.toml
-CONFIGS := signoff/wralin_core.toml signoff/wralin.toml
+CONFIGS := signoff/wralin_core.toml signoff/wralin_bias.toml signoff/wralin_gatesw.toml signoff/wralin_trim.toml signoff/wralin.toml
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
 

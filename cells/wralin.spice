@@ -16,16 +16,15 @@ xtrim vbm vba itrim t0 t1 t2 t3 t4 bias_en vdd vss wralin_trim
 * cascode gate buses through the plates on both sides to the metal 4 return plane, and 15 um from
 * the sources to the core's vss port. The route on to the macro's VSS pads is not drawn yet and
 * keeps its estimate, 100 um in all. The strap parameter scales both for the stability benches.
-* The capacitance-only extraction puts every device source on the vss port. The script prints
-* 0.26 ohm for the stage's source strips and 34.7 ohm for the two strips and via stack of each
-* replica in the bias, which are drawn like the stage's and end on its source bar. Both are
-* carried here until the bias is drawn.
+* The capacitance-only extraction drops every strip's resistance. The core script prints 0.26 ohm
+* for the stage's source strips and the bias script 35.0 ohm for the two strips and via stack of
+* each replica, which are drawn like the stage's and end on its source bar.
 * stage strips, no temperature coefficient
 rstrips core_vss source 0.26
 * replica strips, no temperature coefficient
-rrepstrips reps source 34.7
+rrepstrips reps source 35.0
 * charge-path replica strips, no temperature coefficient
-rbooststrips boosts source 34.7
+rbooststrips boosts source 35.0
 * The seam between the bypass plane and the vss plate is closed by a metal 4 resistor of 1 ohm,
 * which damps the bypass loop. Without it the packaged stage keeps a band near 20 GHz where it can
 * still give power gain, with K only 0.009 above 1. Its 6.4 um add to the loop's 28 um.
@@ -34,4 +33,15 @@ rbypass bypass_r bypass_seam 0.23
 rseam bypass_seam source sky130_fd_pr__res_generic_m4 w=0.3 l=6.38
 lreturn source return_r {strap*100p}
 rreturn return_r vss 0.3
+
+* ROUTES BETWEEN BLOCKS
+* The macro is not assembled yet, so the bias routes between the drawn blocks keep estimates at
+* 0.1 fF/um of metal 2: 300 um for VBM and VBC, 200 um for VBA and 100 um from each switch to its
+* gate resistor.
+cvbm vbm vss 30f
+cvbc vbc vss 30f
+cvba vba vss 20f
+cnbm nbm vss 10f
+cnba nba vss 10f
+cnbc nbc vss 10f
 .ends wralin

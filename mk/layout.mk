@@ -4,9 +4,11 @@ CORE_MERGED := build/extracted/wralin_core_merged.spice
 CORE_SCHEMATIC := cells/wralin_core.spice cells/wralin_mgtr.spice cells/wralin_gaterc.spice
 
 # drawn blocks beside the core, each with its own script, schematic and configuration
-BLOCKS :=
+BLOCKS := wralin_bias wralin_gatesw wralin_trim
 BLOCK_GDS := $(BLOCKS:%=build/gds/%.gds)
+BLOCK_EXTRACTED := $(BLOCKS:%=build/extracted/%.spice)
 BLOCK_MERGED := $(BLOCKS:%=build/extracted/%_merged.spice)
+.SECONDARY: $(BLOCK_EXTRACTED)
 
 .PHONY: layout extracted
 layout: $(CORE_GDS) $(BLOCK_GDS)
