@@ -7,9 +7,15 @@
 
 .subckt wralin rfin rfout ibias t0 t1 t2 t3 t4 bias_en cas_en aux_en vdd vss strap=1
 xcore rfin rfout nbm nba nbc bypass core_vss wralin_core
-xsw vbm vba vbc nbm nba nbc bias_en aux_en cas_en vdd vss wralin_gatesw
-xbias ibias vbm vbc itrim bias_en cas_en reps boosts vdd vss wralin_bias
-xtrim vbm vba itrim t0 t1 t2 t3 t4 bias_en vdd vss wralin_trim
+xsw vbm vba vbc nbm nba nbc bias_en aux_en cas_en vdd_bias vss wralin_gatesw
+xbias ibias vbm vbc itrim bias_en cas_en reps boosts vdd_bias vss wralin_bias
+xtrim vbm vba itrim t0 t1 t2 t3 t4 bias_en vdd_bias vss wralin_trim
+
+* BIAS SUPPLY
+* The drawn bias, trim and switch blocks hold 0.87 pF from VDD to VSS, mostly n-well. Straight on
+* VDD it tuned the VDD bond against the paddle's ground and took the packaged K to 0.93 at tt.
+* 33 ohm of metal 1, about sqrt(L/C) of the 1 nH bond, damps that branch and drops under 10 mV.
+rbiassupply vdd vdd_bias sky130_fd_pr__res_generic_m1 w=0.3 l=79.2
 
 * STRAP AND STRIP ESTIMATES
 * 1 nH/mm of strap. The layout script prints 28 um and 0.23 ohm for the bypass loop, from the

@@ -4,8 +4,9 @@ Bias side of the macro
 The stage's three gates take their DC bias from a replica of the main device, a trim ladder below
 it and a set of enable switches. IBIAS (50 uA from the board) is copied by long-channel mirrors
 into the replica, into the ladder and into the two cascode-gate stacks, so Iq follows IBIAS and
-not the supply. The bias blocks are simulated from their schematics and the core from its merged extraction.
-Each figure below names its run.
+not the supply. The figures below were made with the bias blocks as schematics and the core from
+its merged extraction, and each names its run. The blocks are now drawn, and the notes Layout of
+the bias block, Layout of the trim block and Layout of the gate switches give their figures.
 
 Bias scheme
 -----------
@@ -63,7 +64,10 @@ Every switch in the tap tree and the main and auxiliary series switches are tran
 low-threshold devices (tree: 20 um nfet, 60 um pfet at 0.35 um). The nfet carries the low taps
 and the pfet the high ones, so VBA from 0.55 to 0.85 V passes at every corner. In power-down both
 sides of every switch are at VSS, so the low thresholds cost no leakage. The cascode switch is a
-pfet alone, since VBC (1.2 to 1.36 V) gives it over 1.2 V of drive with its gate at VSS.
+pfet alone with its gate at VSS. Its n-well sits at VDD, up to 0.6 V above its source at
+VBC = 1.2 V, and at 4 um it measured 1.87 kohm at tt. The series switches are now 24 um nfets and
+48 um pfets on the main and auxiliary paths and a 24 um pfet on the cascode path, which keeps
+each path under 0.8 kohm at every corner (Layout of the gate switches).
 
 Charge path and settling
 ------------------------
@@ -75,7 +79,7 @@ of the final value (2.5 mV at ff_hot) because the added current and fingers keep
 off when CAS_EN rises.
 
 The auxiliary gate path is the slowest. At ss_cold and code 0 it is the ladder above the tap
-with the tap tree (6.0 kohm), the series switch (0.5 kohm), the 8 kohm gate resistor and VBM's
+with the tap tree (6.0 kohm), the series switch (0.5 kohm at VBA = 0.85 V), the 8 kohm gate resistor and VBM's
 own impedance, against about 12.7 pF. Its time constant reads about 0.2 us from the waveform,
 above the 150 ns target, and most of it is the ladder's offset and the gate resistor,
 which this block does not set. The main gate settles with about 0.12 us and the cascode gate
@@ -190,7 +194,8 @@ the tap.
      - 3.97
 
 At ss_cold, with VBM forced so that VBA is 0.85 V at code 0, the tap path is 2.29 kohm
-(build/bias_run/tap_ss_cold_0_vba085.sp).
+(build/bias_run/tap_ss_cold_0_vba085.sp). With the tap switches drawn in fingers it is
+2.36 kohm, inside the 3 kohm budget (Layout of the trim block, Matching).
 
 Source strips
 -------------

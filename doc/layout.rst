@@ -4,7 +4,10 @@ Layout of the drawn core
 The drawn core ``wralin_core`` holds the MGTR stage, its DC blocks, the gate bias resistors, the
 cascode bypass, the input series resistor and load, and the output damping network. It is drawn
 by one klayout.db script, ``layout/wralin_core.py``, from the layers of sky130A, because the kit's
-KLayout PCell library cannot load here. ``make layout`` writes ``build/gds/wralin_core.gds`` and
+KLayout PCell library cannot load here. Its drawing primitives (boxes, cut arrays, stacked vias,
+the stage's transistor row, the resistor leg and the MIM units) are in ``layout/primitives.py``,
+which the bias, trim and gate switch scripts share. Moving them there left the core's GDS the same:
+a KLayout XOR of every layer and every label against the GDS of commit a8784fc was empty. ``make layout`` writes ``build/gds/wralin_core.gds`` and
 ``doc/layout.png`` and prints the strap lengths and resistances. ``make extracted`` runs the Magic
 extraction through signoff and merges the fingers back into nf devices.
 

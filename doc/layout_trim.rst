@@ -96,15 +96,15 @@ and after the change:
 
 At tt the offset moved by 0.14 % and the mean step not at all, so the code-to-dVGS law is kept.
 Over the corners the old offset wandered by 0.47 of a step against the steps, and the unit
-offset stays at 24.00 steps. The old ladder ran in /work/runs/trim/today_corners, from the
-schematic at commit 123cff5, and the new one in /work/runs/trim/schematic_corners_vbm095.
+offset stays at 24.00 steps. Both ran as ``signoff sim signoff/wralin_trim.toml ladder_steps
+--schematic`` at each corner, the old ladder on the schematic of commit 123cff5.
 
 The tap tree keeps the schematic's widths and lengths. Splitting the switches into fingers moved
 the tap path at ss_cold (1.62 V, -40 C, VBM set for VBA = 0.85 V at code 0) from 2.29 to
 2.36 kohm, worst at codes 0 and 1, which is inside the 3 kohm budget. The figure is the same on
-the schematic and on the extraction, which carries no wire resistance. It comes from a scratch
-deck in /work/runs/trim/tappath that steps the 32 codes and reads the AC resistance from the
-selected tap to VBA at 1 Hz.
+the schematic and on the extraction, which carries no wire resistance. It comes from a deck
+outside the project that steps the 32 codes and reads the AC resistance from the selected tap to
+VBA at 1 Hz, so it is a design figure and no row.
 
 Changes to the schematic
 ------------------------
@@ -171,7 +171,7 @@ Results
 -------
 
 The checks are from ``signoff run signoff/wralin_trim.toml -j 1`` at commit 90b4ec5, which ended
-in SIGNOFF PASS and whose report was kept as /work/runs/trim/signoff_final/report.json.
+in SIGNOFF PASS.
 
 .. list-table::
    :header-rows: 1
@@ -230,7 +230,7 @@ the extraction. The extraction carries capacitance only, and Magic writes each l
 ``res_high_po_5p73``, which calls the same model at the same length. The worst step errors are at
 the level of the DC solution and say only that the ladder is monotonic and even. The schematic
 figures come from ``signoff sim signoff/wralin_trim.toml ladder_steps --corner tt,ss_cold,ff_hot
---schematic`` in /work/runs/trim/schematic_corners_vbm095.
+--schematic``.
 
 In the macro
 ------------
@@ -268,9 +268,7 @@ The earlier figures are those of the last CI run, with the trim block as a schem
      - 6.918
      - 7.00
 
-The best code and the two-tone optimum did not move. The two-tone run is in
-/work/runs/trim/macro_twotone_tt and the retrim run in /work/runs/trim/macro_retrim_tt, whose
-search ran codes 11 to 18. Both runs were made with the offset of 24 unit legs, so they include
+The best code and the two-tone optimum did not move. The retrim search ran codes 11 to 18. Both runs were made with the offset of 24 unit legs, so they include
 the 0.14 % change of the offset as well as the drawn block. The twotone deck's operating point
 also gave the VBM level that the ladder_steps bench uses, 0.9505 V at tt. The other corners of
 the macro were not run with the drawn block.

@@ -34,10 +34,10 @@ power-down, and a SystemVerilog sequencer wakes the stage in order.
 | wralin_mgtr | cells/wralin_mgtr.spice | M1 240 fingers, M2 312 fingers, M3 720 fingers, all 1.2/0.15 nfet_01v8, and a drain damping network |
 | wralin_gaterc | cells/wralin_gaterc.spice | 8.5 ohm input series resistor, 100 ohm input load, 16.9 and 18.9 pF DC blocks, 4 kohm gate resistors, 3.9 pF cascode bypass in four cells beside the cascode rows |
 | wralin_core | cells/wralin_core.spice, layout/wralin_core.py | the two blocks above, drawn; ports rfin, rfout, nbm, nba, nbc, bypass, vss |
-| wralin_gatesw | cells/wralin_gatesw.spice | transmission-gate series switches to the gate resistors, their pull-downs and enable inverters |
-| wralin_bias | cells/wralin_bias.spice | IBIAS mirrors (pin near 1.05 V), two-finger replica of M1 under six cascode fingers with the stage's source strip geometry, its sources as ports, ITRIM copy, cascode-gate stacks, charge path for the bias step |
-| wralin_trim | cells/wralin_trim.spice | 3.4 kohm offset and 31 steps of 143 ohm (tt), 32-way transmission-gate tap tree |
-| wralin | cells/wralin.spice | analog top, with the strap estimates and the source-strip estimates of the stage and both replicas, the replicas' strips Kelvin-tied to the stage's source bar, and the 1 ohm metal 4 resistor that closes the cascode's bypass loop |
+| wralin_gatesw | cells/wralin_gatesw.spice, layout/wralin_gatesw.py | transmission-gate series switches to the gate resistors (24 um nfet and 48 um pfet, 24 um pfet for the cascode), their pull-downs and enable inverters, drawn |
+| wralin_bias | cells/wralin_bias.spice, layout/wralin_bias.py | IBIAS mirrors (pin near 1.05 V), two-finger replica of M1 under six cascode fingers with the stage's source strip geometry, its sources as ports, ITRIM copy, cascode-gate stacks, charge path for the bias step, drawn |
+| wralin_trim | cells/wralin_trim.spice, layout/wralin_trim.py | offset of 24 unit legs (3.47 kohm at tt) and 31 steps of one unit leg (144.7 ohm at tt), 32-way transmission-gate tap tree, drawn |
+| wralin | cells/wralin.spice | analog top, with the strap estimates, the source-strip estimates of the stage and both replicas printed by the scripts that draw them, the replicas' strips Kelvin-tied to the stage's source bar, the 1 ohm metal 4 resistor that closes the cascode's bypass loop, and estimates for the routes between the blocks until the macro is assembled |
 | wralin_seq | rtl/wralin_seq.sv, flow/wralin_seq | wake-up sequencer, and its stock OpenROAD flow on sky130hd |
 | wralin_stage | model/wralin_stage.va | Verilog-A model of the stage, a1 v + a2 v^2 + a3 v^3 referred to RFIN |
 
@@ -218,11 +218,13 @@ give power gain (doc/stability.rst).
 Every figure is printed by a bench under `benches/` and held to the specification's limits by
 signoff, in two configurations:
 
-- `signoff/wralin_core.toml` (kind analog) holds the drawn core's DRC, LVS and its division row.
+- `signoff/wralin_core.toml`, `signoff/wralin_bias.toml`, `signoff/wralin_trim.toml` and
+  `signoff/wralin_gatesw.toml` (kind analog) hold each drawn block's KLayout and Magic DRC, LVS,
+  one row on the extracted block alone at the three corners, and a layout fault.
 - `signoff/wralin.toml` (kind models) holds every row of the specification at tt, ss_cold and
-  ff_hot, and over eight mismatch samples at each corner for the trimmed IMD3. The core is
-  simulated from its extraction, with its fingers merged back into nf devices, and the other
-  blocks from their schematics with estimated wire loads.
+  ff_hot, and over eight mismatch samples at each corner for the trimmed IMD3. The four analog
+  blocks are simulated from their extractions, with their fingers merged back into nf devices,
+  and the sequencer as the stock flow routes it.
 
 | Bench | What it runs |
 |---|---|
@@ -237,12 +239,23 @@ signoff, in two configurations:
 | retrim | the trim search's DC pick, then two-tone runs in rounds of four codes, one ngspice session each, until the best code has worse codes on both sides (doc/trim.rst) |
 | twotone_package | the twotone bench with the macro in its package (`benches/package.spice`), at the best code and with the auxiliary gates pulled down |
 | division | the core with the macro's bias, main and auxiliary gate divisions at 900 MHz over the 32 codes |
+| bias_itrim | the bias block alone with IBIAS at 50 uA and the ladder at mid-code, ITRIM at its port against IBIAS |
+| ladder_steps | the trim block alone with VBM at 0.95 V and 50 uA sunk at its foot, (V(VBM) - V(VBA))/I(ITRIM) at the 32 codes |
+| gatesw_ron | the gate switches alone with every enable high, each path's on resistance at the ends of its bias range |
 
-The measurements are in the `wralin` package and have their own tests under `tests/`. Four
-planted faults must be caught: `tests/faults/no_output_damping.patch` (sparam),
-`tests/faults/replica_finger_width.patch` (model against transistors),
-`tests/faults/seq_dip_keeps_count.patch` (logic_sim) and `tests/faults/main_block_row_missing.patch`
-(LVS of the core).
+The measurements are in the `wralin` package and have their own tests under `tests/`. Eight
+planted faults must be caught:
+
+| Fault | Configuration | Caught by |
+|---|---|---|
+| `tests/faults/no_output_damping.patch` | wralin | sparam |
+| `tests/faults/model_cubic_term.patch` | wralin | model against transistors |
+| `tests/faults/seq_dip_keeps_count.patch` | wralin | logic_sim |
+| `tests/faults/main_block_row_missing.patch` | wralin_core | LVS |
+| `tests/faults/bias_boost_drain_on_vbm.patch` | wralin_bias | LVS |
+| `tests/faults/replica_finger_width.patch` | wralin_bias | LVS |
+| `tests/faults/wralin_trim_long_leg.patch` | wralin_trim | LVS |
+| `tests/faults/gatesw_nb_via_missing.patch` | wralin_gatesw | LVS |
 
 `.ci/run` (build, then `make twotone` beside `make check`) took 29 min 48 s of wall time on a clean
 clone with an empty HOME and only PDK_ROOT set, on an 8-core machine with nothing else running, at
