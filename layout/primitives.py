@@ -299,6 +299,14 @@ class Canvas:
     def write(self, gds):
         self.layout.write(gds)
 
+    def save(self, argv):
+        """Writes the GDS named by argv[1], build/gds/CELL.gds by default, and its picture where
+        argv[2] names one."""
+        gds = argv[1] if len(argv) > 1 else f"build/gds/{self.cell.name}.gds"
+        self.write(gds)
+        if len(argv) > 2:
+            self.picture(gds, argv[2])
+
     def picture(self, gds, png, width=1000):
         """A PNG of the written GDS with the cut and implant layers left out, whose dense arrays
         turn the picture grey and bloat the file."""

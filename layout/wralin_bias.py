@@ -378,7 +378,4 @@ print(f"boost_source_ohm = {boost_source_ohm:.1f}  (two source strips, {boost_cu
       f"{boost_cuts[VIA3]} via3)")
 print(f"bias_area_um2 = {bbox.width() * bbox.height():.0f}  ({bbox.width():.2f} x {bbox.height():.2f} um)")
 
-gds = sys.argv[1] if len(sys.argv) > 1 else "build/gds/wralin_bias.gds"
-draw.write(gds)
-if len(sys.argv) > 2:
-    draw.picture(gds, sys.argv[2])
+draw.save(sys.argv)

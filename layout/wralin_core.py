@@ -342,7 +342,4 @@ print(f"replica_source_ohm = {replica_source_ohm:.1f}  (two source strips, {cros
 print(f"source_return_um = {source_return:.1f}")
 print(f"core_area_um2 = {bbox.width() * bbox.height():.0f}  ({bbox.width():.2f} x {bbox.height():.2f} um)")
 
-gds = sys.argv[1] if len(sys.argv) > 1 else "build/gds/wralin_core.gds"
-draw.write(gds)
-if len(sys.argv) > 2:
-    draw.picture(gds, sys.argv[2])
+draw.save(sys.argv)

@@ -140,7 +140,4 @@ for kind, vb, nb, en in PATHS:
 bbox = draw.cell.dbbox()
 print(f"gatesw_area_um2 = {bbox.width() * bbox.height():.0f}  ({bbox.width():.2f} x {bbox.height():.2f} um)")
 
-gds = sys.argv[1] if len(sys.argv) > 1 else "build/gds/wralin_gatesw.gds"
-draw.write(gds)
-if len(sys.argv) > 2:
-    draw.picture(gds, sys.argv[2])
+draw.save(sys.argv)

@@ -325,7 +325,4 @@ print(f"trim_area_um2 = {bbox.width() * bbox.height():.0f}  ({bbox.width():.2f} 
 print(f"ladder_row_um = {LEGS * PITCH:.1f}  ({LEGS} legs of w = {LEG_W} um, l = {LEG_L} um, two of them dummies)")
 print(f"longest_tap_line_um = {longest_tap:.1f}")
 
-gds = sys.argv[1] if len(sys.argv) > 1 else "build/gds/wralin_trim.gds"
-draw.write(gds)
-if len(sys.argv) > 2:
-    draw.picture(gds, sys.argv[2])
+draw.save(sys.argv)
