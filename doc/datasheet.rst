@@ -100,11 +100,9 @@ The corners are tt (tt, 1.80 V, 27 C), ss_cold (ss, 1.62 V, -40 C, passives high
 Electrical characteristics
 --------------------------
 
-Every figure below comes from ``signoff run signoff/wralin.toml`` in ``.ci/run`` on a clean clone
-at commit ea87a28, unless its run is named. The CI run at commit 576c5e3 gave every figure of the
-table again. "Extracted" means the drawn core from its merged extraction, with the gate switches,
-bias and trim as schematics with estimated wire loads and the sequencer as the stock flow routes
-it. The limit is the specification's. The mismatch samples ran at tt alone.
+Every figure below comes from ``signoff run signoff/wralin.toml`` at commit 38ff0e0, unless its
+run is named. "Extracted" means the four drawn analog blocks (core, bias, trim and gate switches)
+from their merged extractions, with the sequencer as the stock flow routes it. The limit is the specification's. The mismatch samples ran at tt alone.
 
 .. list-table::
    :header-rows: 1
@@ -120,50 +118,50 @@ it. The limit is the specification's. The mismatch samples ran at tt alone.
    * - Power gain at 900 MHz
      - best code, two tones
      - 12.75 dB
-     - 13.44 dB
-     - 14.13 dB
+     - 13.52 dB
+     - 13.12 dB
      - at least 10 dB
      - extracted
    * - IMD3 after trim
-     - best code (tt 17, ss_cold 10, ff_hot 7)
-     - -67.3 dBc
-     - -65.2 dBc
-     - -64.1 dBc
+     - best code (tt 17, ss_cold 10, ff_hot 15)
+     - -67.5 dBc
+     - -66.6 dBc
+     - -65.3 dBc
      - -40 dBc or better
      - extracted
    * - IMD3, worst of 8 mismatch samples
      - each sample's best code (seeds fixed)
-     - -64.5 dBc
+     - -66.4 dBc
      - not run
      - not run
      - -40 dBc or better
      - extracted
    * - IMD3 at fixed code 12
      - 
-     - -73.5 dBc
-     - -59.8 dBc
-     - -66.6 dBc
+     - -73.6 dBc
+     - -60.8 dBc
+     - -66.4 dBc
      - stretch, -40 dBc
      - extracted
    * - IMD3 improvement over bypass
      - equal delivered power and main bias
-     - 16.0 dB
-     - 16.3 dB
-     - 12.7 dB
+     - 16.2 dB
+     - 17.5 dB
+     - 14.1 dB
      - at least 10 dB at tt
      - extracted
    * - Active power
      - two tones, best code
      - 24.0 mW
-     - 21.1 mW
-     - 30.5 mW
+     - 21.7 mW
+     - 27.8 mW
      - at most 45 mW at tt
      - extracted
    * - Least Rollett K, 0.1 to 5 GHz
      - codes 0, 16, 31 and bypass, straps at twice their estimate
-     - 1.878
-     - 2.048
-     - 1.657
+     - 1.875
+     - 2.027
+     - 1.665
      - above 1
      - extracted
    * - Least K and mu, 5 to 10 GHz
@@ -172,26 +170,26 @@ it. The limit is the specification's. The mismatch samples ran at tt alone.
      - 1.635, 1.234
      - 1.441, 1.183
      - none
-     - extracted, ``make datasheet``
+     - ``make datasheet`` before the bias, trim and switches were drawn (core extracted)
    * - Iq settling after EN, 2 % band
      - codes 0 and 31
-     - 1.196, 1.174 us
-     - 1.459, 1.346 us
-     - 1.058, 1.071 us
+     - 1.187, 1.163 us
+     - 1.457, 1.320 us
+     - 1.046, 1.062 us
      - at most 2 us
      - extracted
    * - Power-down current
      - VDD, RFOUT and IBIAS, CLK running, codes 0 and 31
-     - 1.47, 1.47 uA
-     - 1.24, 1.23 uA
-     - 2.47, 2.73 uA
+     - 1.46, 1.46 uA
+     - 1.21, 1.21 uA
+     - 2.46, 2.72 uA
      - at most 5 uA at ff_hot
      - extracted
    * - Gain after READY, whole circuit
      - code 19, sequencer RTL in d_cosim
      - 12.61 dB
-     - 12.94 dB
-     - 12.87 dB
+     - 13.02 dB
+     - 12.77 dB
      - at least 10 dB
      - extracted
    * - READY after EN
@@ -203,7 +201,7 @@ it. The limit is the specification's. The mismatch samples ran at tt alone.
      - whole
    * - Model IMD3 against transistors
      - three codes worse than -45 dBc, -14 dBm a tone
-     - 0.59 dB
+     - 0.52 dB
      - 
      - 
      - at most 3 dB at tt
@@ -216,10 +214,10 @@ it. The limit is the specification's. The mismatch samples ran at tt alone.
      - none failing, no negative slack
      - RTL, routed
 
-At 900 MHz at tt (``make datasheet``, sparam.tt, extracted) ``|S21|`` is 14.72, 12.65 and 12.08 dB at
+At 900 MHz at tt (``make datasheet`` before the bias, trim and switches were drawn, sparam.tt, core extracted) ``|S21|`` is 14.72, 12.65 and 12.08 dB at
 codes 0, 16 and 31 and 12.02 dB in bypass, ``|S11|`` is -13.8 to -13.1 dB and ``|S22|`` -4.4 to -4.1 dB.
-The active supply current at tt is 15.38 mA at code 0 and 12.83 mA at code 31 with no RF (wake in
-the CI run, extracted).
+The active supply current at tt is 15.39 mA at code 0 and 12.83 mA at code 31 with no RF (wake,
+extracted).
 
 Trim
 ----
@@ -704,6 +702,12 @@ dVGS, V(VBM) - V(VBA)).
      - 0.975
 
 At ss_cold and ff_hot the stage current's slope is 0.971 and 0.864 and that of dVGS 0.976 and 0.973.
+The tables above were taken before the bias, trim and switches were drawn. With every block drawn
+(``signoff sim benches/interface.toml ibias --corner tt`` at commit 38ff0e0) the pin sits at
+1.077 V with 7.57 kohm at tt, the stage current at 50 uA is 13.05 mA with a slope of 0.911, and
+dVGS is 291.4 mV with a slope of 0.976. The pin sits 20 mV higher than in the table, and the
+mirror's diode is now drawn in 2.5 um fingers, which fall in another bin of the kit's model (not
+run apart).
 
 TRIM changes
 ~~~~~~~~~~~~
@@ -832,29 +836,30 @@ the README.
      - ss_cold
      - ff_hot
    * - Least K, where Mason's U exceeds 1, coil Q of 10 and 40
-     - 1.232
-     - 1.298
-     - 1.132
+     - 1.397
+     - 1.473
+     - 1.281
    * - Least mu, same
      - 1.010
      - 1.010
      - 1.010
    * - Largest paddle-to-board inductance for K and mu above 1, coil Q of 40 (``board_ground_nh_max``)
-     - 0.35 nH
-     - 0.375 nH
-     - 0.30 nH
+     - 0.65 nH
+     - 0.80 nH
+     - 0.50 nH
    * - Power gain, best code
-     - 12.92 dB
+     - 12.91 dB
      - 13.57 dB
      - 14.27 dB
    * - IMD3 at the DC pick
-     - -66.71 dBc
+     - -67.03 dBc
      - -64.62 dBc
      - -63.21 dBc
 
-The stability figures and the packaged two-tone figures at tt come from the CI run at commit
-ea87a28, the packaged two-tone figures at ss_cold and ff_hot from ``signoff sim
-signoff/wralin.toml twotone_package`` outside CI, all extracted. The board must keep the paddle's
+The stability figures and the packaged two-tone figures at tt come from ``signoff run
+signoff/wralin.toml`` at commit 38ff0e0, with every analog block extracted. The packaged two-tone
+figures at ss_cold and ff_hot come from ``signoff sim signoff/wralin.toml twotone_package`` outside
+CI with the core alone drawn, and were not run again with the other blocks drawn. The board must keep the paddle's
 return to ground under the inductance above, with margin.
 
 Curves
@@ -905,6 +910,13 @@ Supply current through wake-up and power-down at tt, codes 0 and 31:
 Layout of the drawn core (294.32 by 143.88 um):
 
 .. image:: layout.png
+
+Layouts of the bias (145.30 by 41.45 um), the gate switches (27.40 by 18.40 um) and the trim
+(403.43 by 57.43 um):
+
+.. image:: layout_bias.png
+.. image:: layout_gatesw.png
+.. image:: layout_trim.png
 
 Not run
 -------

@@ -210,8 +210,8 @@ DR rows and on the extracted core for the others.
    * - SR-15
      - Two planned block rows cannot be read at the block's ports: the replica's current is internal, and the trim's resistance at VBA includes the ladder above the tap.
      - Unmeasurable rows
-     - Open until wralin_bias, wralin_trim and wralin_gatesw are drawn. The rows then read ITRIM at its port (bias), the ladder's steps (V(VBM) - V(VBA))/I(ITRIM) against code (trim) and each on path (gate switches), and the replica's ratio is judged on the macro by Iq over IBIAS.
-     - the blocks' own configurations, once drawn
+     - Closed. wralin_bias, wralin_trim and wralin_gatesw are drawn, each with its own configuration and one row on the extracted block alone at the three corners: ITRIM at its port within 2 % of IBIAS (1.353, 1.582 and 1.169 %), the ladder's steps (V(VBM) - V(VBA))/I(ITRIM) monotonic and each within 3 % of the mean (worst 0.035 %), and each on path under 0.8 kohm (worst 511.7 ohm, at ss_cold). The replica's ratio is judged on the macro, with every block extracted, by Iq over IBIAS (README, Results).
+     - itrim_match, ladder_steps and switch_on_resistance in the blocks' configurations; wake and ibias on the macro
    * - PR-1
      - With board coils of Q = 40 and 0.2 nH from the paddle to board ground, the least packaged K was 0.938 at 3.47 GHz and mu 0.909 (tt, code 0). The margin had come from the Q = 10 coils' loss.
      - A packaged part on an ordinary board may oscillate
@@ -225,7 +225,7 @@ DR rows and on the extracted core for the others.
    * - PR-3
      - The replica's 34 ohm of poly stood in for the stage's strips. Once wralin_bias is drawn, its own strips would add 3.4 mV, about 3 % more Iq, and poly and contacts track temperature differently.
      - Iq off on silicon, a double count waiting for the drawn bias
-     - The poly of both replicas is gone. The replicas take the stage's strip geometry (1.2 um fingers, three licons a strip, two via1, six via2 and via3), wralin_bias brings out their sources (reps, boosts), and the analog top carries 0.26 ohm for the stage's strips and 34.7 ohm for each replica's, both printed by the core script, none with a temperature coefficient. Iq at tt moved by +0.077 % and +0.066 % at codes 0 and 31 (wake, outside CI).
+     - The poly of both replicas is gone. The replicas take the stage's strip geometry (1.2 um fingers, three licons a strip, two via1, six via2 and via3), wralin_bias brings out their sources (reps, boosts), and the analog top carries 0.26 ohm for the stage's strips and 34.7 ohm for each replica's, both printed by the core script, none with a temperature coefficient. With the bias drawn, its own script prints 35.0 ohm for each replica's strips and stack, which the analog top now carries. Iq at tt moved by +0.077 % and +0.066 % at codes 0 and 31 (wake, outside CI).
      - wake at codes 0 and 31, Bias side of the macro (section Source strips)
    * - PR-4
      - The least packaged K, 1.242 at tt, lay on the sweep's last point at 10 GHz, and mu was not judged.

@@ -99,6 +99,10 @@ Over the corners the old offset wandered by 0.47 of a step against the steps, an
 offset stays at 24.00 steps. Both ran as ``signoff sim signoff/wralin_trim.toml ladder_steps
 --schematic`` at each corner, the old ladder on the schematic of commit 123cff5.
 
+The metal 1 bridge between two heads is drawn alike at every junction, 1.57 um long across a 2 um
+head, about 0.1 ohm. It moves every step alike by under 0.1 %, so the capacitance-only
+extraction, which drops it, hides no step error.
+
 The tap tree keeps the schematic's widths and lengths. Splitting the switches into fingers moved
 the tap path at ss_cold (1.62 V, -40 C, VBM set for VBA = 0.85 V at code 0) from 2.29 to
 2.36 kohm, worst at codes 0 and 1, which is inside the 3 kohm budget. The figure is the same on

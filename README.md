@@ -45,40 +45,108 @@ power-down, and a SystemVerilog sequencer wakes the stage in order.
 
 ![wralin_core](doc/layout.png)
 
-The core is 294.32 by 143.88 um (42,347 um2), drawn by `layout/wralin_core.py` with klayout.db.
-Main and auxiliary fingers share six rows in a common-centroid order with dummies at the row
-ends, the two DC blocks are mirrored about the stage, and the cascode bypass sits in four cells
-beside the cascode rows. `signoff run signoff/wralin_core.toml` passes KLayout and Magic DRC, LVS,
-and the core's own row: main and auxiliary gate divisions within 0.5 % at 900 MHz over the 32
-codes of the macro's own bias, worst 0.212, 0.282 and 0.273 % at tt, ss_cold and ff_hot (extracted, the CI run below). The script prints a
-bypass loop of 28.2 um and 0.23 ohm, 0.264 ohm for the source strips and 34.7 ohm for the two strips
-of each replica in the bias, which `cells/wralin.spice` carries. The notes are in doc/layout.rst.
+Every analog block is drawn by its own short klayout.db script under `layout/`, from the drawing
+primitives that `layout/primitives.py` holds for all four. `make layout` writes each GDS under
+`build/gds/` and each picture under `doc/`, and `make extracted` extracts each block through
+signoff and merges its fingers back into nf devices. Each block has its own configuration, in which
+KLayout and Magic DRC, LVS and one row on the extracted block alone pass at tt, ss_cold and
+ff_hot (the CI run below).
+
+| Block | Size (um) | Area (um2) | Matching | Own row, tt / ss_cold / ff_hot | Note |
+|---|---|---|---|---|---|
+| wralin_core | 294.32 x 143.88 | 42,347 | main and auxiliary fingers in six common-centroid rows with dummies, DC blocks mirrored | main against auxiliary gate division, worst 0.212 / 0.282 / 0.273 % (at most 0.5) | doc/layout.rst |
+| wralin_bias | 145.30 x 41.45 | 6,022 | replicas in the stage's own 1.2/0.15 um fingers with dummies, every mirror unit interleaved with its reference | ITRIM against IBIAS, 1.353 / 1.582 / 1.169 % (at most 2) | doc/layout_bias.rst |
+| wralin_trim | 403.43 x 57.43 | 23,169 | offset (24 legs) and 31 steps from one unit leg in one row with a dummy at each end, tap tree under the taps | worst ladder step against the mean, 0.0008 / 0.035 / 0.001 % (at most 3), step 7.235 / 8.042 / 6.368 mV at 50 uA | doc/layout_trim.rst |
+| wralin_gatesw | 27.40 x 18.40 | 504 | three paths drawn alike in columns | worst on path, 301.1 / 511.7 / 290.1 ohm (at most 800) | doc/layout_gatesw.rst |
+
+| wralin_bias | wralin_gatesw |
+|---|---|
+| ![wralin_bias](doc/layout_bias.png) | ![wralin_gatesw](doc/layout_gatesw.png) |
+
+![wralin_trim](doc/layout_trim.png)
+
+The core script prints a bypass loop of 28.2 um and 0.23 ohm and 0.264 ohm for the stage's
+source strips, and the bias script 35.0 ohm for the two strips of each replica. The
+capacitance-only extraction drops these, so `cells/wralin.spice` carries them. The routes between
+the blocks are not drawn until the macro is assembled, and `cells/wralin.spice` carries estimates
+for them. The bias, trim and switch blocks take VDD through 33 ohm of metal 1, which damps their
+0.87 pF of well capacitance against the VDD bond (doc/failures/bias_supply_package_k.rst).
 
 ## Results
 
-The figures come from `signoff run signoff/wralin.toml` in the CI run below, which uses the merged
-extraction of the drawn core. The gate switches, bias and trim are schematics with estimated wire
-loads, and the wake bench runs the sequencer as the stock flow routes it. Rows marked at tt are
-held at tt only; the other corners' figures come from the same runs. The mismatch samples ran at
-tt only, and the schematic core was not run again.
+Each cell gives the figure with every analog block drawn and extracted, from `signoff run
+signoff/wralin.toml` at commit 38ff0e0, and in brackets the core-only figure of the CI run at
+commit 576c5e3, where the gate switches, bias and trim were schematics with estimated wire loads.
+In both the four blocks' fingers are merged back into nf devices, and the wake bench runs the
+sequencer as the stock flow routes it. Rows marked at tt are held at tt only. The mismatch samples
+ran at tt only, and the schematics were not run again.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
-| Power gain at 900 MHz (dB) | at least 10 | 12.75 | 13.44 | 14.13 | twotone |
-| IMD3 at the best code (dBc) | -40 or better | -67.34 (code 17) | -65.19 (code 10) | -64.08 (code 7) | twotone |
-| IMD3 improvement over bypass (dB) | at least 10, at tt | 15.99 | 16.31 | 12.74 | twotone |
-| Least Rollett K, 0.1 to 5 GHz | above 1 | 1.878 | 2.048 | 1.657 | sparam |
-| Iq within 2 % after EN, codes 0 and 31 (us) | at most 2 | 1.196, 1.174 | 1.459, 1.346 | 1.058, 1.071 | wake |
-| Power-down current, codes 0 and 31 (uA) | at most 5, at ff_hot | 1.47, 1.47 | 1.24, 1.23 | 2.47, 2.73 | wake |
-| Active power with two tones (mW) | at most 45, at tt | 23.95 | 21.12 | 30.52 | twotone |
-| IMD3 over 8 mismatch samples, worst (dBc) | -40 or better | -64.52 | not run | not run | twotone |
-| Whole circuit, gain after READY at code 19 (dB) | at least 10 | 12.61 | 12.94 | 12.87 | whole |
-| Model against transistors (dB) | at most 3, at tt | 0.59 (-14 dBm, codes 29 to 31) | | | model |
-| Sequencer bench, reset test (RTL in Icarus) | zero failures, zero unknown bits | 0, 0 | | | logic_sim |
-| Sequencer routed by the stock flow, slack slow and fast (ns) | no violation, no negative slack | 0, 0.716, 0.228 | | | logic_flow |
-| Stretch: IMD3 at tt (dBc) | -50 or better | -67.34 | | | twotone |
-| Stretch: IMD3 at fixed code 12 (dBc) | -40 or better | -73.50 | -59.80 | -66.61 | twotone |
-| Own row: IMD3 lost at the DC pick against the two-tone optimum (dB) | at most 1, at tt | 6.92 (code 17 against 13) | 4.80 (10 against 8) | 2.53 (7 against 12) | retrim |
+| Power gain at 900 MHz (dB) | at least 10 | 12.75 (12.75) | 13.52 (13.44) | 13.12 (14.13) | twotone |
+| IMD3 at the best code (dBc) | -40 or better | -67.53, code 17 (-67.34, code 17) | -66.56, code 10 (-65.19, code 10) | -65.32, code 15 (-64.08, code 7) | twotone |
+| IMD3 improvement over bypass (dB) | at least 10, at tt | 16.21 (15.99) | 17.50 (16.31) | 14.10 (12.74) | twotone |
+| Least Rollett K, 0.1 to 5 GHz | above 1 | 1.875 (1.878) | 2.027 (2.048) | 1.665 (1.657) | sparam |
+| Iq within 2 % after EN, codes 0 and 31 (us) | at most 2 | 1.187, 1.163 (1.196, 1.174) | 1.457, 1.320 (1.459, 1.346) | 1.046, 1.062 (1.058, 1.071) | wake |
+| Power-down current, codes 0 and 31 (uA) | at most 5, at ff_hot | 1.46, 1.46 (1.47, 1.47) | 1.21, 1.21 (1.24, 1.23) | 2.46, 2.72 (2.47, 2.73) | wake |
+| Active power with two tones (mW) | at most 45, at tt | 23.95 (23.95) | 21.66 (21.12) | 27.79 (30.52) | twotone |
+| IMD3 over 8 mismatch samples, worst (dBc) | -40 or better | -66.39 (-64.52) | not run | not run | twotone |
+| Whole circuit, gain after READY at code 19 (dB) | at least 10 | 12.61 (12.61) | 13.02 (12.94) | 12.77 (12.87) | whole |
+| Model against transistors (dB) | at most 3, at tt | 0.52 (0.59) | | | model |
+| Sequencer bench, reset test (RTL in Icarus) | zero failures, zero unknown bits | 0, 0 (0, 0) | | | logic_sim |
+| Sequencer routed by the stock flow, slack slow and fast (ns) | no violation, no negative slack | 0, 0.716, 0.228 (the same) | | | logic_flow |
+| Stretch: IMD3 at tt (dBc) | -50 or better | -67.53 (-67.34) | | | twotone |
+| Stretch: IMD3 at fixed code 12 (dBc) | -40 or better | -73.64 (-73.50) | -60.75 (-59.80) | -66.35 (-66.61) | twotone |
+| Own row: packaged gain (dB) | at least 10, at tt | 12.91 (12.92) | | | twotone_package |
+| Own row: packaged IMD3 at the best code (dBc) | -40 or better, at tt | -67.03 (-66.71) | | | twotone_package |
+| Own row: packaged improvement (dB) | at least 10, at tt | 15.30 (14.96) | | | twotone_package |
+| Own row: packaged least K, paddle at twice its stated inductance | above 1 | 1.397 (1.232) | 1.473 (1.298) | 1.281 (1.132) | sparam_package |
+| Own row: packaged least mu | above 1 | 1.010 (1.010) | 1.010 (1.010) | 1.010 (1.010) | sparam_package |
+| Own row: IMD3 lost at the DC pick against the two-tone optimum (dB) | at most 1, at tt | 6.83, code 17 against 13 (6.92, 17 against 13) | | | retrim |
+
+With every block drawn the least swept a3 at ff_hot lies on the upper null (code 15), where the
+core-only run had taken the steep lower null (code 7). That moves ff_hot's gain, improvement and
+power, because less auxiliary current flows at code 15. Every other row moved by under 0.2 dB or
+2 %, except the packaged K. Its first run with the blocks drawn failed at every corner (0.925 at tt,
+3.02 GHz), because the blocks' 0.87 pF of n-well sat straight on VDD. With the blocks' supply taken
+through 33 ohm the least K now sits near 7.6 GHz, where U approaches 1, and the paddle may reach
+0.65, 0.80 and 0.50 nH at tt, ss_cold and ff_hot, against 0.35, 0.375 and 0.30 nH before
+(doc/failures/bias_supply_package_k.rst). signoff's verdict on that run is SIGNOFF OPEN, with
+dc_pick_loss as the one open row, and its three faults are caught.
+
+Iq after wake-up is 15.39 and 12.83 mA at codes 0 and 31 at tt (wake), against 15.38 and 12.83 mA
+with the schematic bias.
+
+### Iq against IBIAS and supply on the drawn bias
+
+The replica's ratio is judged on the macro with every block extracted. Against the supply at tt
+(`make sim BENCH=wake CORNER=tt AT=vdd=1.62,1.8,1.98` at commit 38ff0e0), with the schematic
+bias's figures of the core-only runs (Bias side of the macro) in brackets:
+
+| Supply (V) | Iq at code 0 (mA) | Iq at code 31 (mA) |
+|---|---|---|
+| 1.62 | 15.08, -2.0 % (15.01, -2.4 %) | 12.56, -2.1 % (12.52, -2.4 %) |
+| 1.80 | 15.39 (15.38) | 12.83 (12.83) |
+| 1.98 | 15.65, +1.7 % (15.69, +2.0 %) | 13.05, +1.7 % (13.10, +2.1 %) |
+
+Against IBIAS at tt and code 16 (`signoff sim benches/interface.toml ibias --corner tt` at the same
+commit), the stage current is 13.05 mA at 50 uA (13.04) and moves as IBIAS to the power 0.911
+(0.920), and dVGS is 291.4 mV (292.5) with a power of 0.976 (0.975). The bias, ladder and IBIAS
+draw 0.291 mA (0.291).
+
+### Trim step from the drawn ladder
+
+The trim block's own row (`signoff run signoff/wralin_trim.toml`, extracted block alone, VBM at
+0.95 V and 50 uA at the ladder's foot) measures:
+
+| Corner | Mean step (ohm) | dVGS step at 50 uA (mV) | Offset, code 0 (ohm) | Worst step against the mean (%) |
+|---|---|---|---|---|
+| tt | 144.69 | 7.235 | 3472.6 | 0.0008 |
+| ss_cold | 160.84 | 8.042 | 3860.2 | 0.035 |
+| ff_hot | 127.36 | 6.368 | 3056.5 | 0.001 |
+
+The offset is 24.00 steps at every corner, since it is drawn from the steps' own unit leg. In the
+macro the step follows ITRIM, which the bias block's row holds within 1.6 % of IBIAS.
 
 Every two-tone figure now comes from a 300 ns record after 40 ns of settling, read through a
 Blackman window, at a 4 ps step and reltol 1e-5 held in the deck's own text. The plain 100 ns
@@ -88,24 +156,22 @@ best-code figure from -67.15 to -67.34 dBc and the improvement from 15.80 to 15.
 replica's own strips and the bypass damping in the same step. The convergence study behind the
 settings and its residual error of 0.05 dB are in doc/twotone.rst.
 
-Iq after wake-up is 15.38 and 12.83 mA at codes 0 and 31 at tt (wake), with the replica on its own
-source strips (Bias side of the macro, section Source strips). READY rises 1.561 us after EN at
-every corner (whole).
+READY rises 1.561 us after EN at every corner (whole).
 
-Other figures from the same runs:
+Other figures from the same runs, with the core-only run's in brackets:
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| Gate amplitude a tone (mV) | 38.5 | 40.3 | 36.5 |
-| Main drain x with two tones (V) | 0.637 | 0.539 | 0.626 |
-| Least Vds - Vdsat of the cascode with two tones (V) | 0.73 | 0.64 | 0.86 |
-| IMD3 with the auxiliary gates pulled down (dBc) | -51.3 | -48.9 | -51.3 |
-| Trim codes where the swept a3 changes sign | 1.51 and 17.01 | 9.92 | 6.98 and 15.16 |
-| Upper a3 null over 8 mismatch samples (code) | 15.6 to 20.2 | not run | not run |
-| Best code over 8 mismatch samples | 1 to 20 | not run | not run |
+| Gate amplitude a tone (mV) | 38.5 (38.5) | 40.3 (40.3) | 36.4 (36.5) |
+| Main drain x with two tones (V) | 0.626 (0.637) | 0.530 (0.539) | 0.616 (0.626) |
+| Least Vds - Vdsat of the cascode with two tones (V) | 0.74 (0.73) | 0.64 (0.64) | 0.92 (0.86) |
+| IMD3 with the auxiliary gates pulled down (dBc) | -51.3 (-51.3) | -49.1 (-48.9) | -51.2 (-51.3) |
+| Trim codes where the swept a3 changes sign | 1.62 and 17.16 (1.51 and 17.01) | 10.38 (9.92) | 6.97 and 15.01 (6.98 and 15.16) |
+| Upper a3 null over 8 mismatch samples (code) | 13.9 to 18.2 (15.6 to 20.2) | not run | not run |
+| Best code over 8 mismatch samples | 14 to 18 (1 to 20) | not run | not run |
 
-The two-tone optimum at tt lies at code 13 (-74.25 dBc), four codes below the least swept a3 at
-code 17 (-67.34 dBc). The retrim bench finds it in CI and the row `dc_pick_loss` holds the loss at
+The two-tone optimum at tt lies at code 13 (-74.37 dBc), four codes below the least swept a3 at
+code 17 (-67.53 dBc). The retrim bench finds it in CI and the row `dc_pick_loss` holds the loss at
 1 dB at most, which is not met and stands in `signoff/pending`. Its ss_cold and ff_hot figures come
 from `signoff sim signoff/wralin.toml retrim` outside CI. No single second-order term sets the gap:
 made ideal one at a time, the 10 MHz terms move the optimum by two codes and the 2f terms by one
@@ -113,11 +179,12 @@ each, and all of them together bring it within one code of the DC pick (doc/seco
 trim as a board runs it, and what one trim at 27 C gives from -40 to 85 C (-61.7 dBc or better at
 the three process corners), are in doc/trim.rst and the datasheet.
 
-A second, steep a3 null lies below the auxiliary device's gm'' peak. In this CI run it changes
-sign at code 1.51 at tt, 6.98 at ff_hot and 0.56 to 3.26 in the eight tt samples. The search
-picked it at ff_hot (code 7, -64.08 dBc, against -65.5 dBc near the upper null in earlier runs) and
-in one of the eight samples (code 1, -64.52 dBc). No offset and step of the linear ladder keep both
-nulls inside codes 4 to 27, so this stays in signoff/pending (doc/design_review.rst, RV-8). The
+A second, steep a3 null lies below the auxiliary device's gm'' peak. With every block drawn it
+changes sign at code 1.62 at tt, 6.97 at ff_hot and 0.32 to 2.34 in six of the eight tt samples.
+The search no longer picks it anywhere in that run, but the core-only run picked it at ff_hot
+(code 7, -64.08 dBc) and in one sample (code 1, -64.52 dBc), so which null wins rests on a
+fraction of a code. No offset and step of the linear ladder keep both nulls inside codes 4 to 27,
+so this stays in signoff/pending (doc/design_review.rst, RV-8). The
 crossings of the specification's ranges are recorded in doc/crossings.rst and were not run again.
 
 ![Two-tone spectrum at tt](doc/twotone_tt.png)
@@ -142,8 +209,8 @@ The project needs these on the machine:
 ## Use
 
 ```
-make twotone    # two-tone test at tt on the extracted core: prints the figures, writes build/twotone_tt.png
-make check      # unit tests, then signoff run on both configurations
+make twotone    # two-tone test at tt on the extracted blocks: prints the figures, writes build/twotone_tt.png
+make check      # unit tests, then signoff run on the four block configurations and the macro's
 make sim BENCH=sparam CORNER=ss_cold    # one bench at one corner, into build/sim/sparam.ss_cold
 ```
 
@@ -153,8 +220,8 @@ head of the PATH for the benches that signoff starts, so a bare `signoff sim` wo
 `build/venv/bin` on the PATH.
 
 `make` alone builds the sequencer for d_cosim and through the stock flow, whose routed netlist
-the wake bench runs. `make layout` draws the core, `make extracted` extracts it and merges its
-fingers, and `make model` compiles the Verilog-A stage. Outside CI, `make gm3` repeats the gm''
+the wake bench runs. `make layout` draws the four analog blocks, `make extracted` extracts them and
+merges their fingers, and `make model` compiles the Verilog-A stage. Outside CI, `make gm3` repeats the gm''
 analysis of the unit finger, `make crossings` runs sparam, wake and twotone at the four crossings
 of the specification's ranges, `make sweep` runs IMD3 against input power and code on the model at
 three corners with transistor points at tt (doc/sweep.rst), `make datasheet` writes the
