@@ -324,13 +324,14 @@ planted faults must be caught:
 | `tests/faults/wralin_trim_long_leg.patch` | wralin_trim | LVS |
 | `tests/faults/gatesw_nb_via_missing.patch` | wralin_gatesw | LVS |
 
-`.ci/run` (build, then `make twotone` beside `make check`) took 29 min 48 s of wall time on a clean
+`.ci/run` (build, then `make twotone` beside `make check`) took 39 min 22 s of wall time on a clean
 clone with an empty HOME and only PDK_ROOT set, on an 8-core machine with nothing else running, at
-commit 576c5e3. signoff's rows of `signoff/wralin.toml` took 18 min 20 s of that, the retrim bench
-at tt among them, and its three faults 9 min 22 s. `signoff/wralin_core.toml` gave SIGNOFF PASS,
-and `signoff/wralin.toml` SIGNOFF OPEN, with `dc_pick_loss` (6.918 dB) as the one open row, which
-`signoff/pending` lists. Every other row's figure equals those of the runs at commits ea87a28 and
-0f4f450, which the tables above and the notes in doc/ quote.
+commit 56ca2b3. The four block configurations took under a minute together and each gave SIGNOFF
+PASS with its faults caught. signoff's rows of `signoff/wralin.toml` took 25 min of that, 6 min
+more than with the core alone drawn, because the extracted trim and bias add about 1,300
+capacitors to every transient, and its three faults 12 min. `signoff/wralin.toml` gave SIGNOFF
+OPEN, with `dc_pick_loss` (6.833 dB) as the one open row, which `signoff/pending` lists. Every
+figure equals that of the run at commit 38ff0e0, which the tables above quote.
 
 What is not met yet is listed in `signoff/pending`, which CI prints. The datasheet is
 doc/datasheet.rst. The model and its bench are described in doc/model.rst and its sweep in
