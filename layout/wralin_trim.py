@@ -215,6 +215,18 @@ def drop(device, k, row, to_track):
     return x
 
 
+def inverter_output(p, n, row, to_track):
+    """The shared drain of a pfet over an nfet, joined on metal 3 and dropped onto a track."""
+    x = p["strips"][1]
+    p_mid = (p["span"][0] + p["span"][1]) / 2
+    n_mid = (n["span"][0] + n["span"][1]) / 2
+    strip_via(x, p_mid)
+    strip_via(x, n_mid)
+    box(MET3, x - 0.2, p_mid - 0.2, x + 0.2, n_mid + 0.2)
+    via_on_track(x, row, to_track)
+    return x
+
+
 def decode_bit(x0, row, sel_track):
     cols = [column(x0 + k * DEVICE_PITCH, row, p_w, 0.5, g)
             for k, (p_w, g) in enumerate([(1, T_TRACK), (2, TB_TRACK), (2, ENB_TRACK),
@@ -230,12 +242,7 @@ def decode_bit(x0, row, sel_track):
         to_vss(n, 1, row)
 
     # inverter output onto the tb track, and the series nodes of the NOR pfets
-    x = pinv["strips"][1]
-    strip_via(x, (pinv["span"][0] + pinv["span"][1]) / 2)
-    strip_via(x, (ninv["span"][0] + ninv["span"][1]) / 2)
-    box(MET3, x - 0.2, (pinv["span"][0] + pinv["span"][1]) / 2 - 0.2, x + 0.2,
-        (ninv["span"][0] + ninv["span"][1]) / 2 + 0.2)
-    via_on_track(x, row, TB_TRACK)
+    x = inverter_output(pinv, ninv, row, TB_TRACK)
     for first, second in ((p1s, p2s), (p1b, p2b)):
         jumper(first["strips"][1], second["strips"][0], first["span"][0], first["span"][0] - 0.7)
     for first, second in ((n1s, n2s), (n1b, n2b)):
@@ -263,12 +270,7 @@ def enable(x0, row):
     p, n = column(x0, row, 1, 0.5, T_TRACK)
     to_vdd(p, 0, row)
     to_vss(n, 0, row)
-    x = p["strips"][1]
-    strip_via(x, (p["span"][0] + p["span"][1]) / 2)
-    strip_via(x, (n["span"][0] + n["span"][1]) / 2)
-    box(MET3, x - 0.2, (p["span"][0] + p["span"][1]) / 2 - 0.2, x + 0.2,
-        (n["span"][0] + n["span"][1]) / 2 + 0.2)
-    via_on_track(x, row, ENB_TRACK)
+    x = inverter_output(p, n, row, ENB_TRACK)
     y0, y1 = track(row, T_TRACK)
     box(MET2, x0 - 0.2, y0, x0 + 0.8, y1)
     return (x0 - 0.2, y0, x0 + 0.4, y1)
