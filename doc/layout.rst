@@ -265,7 +265,9 @@ The extracted figures come from ``signoff run signoff/wralin_core.toml`` in the 
 4 kohm gate resistors. The schematic figures come from ``signoff sim signoff/wralin_core.toml
 division --corner tt,ss_cold,ff_hot --schematic``, run with the earlier 8 kohm resistors. At every corner the main division is the larger at code 0
 and the smaller at code 31. The previous layout, with its trim plate, gave 0.401 % at tt (code 31)
-on this bench.
+on this bench. With the bias schematic as it now stands (the mirror resized for its drawn fingers, and the
+blocks' supply through 33 ohm) the CI run at commit 56ca2b3 gives 0.216, 0.274 and 0.276 % at tt,
+ss_cold and ff_hot.
 
 The extraction has 1,284 fingers, which ``scripts/merge_fingers.py`` merges into four nf devices
 (the three of the schematic and the twelve dummies) and keeps every capacitor and resistor.

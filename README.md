@@ -54,7 +54,7 @@ ff_hot (the CI run below).
 
 | Block | Size (um) | Area (um2) | Matching | Own row, tt / ss_cold / ff_hot | Note |
 |---|---|---|---|---|---|
-| wralin_core | 294.32 x 143.88 | 42,347 | main and auxiliary fingers in six common-centroid rows with dummies, DC blocks mirrored | main against auxiliary gate division, worst 0.212 / 0.282 / 0.273 % (at most 0.5) | doc/layout.rst |
+| wralin_core | 294.32 x 143.88 | 42,347 | main and auxiliary fingers in six common-centroid rows with dummies, DC blocks mirrored | main against auxiliary gate division, worst 0.216 / 0.274 / 0.276 % (at most 0.5) | doc/layout.rst |
 | wralin_bias | 145.30 x 41.45 | 6,022 | replicas in the stage's own 1.2/0.15 um fingers with dummies, every mirror unit interleaved with its reference | ITRIM against IBIAS, 1.353 / 1.582 / 1.169 % (at most 2) | doc/layout_bias.rst |
 | wralin_trim | 403.43 x 57.43 | 23,169 | offset (24 legs) and 31 steps from one unit leg in one row with a dummy at each end, tap tree under the taps | worst ladder step against the mean, 0.0008 / 0.035 / 0.001 % (at most 3), step 7.235 / 8.042 / 6.368 mV at 50 uA | doc/layout_trim.rst |
 | wralin_gatesw | 27.40 x 18.40 | 504 | three paths drawn alike in columns | worst on path, 301.1 / 511.7 / 290.1 ohm (at most 800) | doc/layout_gatesw.rst |
