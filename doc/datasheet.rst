@@ -67,7 +67,7 @@ Pins
      - 32 MHz sequencer clock. It may run in power-down.
    * - RST_N
      - digital in
-     - Low clears the sequencer and powers the stage down.
+     - Low clears the sequencer and powers the stage down. RST_N or EN must be low while VDD comes up.
    * - READY
      - digital out
      - High 50 CLK edges after EN rises, once Iq has settled.
@@ -755,10 +755,14 @@ of its final value. Zero means that Iq never left that band (``trim_step`` bench
 Logic pins
 ~~~~~~~~~~
 
-The rules below follow from the sequencer RTL and were run on its routed netlist in kit cells, in
-the ``modes`` bench at tt and ff_hot and the ``pin_rules`` bench at tt and ss_cold. The figures are
-at tt unless a corner is named.
+The rules below follow from the sequencer RTL. Every rule but the first was run on its routed
+netlist in kit cells, in the ``modes`` bench at tt and ff_hot and the ``pin_rules`` bench at tt and
+ss_cold. No bench powers the sequencer up with EN and RST_N high. The figures are at tt unless a
+corner is named.
 
+- EN or RST_N must be low while VDD comes up. The sequencer has no power-on reset, and with both
+  high from power-up its flops can wake with READY high and CAS_EN low, which leaves the stage
+  without gain while READY is high, until EN or RST_N goes low.
 - CLK must run to wake the stage. With CLK stopped, EN high leaves BIAS_EN low. BIAS_EN and AUX_EN
   rise at the second CLK edge after EN is high and CLK runs, CAS_EN at the 18th and READY at the
   50th.

@@ -212,6 +212,11 @@ DR rows and on the extracted core for the others.
      - Unmeasurable rows
      - Closed. wralin_bias, wralin_trim and wralin_gatesw are drawn, each with its own configuration and one row on the extracted block alone at the three corners: ITRIM at its port within 2 % of IBIAS (1.353, 1.582 and 1.169 %), the ladder's steps (V(VBM) - V(VBA))/I(ITRIM) monotonic and each within 3 % of the mean (worst 0.035 %), and each on path under 0.8 kohm (worst 511.7 ohm, at ss_cold). The replica's ratio is judged on the macro, with every block extracted, by Iq over IBIAS (README, Results).
      - itrim_match, ladder_steps and switch_on_resistance in the blocks' configurations; wake and ibias on the macro
+   * - SR-16
+     - With EN and RST_N high from power-up, the sequencer's flops can wake with READY high and CAS_EN low, and no edge clears them.
+     - READY without gain
+     - A datasheet rule that EN or RST_N is low while VDD comes up.
+     - No bench
    * - PR-1
      - With board coils of Q = 40 and 0.2 nH from the paddle to board ground, the least packaged K was 0.938 at 3.47 GHz and mu 0.909 (tt, code 0). The margin had come from the Q = 10 coils' loss.
      - A packaged part on an ordinary board may oscillate

@@ -20,7 +20,8 @@ Wake-up sequencer
      - READY high
 
 EN low or RST_N low clears the synchroniser, the counter and every output without the clock, so
-any EN low restarts the sequence (DR-9). The counter is clocked through the kit's clock gate
+any EN low restarts the sequence (DR-9). The sequencer has no power-on reset, so EN or RST_N
+must be low while VDD comes up. The counter is clocked through the kit's clock gate
 (sky130_fd_sc_hd__dlclkp_1), which the synchronised EN opens, so in power-down only the two
 synchroniser flops, the AUX_EN flop and the gate see CLK (DR-7). LIN_EN is sampled on every edge
 while EN is high.
